@@ -1,0 +1,34 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: sim check test signoff tables tables-check bench clean
+
+# whole macro at tt on its default pattern
+sim:
+	$(SIGNOFF) sim signoff/sram16x16.toml checkerboard --corner tt
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	cat signoff/pending
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# one bench at one corner: make bench BENCH=read_margin CORNER=ss
+bench:
+	$(SIGNOFF) sim signoff/sram16x16.toml $(BENCH) --corner $(CORNER)
+
+tables:
+	$(PYTHON) scripts/tables.py --jobs 5
+
+# regenerate the committed tables and compare
+tables-check:
+	$(PYTHON) scripts/tables.py --jobs 5 --out build/tables-fresh --work build/tables-work
+	$(PYTHON) scripts/compare_tables.py tables build/tables-fresh
+
+clean:
+	rm -rf build

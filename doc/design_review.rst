@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, each working concrete failing cases through it.
+The plan was then fixed. A second reading of the plan and the specification
+found one more case (S1). The table keeps each finding, its failing case, the
+fix, and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A read at ss or sf 1.08 V 0 C. A pMOS input pair (|Vt| 0.88 to 0.93 V)
+       sees inputs of 0.2 to 0.7 V and is nearly off, and transmission gates in
+       front of it pass nothing between 0.26 and 0.88 V, where RBL0 and VREF sit.
+     - fatal
+     - nMOS input pair of nfet_01v8, no input switches, VREF near one nMOS
+       gate-source voltage.
+     - sense_decision bench; read_margin measures at the latch input gates.
+   * - R2
+     - A read of 1 at ss. MR in series with a diode needs two thresholds
+       (about 1.5 V), so VREF stays at VDD. Three shared replicas also carry 16
+       slice inputs, so VREF falls 2 to 3.5 times slower than an RBL.
+     - fatal
+     - One replica bitline a slice with the load of an RBL, discharged by a
+       diode-connected nfet_01v8 alone, the 16 joined at VREF.
+     - vref bench (VREF and its 100 mV fall time); read_margin margin1.
+   * - R3
+     - Access at ss. Hd cells pull up through pfet_01v8_hvt, dfxtp_1 takes
+       3.4 ns clock to Q and a register, decoder and buffers take 10 to 15 ns.
+     - fatal
+     - Inputs latched while CLK is low, the edge only enables the final row
+       gate, and the clock buffer, SAE timing, SR latch and DOUT driver are
+       custom stages sized at ss.
+     - path bench; checkerboard access_ns at ss.
+   * - R4
+     - Write 0, then read the same word in the next cycle at sf 0 C. QB rises
+       only through a long pull-up with |Vt| 1.03 V and takes 14 to 180 ns to
+       turn MR on, so the old bit is read.
+     - serious
+     - Pull-up length limited by recovery at sf 0 C for a device 3 sigma slow
+       (sharpened by S1), write device sized for write-ability at fs.
+     - checkerboard write-then-read pairs and March C- turnarounds;
+       write_recovery bench.
+   * - R5
+     - Read 0x0000 with every other row at 0 at ff. One rd_driver carries
+       1.4 mA, and RBL0 rises about 15 mV for every 10 ohm of its pull-down.
+     - serious
+     - rd_driver sized for the full row at ff.
+     - read_margin reads all 16 columns at 0 with the array at 0; all-0 pass of
+       the checkerboard; all-zero reads in the alternating bench.
+   * - R6
+     - TM shift at ff. Switching off a fraction of the diode moves VREF by
+       27 mV at ss and 40 to 75 mV at ff, wider than 20 to 40 mV.
+     - serious
+     - The shift mechanism is shown at the sense instant at all five corners
+       before anything depends on it.
+     - vref bench shift_mv.
+   * - R7
+     - The whole-macro run was budgeted at 15 CPU minutes a corner, but 4,800
+       devices over the planned cycles take 25 to 90 CPU minutes.
+     - serious
+     - Faults go on block benches, the alternating bench has at most 24
+       cycles, and every whole-macro run is timed and held to 25 CPU minutes.
+     - bench times in the CI log; the short run at ss in the README.
+   * - R8
+     - Margin 1 at fs. An hd delay chain changes 3.7 to 6.3 times a stage over
+       the corners while the bitlines change about 3 times.
+     - serious
+     - SAE from a replica of the read path.
+     - read_margin with the real control.
+   * - R9
+     - A write at ss or sf. Precharging WVG at CLK low while WWL is still high
+       pulls the new 0 node back up.
+     - serious
+     - Precharge starts only after every WWL has fallen and the read pulse
+       has ended, as an interlock.
+     - checkerboard prints the least time from WWL falling to precharge.
+   * - S1
+     - At sf 1.08 V 0 C, write 0 over a 1 in a cell whose pull-up is 3 sigma
+       slow and read it in the next cycle. The plan's target of 0.8 VDD on QB
+       leaves MR a third of its current, RBL falls about 70 mV and reads 1,
+       while every bench of the plan passes.
+     - serious
+     - The 0.8 VDD target is replaced: a 0 read in the cycle after its write
+       keeps the 60 mV margin with a 3 sigma slow pull-up.
+     - write_recovery bench; written_margin_0 row.

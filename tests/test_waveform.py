@@ -1,0 +1,144 @@
+import numpy as np
+import pytest
+
+from waveform import (MeasurementError, crossing, crossings, edge_delays, read_wrdata,
+                      threshold_voltage)
+
+VDD = 1.2
+
+
+def ramp_wave(time, edges, slew):
+    """0/VDD wave with a 0-100% ramp at each (start, edge) or (start, edge, own slew)."""
+    level = 0.0
+    points_t, points_v = [time[0]], [0.0]
+    for item in edges:
+        start, edge = item[0], item[1]
+        length = item[2] if len(item) > 2 else slew
+        target = VDD if edge == "rise" else 0.0
+        points_t += [start, start + length]
+        points_v += [level, target]
+        level = target
+    points_t.append(time[-1])
+    points_v.append(level)
+    return np.interp(time, points_t, points_v)
+
+
+# CROSSINGS
+
+def test_crossing_of_a_known_ramp():
+    time = np.linspace(0, 10e-9, 10001)
+    value = ramp_wave(time, [(2e-9, "rise"), (6e-9, "fall")], 1e-9)
+    assert crossing(time, value, VDD / 2, "rise") == pytest.approx(2.5e-9, abs=1e-12)
+    assert crossing(time, value, VDD / 2, "fall") == pytest.approx(6.5e-9, abs=1e-12)
+    assert crossing(time, value, 0.3 * VDD, "fall", after=3e-9) == pytest.approx(6.7e-9, abs=1e-12)
+
+
+def test_crossing_directions():
+    time = np.linspace(0, 10e-9, 1001)
+    value = ramp_wave(time, [(2e-9, "rise"), (6e-9, "fall")], 1e-9)
+    at, direction = crossings(time, value, VDD / 2)
+    assert list(direction) == [1, -1]
+    assert at[0] < at[1]
+
+
+def test_crossing_missing_edge_fails():
+    time = np.linspace(0, 10e-9, 101)
+    value = ramp_wave(time, [(2e-9, "rise")], 1e-9)
+    with pytest.raises(MeasurementError):
+        crossing(time, value, VDD / 2, "fall")
+    with pytest.raises(MeasurementError):
+        crossing(time, value, VDD / 2, "up")
+
+
+def test_crossing_rejects_garbled_waveform():
+    time = np.linspace(0, 1e-9, 11)
+    value = np.full(11, np.nan)
+    with pytest.raises(MeasurementError):
+        crossings(time, value, 0.5)
+    with pytest.raises(MeasurementError):
+        crossings(time, value[:5], 0.5)
+
+
+# EDGE DELAYS
+
+def test_inverting_delays_with_unequal_edges():
+    time = np.linspace(0, 40e-9, 40001)
+    stimulus = ramp_wave(time, [(2e-9, "rise"), (22e-9, "fall")], 0.1e-9)
+    # falls 300 ps after the rising input with a 0.5 ns ramp, rises 900 ps after the falling one with 1 ns
+    response = VDD - ramp_wave(time, [(2.1e-9, "rise", 0.5e-9), (22.45e-9, "fall", 1.0e-9)], 0)
+    result = {edge: (delay, slew) for edge, delay, slew in edge_delays(time, stimulus, response, 0, VDD)}
+    assert result["fall"][0] == pytest.approx(0.3e-9, abs=2e-12)
+    assert result["rise"][0] == pytest.approx(0.9e-9, abs=2e-12)
+    assert result["fall"][1] == pytest.approx(0.6 * 0.5e-9, abs=2e-12)
+    assert result["rise"][1] == pytest.approx(0.6 * 1.0e-9, abs=2e-12)
+
+
+def test_non_inverting_edges_keep_their_names():
+    time = np.linspace(0, 40e-9, 40001)
+    stimulus = ramp_wave(time, [(2e-9, "rise"), (22e-9, "fall")], 0.1e-9)
+    response = ramp_wave(time, [(2.45e-9, "rise"), (22.25e-9, "fall")], 0.2e-9)
+    result = {edge: delay for edge, delay, _ in edge_delays(time, stimulus, response, 0, VDD)}
+    assert result["rise"] == pytest.approx(0.5e-9, abs=2e-12)
+    assert result["fall"] == pytest.approx(0.3e-9, abs=2e-12)
+
+
+def test_response_that_never_moves_fails():
+    time = np.linspace(0, 40e-9, 4001)
+    stimulus = ramp_wave(time, [(2e-9, "rise"), (22e-9, "fall")], 0.1e-9)
+    with pytest.raises(MeasurementError):
+        edge_delays(time, stimulus, np.zeros_like(time), 0, VDD)
+
+
+def test_response_that_does_not_finish_fails():
+    time = np.linspace(0, 40e-9, 4001)
+    stimulus = ramp_wave(time, [(2e-9, "rise"), (22e-9, "fall")], 0.1e-9)
+    # crosses the midpoint before the next input edge but reaches 80% only after it
+    response = ramp_wave(time, [(19e-9, "rise", 4e-9)], 0)
+    with pytest.raises(MeasurementError):
+        edge_delays(time, stimulus, response, 0, VDD)
+
+
+# THRESHOLD
+
+def test_threshold_of_an_exponential_device():
+    vgs = np.arange(0, 1.2001, 0.02)
+    # 1 uA at 0.55 V, 80 mV a decade
+    current = 1e-6 * 10 ** ((vgs - 0.55) / 0.08)
+    assert threshold_voltage(vgs, current, 1e-6) == pytest.approx(0.55, abs=1e-6)
+    assert threshold_voltage(vgs, current, 1e-7) == pytest.approx(0.47, abs=1e-6)
+    assert threshold_voltage(vgs, -current, 1e-7) == pytest.approx(0.47, abs=1e-6)
+
+
+def test_threshold_outside_the_sweep_fails():
+    vgs = np.arange(0, 1.2001, 0.02)
+    current = 1e-12 * np.ones_like(vgs)
+    with pytest.raises(MeasurementError):
+        threshold_voltage(vgs, current, 1e-7)
+    with pytest.raises(MeasurementError):
+        threshold_voltage(vgs[::-1], current, 1e-13)
+
+
+# WRDATA
+
+def test_read_wrdata_pairs(tmp_path):
+    path = tmp_path / "w.dat"
+    path.write_text(" 0 1 0 5\n 1 2 1 6\n 2 3 2 7\n")
+    sweep, values = read_wrdata(path, ["a", "b"])
+    assert list(sweep) == [0, 1, 2]
+    assert list(values["a"]) == [1, 2, 3]
+    assert list(values["b"]) == [5, 6, 7]
+
+
+def test_read_wrdata_garbled(tmp_path):
+    path = tmp_path / "w.dat"
+    path.write_text(" 0 1 0\n 1 2 1\n")
+    with pytest.raises(MeasurementError):
+        read_wrdata(path, ["a", "b"])
+    path.write_text(" 0 1 0 x\n")
+    with pytest.raises(MeasurementError):
+        read_wrdata(path, ["a", "b"])
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "missing.dat", ["a"])
+    path.write_text(" 0 1 0 5\n 1 2 9 6\n")
+    with pytest.raises(MeasurementError):
+        read_wrdata(path, ["a", "b"])
