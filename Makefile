@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: sim check test signoff tables tables-check bench clean
+.PHONY: sim check test signoff stimulus tables tables-check bench clean
 
 # whole macro at tt on its default pattern
 sim:
@@ -21,6 +21,14 @@ signoff:
 # one bench at one corner: make bench BENCH=read_margin CORNER=ss
 bench:
 	$(SIGNOFF) sim signoff/sram16x16.toml $(BENCH) --corner $(CORNER)
+
+PATTERNS := $(wildcard benches/patterns/*.pat)
+
+# pin sources of the whole-macro patterns
+stimulus: $(PATTERNS:benches/patterns/%.pat=benches/stimulus/%.inc)
+
+benches/stimulus/%.inc: benches/patterns/%.pat scripts/pattern.py
+	$(PYTHON) scripts/pattern.py $< $@
 
 tables:
 	$(PYTHON) scripts/tables.py --jobs 5

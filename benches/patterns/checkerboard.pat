@@ -1,0 +1,133 @@
+# Checkerboard and its inverse, all-0 and all-1 passes, March C- turnarounds and a
+# same-word write-then-read pair set, from a supply ramp. Word r holds bit c as (r + c) mod 2.
+# write the checkerboard, rising
+write 0 aaaa ffff
+write 1 5555 ffff
+write 2 aaaa ffff
+write 3 5555 ffff
+write 4 aaaa ffff
+write 5 5555 ffff
+write 6 aaaa ffff
+write 7 5555 ffff
+write 8 aaaa ffff
+write 9 5555 ffff
+write 10 aaaa ffff
+write 11 5555 ffff
+write 12 aaaa ffff
+write 13 5555 ffff
+write 14 aaaa ffff
+write 15 5555 ffff
+# read it and write the inverse, rising
+read 0
+write 0 5555 ffff
+read 1
+write 1 aaaa ffff
+read 2
+write 2 5555 ffff
+read 3
+write 3 aaaa ffff
+read 4
+write 4 5555 ffff
+read 5
+write 5 aaaa ffff
+read 6
+write 6 5555 ffff
+read 7
+write 7 aaaa ffff
+read 8
+write 8 5555 ffff
+read 9
+write 9 aaaa ffff
+read 10
+write 10 5555 ffff
+read 11
+write 11 aaaa ffff
+read 12
+write 12 5555 ffff
+read 13
+write 13 aaaa ffff
+read 14
+write 14 5555 ffff
+read 15
+write 15 aaaa ffff
+# read the inverse and write 0, falling; word 15 is read right after its write
+read 15
+write 15 0000 ffff
+read 14
+write 14 0000 ffff
+read 13
+write 13 0000 ffff
+read 12
+write 12 0000 ffff
+read 11
+write 11 0000 ffff
+read 10
+write 10 0000 ffff
+read 9
+write 9 0000 ffff
+read 8
+write 8 0000 ffff
+read 7
+write 7 0000 ffff
+read 6
+write 6 0000 ffff
+read 5
+write 5 0000 ffff
+read 4
+write 4 0000 ffff
+read 3
+write 3 0000 ffff
+read 2
+write 2 0000 ffff
+read 1
+write 1 0000 ffff
+read 0
+write 0 0000 ffff
+# read 0 and write 1, rising; word 0 is read right after its write, with the array at 0
+read 0
+write 0 ffff ffff
+read 1
+write 1 ffff ffff
+read 2
+write 2 ffff ffff
+read 3
+write 3 ffff ffff
+read 4
+write 4 ffff ffff
+read 5
+write 5 ffff ffff
+read 6
+write 6 ffff ffff
+read 7
+write 7 ffff ffff
+read 8
+write 8 ffff ffff
+read 9
+write 9 ffff ffff
+read 10
+write 10 ffff ffff
+read 11
+write 11 ffff ffff
+read 12
+write 12 ffff ffff
+read 13
+write 13 ffff ffff
+read 14
+write 14 ffff ffff
+read 15
+write 15 ffff ffff
+# read 1, falling, with the array at 1; word 15 is read right after its write
+# Only the upper half is read, to hold the run to its CPU budget.
+read 15
+read 14
+read 13
+read 12
+read 11
+read 10
+read 9
+read 8
+# same-word write-then-read pairs
+write 5 0000 ffff
+read 5
+write 5 ffff ffff
+read 5

@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""Cycle patterns for the whole-macro benches, and the ngspice stimulus they drive."""
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+ADDRESS_BITS = 4
+
+# TIMING
+PERIOD_NS = 50.0        # 20 MHz
+HIGH_NS = 25.0          # CLK high for the first half of a cycle
+RAMP_NS = 50.0          # supply ramp from 0 to VDD
+FIRST_EDGE_NS = 150.0   # first CLK rising edge
+INPUT_DELAY_NS = 2.0    # inputs change this long after CLK falls
+EDGE_NS = 0.2           # 0-100% edge of every pin source
+SOURCE_OHMS = 500       # source impedance of every input pin
+CLOCK_SOURCE_OHMS = 100
+
+
+class PatternError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Cycle:
+    operation: str          # "write", "read" or "idle"
+    address: int = 0
+    data: int = 0
+    mask: int = 0
+
+
+def parse(text, name="pattern"):
+    """Cycles of a pattern: one a line, 'write A DATA MASK', 'read A' or 'idle', hex data and mask."""
+    cycles = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        where = f"{name}:{number}"
+        try:
+            if fields[0] == "idle" and len(fields) == 1:
+                cycles.append(Cycle("idle"))
+            elif fields[0] == "read" and len(fields) == 2:
+                cycles.append(Cycle("read", _address(fields[1], where)))
+            elif fields[0] == "write" and len(fields) == 4:
+                cycles.append(Cycle("write", _address(fields[1], where), _word(fields[2], where),
+                                    _word(fields[3], where)))
+            else:
+                raise PatternError(f"{where}: cannot read {raw.strip()!r}")
+        except IndexError:
+            raise PatternError(f"{where}: cannot read {raw.strip()!r}") from None
+    if not cycles:
+        raise PatternError(f"{name}: no cycles")
+    return cycles
+
+
+def _address(text, where):
+    value = int(text, 0)
+    if not 0 <= value < WORDS:
+        raise PatternError(f"{where}: address {text} out of range")
+    return value
+
+
+def _word(text, where):
+    if not re.fullmatch(r"[0-9a-fA-F]{1,4}", text):
+        raise PatternError(f"{where}: {text!r} is not a 16-bit hex word")
+    return int(text, 16)
+
+
+def load(path):
+    path = Path(path)
+    return parse(path.read_text(), path.name)
+
+
+def expected_reads(cycles):
+    """Data that each read returns, by a memory that writes only the bits whose mask is set."""
+    memory = [0] * WORDS
+    written = [0] * WORDS
+    reads = []
+    for index, cycle in enumerate(cycles):
+        if cycle.operation == "write":
+            memory[cycle.address] = (memory[cycle.address] & ~cycle.mask) | (cycle.data & cycle.mask)
+            written[cycle.address] |= cycle.mask
+        elif cycle.operation == "read":
+            if written[cycle.address] != (1 << BITS) - 1:
+                raise PatternError(f"cycle {index} reads word {cycle.address}, not every bit of which was written")
+            reads.append((index, memory[cycle.address]))
+    return reads
+
+
+def rising_edge_ns(index):
+    return FIRST_EDGE_NS + index * PERIOD_NS
+
+
+def end_ns(cycles):
+    return rising_edge_ns(len(cycles))
+
+
+# STIMULUS
+
+def _levels(cycles):
+    """Logic level of every input pin in every cycle."""
+    pins = {"CEN": [], "WE": []}
+    for bit in range(ADDRESS_BITS):
+        pins[f"ADDR{bit}"] = []
+    for bit in range(BITS):
+        pins[f"DIN{bit}"] = []
+        pins[f"WMASK{bit}"] = []
+    address, data, mask = 0, 0, 0
+    for cycle in cycles:
+        # a bus holds its last value through the cycles that don't use it
+        if cycle.operation != "idle":
+            address = cycle.address
+        if cycle.operation == "write":
+            data, mask = cycle.data, cycle.mask
+        pins["CEN"].append(1 if cycle.operation == "idle" else 0)
+        pins["WE"].append(1 if cycle.operation == "write" else 0)
+        for bit in range(ADDRESS_BITS):
+            pins[f"ADDR{bit}"].append((address >> bit) & 1)
+        for bit in range(BITS):
+            pins[f"DIN{bit}"].append((data >> bit) & 1)
+            pins[f"WMASK{bit}"].append((mask >> bit) & 1)
+    return pins
+
+
+def _pwl(levels, start_level):
+    """PWL points: the pin ramps with the supply at its idle level, then moves before each cycle."""
+    level = "{vdd}"
+    points = [("0", "0")]
+    previous = start_level
+    points.append((f"{RAMP_NS:g}n", level if previous else "0"))
+    for index, value in enumerate(levels):
+        if value == previous:
+            continue
+        change = rising_edge_ns(index) - PERIOD_NS + HIGH_NS + INPUT_DELAY_NS
+        if change <= RAMP_NS:
+            raise PatternError("first cycle changes an input during the supply ramp")
+        points.append((f"{change:g}n", level if previous else "0"))
+        points.append((f"{change + EDGE_NS:g}n", level if value else "0"))
+        previous = value
+    return points
+
+
+def stimulus(cycles, title):
+    """ngspice lines for the supply-ramp-relative pin sources of a pattern."""
+    lines = [f"* {title}: generated by scripts/pattern.py, do not edit\n"]
+    idle = {"CEN": 1}
+    for pin, levels in _levels(cycles).items():
+        points = _pwl(levels, idle.get(pin, 0))
+        body = " ".join(f"{t} {v}" for t, v in points)
+        lines.append(f"v{pin.lower()} {pin.lower()}_source 0 pwl({body})\n")
+        lines.append(f"r{pin.lower()} {pin.lower()}_source {pin} {SOURCE_OHMS}\n")
+    first = FIRST_EDGE_NS - PERIOD_NS
+    lines.append(f"vclk clk_source 0 pulse(0 {{vdd}} {first:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
+                 f"{HIGH_NS - EDGE_NS:g}n {PERIOD_NS:g}n)\n")
+    lines.append(f"rclk clk_source CLK {CLOCK_SOURCE_OHMS}\n")
+    lines.append(f"* {len(cycles)} cycles, first CLK rise at {FIRST_EDGE_NS:g} ns, end at {end_ns(cycles):g} ns\n")
+    return "".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("pattern", type=Path)
+    parser.add_argument("output", type=Path)
+    args = parser.parse_args(argv)
+    cycles = load(args.pattern)
+    expected_reads(cycles)
+    args.output.write_text(stimulus(cycles, args.pattern.stem))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
