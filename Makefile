@@ -2,6 +2,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+# Each whole-macro run holds about 3.6 GB, so five at a time fit the machine.
+JOBS ?= 5
 
 .PHONY: sim check test signoff stimulus tables tables-check bench clean
 
@@ -16,7 +18,7 @@ test:
 
 signoff:
 	cat signoff/pending
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS); done
 
 # one bench at one corner: make bench BENCH=read_margin CORNER=ss
 bench:

@@ -4,6 +4,9 @@
 .include $ROOT/cells/control.spice
 .include $ROOT/cells/sram16x16.spice
 .include $ROOT/benches/harness/macro.inc
+* SUPPLY RAMP
+vsupply supply 0 pwl(0 0 50n {vdd})
+vuser user_vdd 0 pwl(0 0 50n {vdd})
 .include $ROOT/benches/stimulus/checkerboard.inc
 
 .save v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(DOUT4) v(DOUT5) v(DOUT6) v(DOUT7) v(DOUT8) v(DOUT9) v(DOUT10) v(DOUT11) v(DOUT12) v(DOUT13) v(DOUT14) v(DOUT15)

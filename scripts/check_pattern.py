@@ -46,9 +46,9 @@ def level(time, value, at, vdd):
     return None
 
 
-def evaluate(time, vectors, cycles, vdd):
+def evaluate(time, vectors, cycles, vdd, initial=None):
     """Bit errors and the worst access over every read, with the cycle and bit where it lies."""
-    reads = dict(pattern.expected_reads(cycles))
+    reads = dict(pattern.expected_reads(cycles, initial))
     if not reads:
         raise MeasurementError("the pattern has no read")
     if time[-1] < pattern.end_ns(cycles) * 1e-9 - SAMPLE_BEFORE_EDGE_NS * 1e-9:
@@ -121,7 +121,7 @@ def main(argv=None):
     data = args.data or Path(os.environ["SIGNOFF_DIR"]) / "pattern.dat"
     cycles = pattern.load(args.pattern)
     time, vectors = read_wrdata(data, vector_names(args.interlock))
-    errors, worst = evaluate(time, vectors, cycles, vdd)
+    errors, worst = evaluate(time, vectors, cycles, vdd, pattern.load_state(args.pattern))
     print(f"bit_errors = {errors}")
     if worst is None:
         raise MeasurementError("no read changed DOUT, so no access time can be measured")

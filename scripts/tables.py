@@ -47,19 +47,22 @@ HD_CELLS = {
     "nand2_1": ("A", {"B": 1}),
     "nand2_2": ("A", {"B": 1}),
     "nand3_1": ("A", {"B": 1, "C": 1}),
+    "nand3_2": ("A", {"B": 1, "C": 1}),
     "nand4_1": ("A", {"B": 1, "C": 1, "D": 1}),
     "nor2_1": ("A", {"B": 0}),
+    "nor2b_1": ("A", {"B_N": 1}),
     "nor3_1": ("A", {"B": 0, "C": 0}),
     "nor4_1": ("A", {"B": 0, "C": 0, "D": 0}),
     "and2_1": ("A", {"B": 1}),
     "and2_2": ("A", {"B": 1}),
     "and3_1": ("A", {"B": 1, "C": 1}),
+    "and3_4": ("A", {"B": 1, "C": 1}),
     "dlxtn_1": ("D", {"GATE_N": 0}),
 }
 # custom inverters of nfet_01v8 and pfet_01v8 at L 0.15: (nMOS W, pMOS W) in um
 CUSTOM_INVERTERS = [(0.42, 0.84), (0.42, 1.26), (0.84, 1.68), (1.68, 3.36), (3.36, 6.72)]
 LOADS_FF = [2, 5, 10, 20, 50]
-SLOW_CELLS = {"nor2_1": 20, "nor3_1": 10, "nor4_1": 10}  # largest load of a cell whose series pull-up is slow
+SLOW_CELLS = {"nor2_1": 20, "nor2b_1": 20, "nor3_1": 10, "nor4_1": 10}  # largest load of a cell whose series pull-up is slow
 EDGE_PS = 100
 HALF_PERIOD_NS = 40
 

@@ -212,4 +212,33 @@ def test_committed_stimulus_is_generated_from_its_pattern():
     assert names
     for name in names:
         cycles = pattern.load(root / "patterns" / f"{name}.pat")
-        assert (root / "stimulus" / f"{name}.inc").read_text() == pattern.stimulus(cycles, name)
+        initial = pattern.load_state(root / "patterns" / f"{name}.pat")
+        assert (root / "stimulus" / f"{name}.inc").read_text() == pattern.stimulus(cycles, name, initial)
+
+
+def test_test_mode_cycle_raises_tm_with_the_macro_idle():
+    cycles = pattern.parse("write 0 0000 ffff\nidle\ntm 1\nidle\nread 0\n")
+    assert cycles[2] == pattern.Cycle("tm", test_mode=1)
+    text = pattern.stimulus(cycles, "test")
+    line = next(line for line in text.splitlines() if line.startswith("vtm "))
+    change = pattern.rising_edge_ns(2) - pattern.PERIOD_NS + pattern.HIGH_NS + pattern.INPUT_DELAY_NS
+    assert f"{change:g}n 0 {change + pattern.EDGE_NS:g}n {{vdd}}" in line
+    cen = next(line for line in text.splitlines() if line.startswith("vcen "))
+    rise = pattern.rising_edge_ns(1) - pattern.PERIOD_NS + pattern.HIGH_NS + pattern.INPUT_DELAY_NS
+    assert f"{rise:g}n 0 {rise + pattern.EDGE_NS:g}n {{vdd}}" in cen
+    with pytest.raises(pattern.PatternError):
+        pattern.parse("tm 2\n")
+
+
+def test_initial_state_feeds_the_reads_and_the_initial_conditions():
+    text = "state ffff 0000*15\nread 0\nwrite 0 0f0f 00ff\nread 0\nread 3\n"
+    cycles = pattern.parse(text)
+    initial = pattern.initial_state(text)
+    assert pattern.expected_reads(cycles, initial) == [(0, 0xFFFF), (2, 0xFF0F), (3, 0x0000)]
+    stimulus = pattern.stimulus(cycles, "test", initial)
+    assert "v(xdut.xarray.xr0c7.q)={vdd}" in stimulus and "v(xdut.xarray.xr1c7.q)=0" in stimulus
+    assert pattern.initial_state("read 0\n") is None
+    with pytest.raises(pattern.PatternError):
+        pattern.parse("read 0\nstate 0000*16\n")
+    with pytest.raises(pattern.PatternError):
+        pattern.initial_state("state 0000*15\n")

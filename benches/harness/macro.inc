@@ -1,15 +1,9 @@
 * KLU solves this size of matrix about twice as fast as the default solver.
 .option klu
 
-* SUPPLIES
-* The macro has a supply of its own, so its current is the macro's alone.
-vsupply supply 0 pwl(0 0 50n {vdd})
+* SUPPLY RESISTANCE
+* The macro has a supply of its own (vsupply in the deck), so its current is the macro's alone.
 rsupply supply VDD 0.5
-vuser user_vdd 0 pwl(0 0 50n {vdd})
-
-* TEST MODE
-vtm tm_source 0 0
-rtm tm_source TM 500
 
 * MACRO
 xdut CLK CEN WE ADDR0 ADDR1 ADDR2 ADDR3

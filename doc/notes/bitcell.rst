@@ -123,7 +123,7 @@ the write made 3 sigma fast instead, the fs write of 0 took 1.12 ns (a
 one-off run of the same deck).
 
 Half-select disturbance, array with its 16 write drivers
-(``signoff sim signoff/sram16x16.toml disturb --corner C``), as a share of VDD:
+(``signoff sim signoff/sram16x16.toml disturb_array --corner C``), as a share of VDD:
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@ Write driver edge at ss
 
 What failed
    The first output inverters (n 0.84, p 1.68) raised WBLB in 0.97 ns (10 to
-   90%) at ss in the disturb testbench, at the edge of the 1 ns aim. A plain
+   90%) at ss in the disturb_array testbench, at the edge of the 1 ns aim. A plain
    testbench with 16 write-device gates as the load had shown 0.71 ns.
 
 Cause
