@@ -75,7 +75,8 @@ fix, and the bench or run that covers it.
        the corners while the bitlines change about 3 times.
      - serious
      - SAE from a replica of the read path.
-     - read_margin with the real control.
+     - read_margin and vref benches, both on the whole macro with its real
+       control.
    * - R9
      - A write at ss or sf. Precharging WVG at CLK low while WWL is still high
        pulls the new 0 node back up.
@@ -91,4 +92,6 @@ fix, and the bench or run that covers it.
      - serious
      - The 0.8 VDD target is replaced: a 0 read in the cycle after its write
        keeps the 60 mV margin with a 3 sigma slow pull-up.
-     - write_recovery bench; written_margin_0 row.
+     - read_margin bench (written0_mv, the project's row written_margin_0),
+       which writes a 0 over a 1 with every pull-up of the word 3 sigma slow
+       and reads it in the next cycle; write_recovery bench.

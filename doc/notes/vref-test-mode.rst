@@ -23,3 +23,19 @@ Fix
    two to three devices at the same current density, so both states sit at
    one inversion level. On the same one-replica run the step was 28 to 37 mV
    at 0.75 ns and 26 to 32 mV at 1.5 ns over the five corners.
+
+What failed next
+   With the real control, on the whole macro, the same stack of 1.0/0.15
+   devices gave 41.6 mV at ff and 26.9 mV at ss, over the 40 mV limit at ff.
+
+Cause
+   1.0 um lies on the edge between two of the kit's width bins of
+   nfet_01v8. Moving only the switched device to 1.1 um brought ff down to
+   36 mV, and 1.3 um to 11 mV, far more than a 10% or 30% change of one
+   device's strength can explain.
+
+Fix
+   Every device of the stack and the bypass at 1.5/0.15, inside the 1 to
+   3 um bin. The step is 28.8 mV (ss) to 34.8 mV (tt) over the five corners in
+   the vref testbench on the whole macro, and VREF at the sense instant moved
+   down by about 50 mV (869 mV at tt).
