@@ -18,7 +18,10 @@ test:
 
 signoff:
 	cat signoff/pending
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS); done
+	set -e; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config -j $(JOBS); \
+	    $(PYTHON) scripts/bench_times.py build/signoff/$$(basename $$config .toml)/spec; \
+	done
 
 # one bench at one corner: make bench BENCH=read_margin CORNER=ss
 bench:

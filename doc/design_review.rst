@@ -15,7 +15,7 @@ fix, and the bench or run that covers it.
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - R1
      - A read at ss or sf 1.08 V 0 C. A pMOS input pair (|Vt| 0.88 to 0.93 V)
        sees inputs of 0.2 to 0.7 V and is nearly off, and transmission gates in

@@ -25,6 +25,6 @@ Fix
      At 1 ns it still took 1473 s at sf with five runs side by side.
    * The 16 off MR drains on each replica bitline, and the 12 on the SAE
      timer's dummy bitline, are one device of their summed width, junction
-     area and perimeter, which removes 250 of the macro's devices.
+     area and perimeter, which removes 251 of the macro's devices.
    * ``make check`` runs signoff with five jobs, so that five whole-macro runs
      at once stay inside the machine's memory.
