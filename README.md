@@ -89,7 +89,8 @@ one thread a run and five runs at a time, from `scripts/bench_times.py`:
 | leakage | 1 | 17 (ff) | 17 |
 | sa_offset | 40 | 1 | 31 |
 
-The whole signoff run took 1526 s of wall time on eight cores.
+The whole signoff run took 1526 s of wall time on eight cores, and `.ci/run` on a
+clean clone (tables regenerated, tests, signoff run) 1645 s, with the same figures.
 
 ## Ports
 
