@@ -43,7 +43,8 @@ let half = vdd_v / 2
 meas tran t_written when v(xdut.sae)=$&half rise=1 td=200n
 meas tran t_zero when v(xdut.sae)=$&half rise=1 td=250n
 meas tran t_one when v(xdut.sae)=$&half rise=1 td=1100n
-let sense_ns = (t_zero - 250e-9) * 1e9
+meas tran t_clock when v(clk)=$&half rise=1 td=249n
+let sense_ns = (t_zero - t_clock) * 1e9
 echo "clk_to_sae_ns = $&sense_ns"
 
 * WORST COLUMN

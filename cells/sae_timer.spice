@@ -32,7 +32,8 @@ xpk sae_b SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 xnk sae_b SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SAE DRIVER
-* 16 slice clock inputs (tail and four resets) and 12.6 fF of wire, about 200 fF
+* 16 slice clock inputs (tail, four resets and two MIM coupling capacitors) and
+* 12.6 fF of wire, about 300 fF
 xpsa SAE sae_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpsb SAE sae_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpsc SAE sae_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58

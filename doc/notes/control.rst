@@ -28,7 +28,7 @@ Read cycle
 * Precharge restarts once CLK is low and RVGR is back high.
 
 The number of discharge devices sets the SAE delay. With four, SAE comes at
-0.4 to 1.2 ns after RVG falls, when RBL and VREF are already 260 mV or more
+0.4 to 1.2 ns after RVG falls, when RBL and VREF are already 210 mV or more
 apart for either value.
 
 Write cycle
@@ -115,7 +115,8 @@ in the last 0.2 V of its gate's fall.
    * - sae_timer
      - ``DBL RVGR PCH_B SAE VDD VSS``
      - Four MR-size discharge devices, detector, set-reset keeper, output pMOS
-       30 um for about 200 fF
+       30 um, sized for about 200 fF (the slices' MIM capacitors have since
+       raised the load to about 300 fF)
    * - wordline_sense
      - ``WWL0..15 WWL_ANY VDD VSS``
      - Four NOR4 with 2 um pfet_01v8 stacks, then a NAND4
@@ -144,58 +145,58 @@ at half of VDD.
      - sf
      - fs
    * - clk_to_rvg_ns
-     - 0.78
+     - 0.79
      - 1.70
      - 0.50
      - 1.28
      - 1.27
    * - rvg_to_sae_ns
      - 0.56
-     - 1.15
-     - 0.37
-     - 0.86
-     - 0.88
+     - 1.17
+     - 0.38
+     - 0.85
+     - 0.89
    * - clk_to_sae_ns
-     - 1.34
-     - 2.85
+     - 1.35
+     - 2.87
      - 0.87
-     - 2.14
-     - 2.15
+     - 2.13
+     - 2.16
    * - sae_to_dout_ns
-     - 0.73
-     - 1.22
-     - 0.56
      - 1.13
-     - 1.11
+     - 1.82
+     - 0.79
+     - 1.71
+     - 1.61
    * - clk_to_dout_ns
-     - 2.07
-     - 4.07
-     - 1.43
-     - 3.27
-     - 3.26
+     - 2.49
+     - 4.70
+     - 1.66
+     - 3.84
+     - 3.77
    * - sae_split0_mv
-     - 500
-     - 332
-     - 402
-     - 486
-     - 263
+     - 453
+     - 295
+     - 342
+     - 448
+     - 211
    * - sae_split1_mv
-     - 377
-     - 289
-     - 465
-     - 343
-     - 261
+     - 442
+     - 342
+     - 538
+     - 383
+     - 331
    * - pch_to_rvg_ns
-     - 0.42
+     - 0.43
      - 1.17
      - 0.21
      - 0.82
-     - 0.79
+     - 0.78
    * - rwe_width_ns
      - 2.01
-     - 3.95
+     - 3.94
      - 1.37
-     - 3.07
+     - 3.02
      - 3.14
    * - clk_to_wwl_ns
      - 1.21
@@ -222,8 +223,8 @@ at half of VDD.
      - 4.99
      - 3.43
    * - addr_settle_ns
-     - 1.50
-     - 7.28
+     - 1.52
+     - 7.19
      - 0.78
      - 8.29
      - 2.02
@@ -232,13 +233,13 @@ at half of VDD.
      - 8.63
      - 0.80
      - 10.7
-     - 1.65
+     - 1.61
    * - control_idd_ua
-     - 30.4
-     - 25.6
+     - 30.5
+     - 25.7
      - 45.7
-     - 24.8
-     - 42.4
+     - 24.7
+     - 42.5
    * - decoder_idd_ua
      - 1.6
      - 1.8

@@ -30,9 +30,9 @@ Blocks
      - p 2/0.15
    * - vref_replica
      - ``VREF RVGR PCH_B TM VDD VSS``
-     - 9 fF wire, 16 dummy MR 0.42/0.15 (gate VSS, source VDD), precharge
-       p 2/0.15, diode stack of three n 1/0.15 with the lowest bypassed unless
-       TM is set, TM inverter
+     - 9 fF wire, the 16 dummy MR drains as one off n 6.72/0.15 (gate VSS,
+       source VDD), precharge p 2/0.15, diode stack of three n 1.5/0.15 with
+       the lowest bypassed unless TM is set, TM inverter
    * - sense_slice
      - ``RBL VREF SAE DOUT VDD VSS``
      - input pair n 6.72/0.15, tail n 3/0.15, latch n 3/0.2 and lvt p 2/0.35,
@@ -48,9 +48,10 @@ Test mode
 
 TM changes the replica's diode stack from two devices to three. Both states
 have the same width and length in each device, so the step is a ratio of
-lengths at one current density, and it stays between 26 and 37 mV over the
+lengths at one current density, and it stays between 26 and 34 mV over the
 five corners at the stand-in sense instants. A plain ratio of widths moved
-by 14 to 39 mV.
+by 14 to 39 mV. The width is 1.5 um, inside one model bin, after 1 um (the
+bin's edge) gave 41.6 mV at ff with the real control.
 
 Sense instant
 -------------
@@ -86,43 +87,43 @@ read pulse ended (3.7 ns after RVG0 at ss, 4.3 ns at tt, 4.5 ns at ff).
      - Restore
    * - tt
      - 1.22
-     - 450
-     - 482
-     - 417, 454
+     - 403
+     - 529
+     - 373, 497
+     - 0.26 to end
      - 0.22 to end
-     - 0.16 to end
      - 0.55
    * - ss
-     - 1.69
-     - 576
-     - 321
-     - 539, 291
+     - 1.70
+     - 530
+     - 369
+     - 498, 336
+     - 0.67 to end
      - 0.55 to end
-     - 0.43 to end
      - 1.50
    * - ff
      - 0.98
-     - 271
-     - 638
-     - 236, 610
-     - 0.12 to 4.00
-     - 0.08 to end
+     - 222
+     - 687
+     - 189, 657
+     - 0.14 to 2.40
+     - 0.12 to 4.44
      - 0.33
    * - sf
-     - 1.66
-     - 418
-     - 423
-     - 378, 396
+     - 1.67
+     - 386
+     - 455
+     - 349, 424
      - 0.29 to end
-     - 0.25 to end
+     - 0.23 to end
      - 1.48
    * - fs
-     - 1.28
-     - 491
-     - 317
-     - 446, 289
-     - 0.46 to end
-     - 0.36 to end
+     - 1.29
+     - 438
+     - 373
+     - 397, 342
+     - 0.58 to end
+     - 0.48 to end
      - 0.59
 
 All 16 DOUT were correct in both reads at every corner.
@@ -137,35 +138,35 @@ All 16 DOUT were correct in both reads at every corner.
      - TM shift, mV
      - Fall of 100 mV, ns
    * - tt
-     - 1.21
-     - 853
-     - 793
-     - 32.5
-     - 0.14
+     - 1.22
+     - 806
+     - 748
+     - 30.3
+     - 0.12
    * - ss
      - 1.67
-     - 892
-     - 829
-     - 26.4
-     - 0.40
+     - 843
+     - 784
+     - 26.0
+     - 0.34
    * - ff
      - 0.98
-     - 811
-     - 759
-     - 37.2
-     - 0.07
+     - 762
+     - 712
+     - 34.4
+     - 0.06
    * - sf
      - 1.65
-     - 774
-     - 720
-     - 28.3
-     - 0.30
+     - 742
+     - 691
+     - 26.4
+     - 0.28
    * - fs
-     - 1.27
-     - 884
-     - 836
+     - 1.28
+     - 828
+     - 783
      - 28.9
-     - 0.30
+     - 0.23
 
 .. list-table:: sense_decision, SAE to latch decision and SAE to DOUT, ns
    :header-rows: 1
@@ -201,9 +202,10 @@ All 16 DOUT were correct in both reads at every corner.
      - 0.75, 1.38
      - 0.52, 1.10
 
-VREF at the sense instant sits at 0.72 to 0.84 V before the step over the
-corners, so the 0.70 V column is below every corner's own level, and at ss
-and fs (thresholds 0.75 and 0.73 V) it is below the input threshold.
+VREF at the stand-in sense instant sits at 0.69 to 0.78 V before the step
+over the corners, so the 0.70 V column is close to the lowest corner's own
+level, and at ss and fs (thresholds 0.75 and 0.73 V) it is below the input
+threshold.
 
 The offset testbench gives a sigma of 7.18 mV over 40 samples at tt (mean
 +0.9 mV) and +1.1 mV without mismatch.
@@ -213,8 +215,9 @@ Open items
 
 * At ss a weak 0 with VREF at 0.78 V takes 0.84 ns to decide and 0.84 ns
   more to DOUT, over both 0.8 ns budgets. At VREF 0.86 V it takes 0.50 and
-  0.71 ns. VREF sits at 0.83 V before the step at the stand-in's sense
+  0.71 ns. VREF sits at 0.78 V before the step at the stand-in's sense
   instant at ss, and an earlier SAE there, where VREF is higher, shortens both.
 * The offset sigma is 7.18 mV against 7 mV in the budget (limit 10 mV).
-* The margins depend on the stand-in's sense instant. They must be taken
-  again with the control's replica timing.
+* The margins above depend on the stand-in's sense instant. The read_margin
+  and vref testbenches take them on the whole macro with the control's
+  replica timing, and their figures are in the README.
