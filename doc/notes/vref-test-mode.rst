@@ -36,7 +36,7 @@ Cause
 
 Fix
    Every device of the stack and the bypass at 1.5/0.15, inside the 1 to
-   3 um bin. The step is 28.8 mV (ss) to 34.8 mV (tt) over the five corners in
+   3 um bin. The step is 28.0 mV (ss) to 34.7 mV (tt) over the five corners in
    the vref testbench on the whole macro, and VREF at the sense instant moved
    down by about 50 mV (869 mV at tt). The price is a slower 0 at ss, where
    the 0 margin at SAE fell from 332 to 295 mV in the path testbench and SAE

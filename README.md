@@ -46,7 +46,7 @@ where the row has more than one.
 | rbl_margin_0 | at least 60 mV | 204 mV | fs | 204 to 444 mV | met |
 | rbl_margin_1 | at least 60 mV | 331 mV | fs | 331 to 541 mV | met |
 | sa_offset_sigma | at most 10 mV | 7.18 mV | tt, 40 samples | | met |
-| vref_test_shift | 20 to 40 mV | 28.8 mV | ss | 28.8 to 34.8 mV | met |
+| vref_test_shift | 20 to 40 mV | 28.0 mV | ss | 28.0 to 34.7 mV | met |
 | disturb_column | at most 0.35 VDD | 0.034 VDD | fs | 0.018 to 0.034 VDD | met |
 | disturb_row | at most 0.35 VDD | 0.0007 VDD | ff | 0.0003 to 0.0007 VDD | met |
 | supply_current | at most 150 uA | 67.7 uA | tt | | met |
@@ -67,7 +67,7 @@ Other figures of the same run, schematic:
 |---|---|---|---|---|---|
 | checkerboard, access time, ns | 2.52 | 4.91 | 1.71 | 4.13 | 3.72 |
 | checkerboard, least time from WWL falling to precharge, ns | 2.22 | 4.19 | 1.59 | 4.16 | 3.06 |
-| read_margin, CLK to SAE, ns | 1.45 | 2.97 | 0.96 | 2.23 | 2.24 |
+| read_margin, CLK to SAE, ns | 1.35 | 2.87 | 0.87 | 2.13 | 2.14 |
 | vref, VREF at the sense instant, mV | 869 | 859 | 869 | 792 | 859 |
 | vref, VREF 100 mV fall after RVGR, ns | 0.17 | 0.49 | 0.10 | 0.36 | 0.37 |
 
@@ -81,16 +81,17 @@ one thread a run and five runs at a time, from `scripts/bench_times.py`:
 
 | Bench | Runs | Longest run, s | All runs, s |
 |---|---|---|---|
-| checkerboard | 5 | 1164 (sf) | 5368 |
-| alternating | 1 | 234 (tt) | 234 |
-| read_margin | 5 | 217 (tt) | 1046 |
-| disturb | 5 | 90 (tt) | 432 |
-| vref | 5 | 70 (sf) | 342 |
-| leakage | 1 | 17 (ff) | 17 |
+| checkerboard | 5 | 1168 (sf) | 5410 |
+| alternating | 1 | 230 (tt) | 230 |
+| read_margin | 5 | 215 (tt) | 1015 |
+| disturb | 5 | 86 (tt) | 414 |
+| vref | 5 | 74 (sf) | 358 |
+| leakage | 1 | 18 (ff) | 18 |
 | sa_offset | 40 | 1 | 31 |
 
-The whole signoff run took 1526 s of wall time on eight cores, and `.ci/run` on a
-clean clone (tables regenerated, tests, signoff run) 1645 s, with the same figures.
+The whole signoff run took 1523 s of wall time on eight cores. `.ci/run` on a
+clean clone (tables regenerated, tests, signoff run) of the revision before
+took 1645 s.
 
 ## Ports
 
