@@ -196,6 +196,100 @@ cpch_b PCH_B 0 190f ; 16 rows of 70 um and two 70 um lines along the slices
 csae SAE 0 12.6f ; 84 um
 cwde WDE 0 11f ; 74 um
 cvref VREF 0 10f ; 64 um
+cclk CLK 0 3f ; 20 um from the pin to control
+ccen CEN 0 3f ; 20 um from the pin to its latch
+cwe WE 0 3f ; 20 um from the pin to its latch
+caddr0 ADDR0 0 3f ; 20 um from the pin to its latch
+caddr1 ADDR1 0 3f ; 20 um from the pin to its latch
+caddr2 ADDR2 0 3f ; 20 um from the pin to its latch
+caddr3 ADDR3 0 3f ; 20 um from the pin to its latch
+cdin0 DIN0 0 3f ; 20 um from the pin to its latch
+cdin1 DIN1 0 3f ; 20 um from the pin to its latch
+cdin2 DIN2 0 3f ; 20 um from the pin to its latch
+cdin3 DIN3 0 3f ; 20 um from the pin to its latch
+cdin4 DIN4 0 3f ; 20 um from the pin to its latch
+cdin5 DIN5 0 3f ; 20 um from the pin to its latch
+cdin6 DIN6 0 3f ; 20 um from the pin to its latch
+cdin7 DIN7 0 3f ; 20 um from the pin to its latch
+cdin8 DIN8 0 3f ; 20 um from the pin to its latch
+cdin9 DIN9 0 3f ; 20 um from the pin to its latch
+cdin10 DIN10 0 3f ; 20 um from the pin to its latch
+cdin11 DIN11 0 3f ; 20 um from the pin to its latch
+cdin12 DIN12 0 3f ; 20 um from the pin to its latch
+cdin13 DIN13 0 3f ; 20 um from the pin to its latch
+cdin14 DIN14 0 3f ; 20 um from the pin to its latch
+cdin15 DIN15 0 3f ; 20 um from the pin to its latch
+cwmask0 WMASK0 0 3f ; 20 um from the pin to its latch
+cwmask1 WMASK1 0 3f ; 20 um from the pin to its latch
+cwmask2 WMASK2 0 3f ; 20 um from the pin to its latch
+cwmask3 WMASK3 0 3f ; 20 um from the pin to its latch
+cwmask4 WMASK4 0 3f ; 20 um from the pin to its latch
+cwmask5 WMASK5 0 3f ; 20 um from the pin to its latch
+cwmask6 WMASK6 0 3f ; 20 um from the pin to its latch
+cwmask7 WMASK7 0 3f ; 20 um from the pin to its latch
+cwmask8 WMASK8 0 3f ; 20 um from the pin to its latch
+cwmask9 WMASK9 0 3f ; 20 um from the pin to its latch
+cwmask10 WMASK10 0 3f ; 20 um from the pin to its latch
+cwmask11 WMASK11 0 3f ; 20 um from the pin to its latch
+cwmask12 WMASK12 0 3f ; 20 um from the pin to its latch
+cwmask13 WMASK13 0 3f ; 20 um from the pin to its latch
+cwmask14 WMASK14 0 3f ; 20 um from the pin to its latch
+cwmask15 WMASK15 0 3f ; 20 um from the pin to its latch
+ctm TM 0 10.5f ; 70 um from the pin across the replicas
+crwe RWE 0 10.5f ; 70 um from control along the read gates
+cwwe WWE 0 9.6f ; 64 um from control along the write gates
+ca0 A0 0 3f ; 20 um from control to the predecoders
+ca1 A1 0 3f ; 20 um from control to the predecoders
+ca2 A2 0 3f ; 20 um from control to the predecoders
+ca3 A3 0 3f ; 20 um from control to the predecoders
+cdata0 DATA0 0 0.6f ; 4 um from control to column 0
+cdata1 DATA1 0 1.2f ; 8 um from control to column 1
+cdata2 DATA2 0 1.8f ; 12 um from control to column 2
+cdata3 DATA3 0 2.4f ; 16 um from control to column 3
+cdata4 DATA4 0 3f ; 20 um from control to column 4
+cdata5 DATA5 0 3.6f ; 24 um from control to column 5
+cdata6 DATA6 0 4.2f ; 28 um from control to column 6
+cdata7 DATA7 0 4.8f ; 32 um from control to column 7
+cdata8 DATA8 0 5.4f ; 36 um from control to column 8
+cdata9 DATA9 0 6f ; 40 um from control to column 9
+cdata10 DATA10 0 6.6f ; 44 um from control to column 10
+cdata11 DATA11 0 7.2f ; 48 um from control to column 11
+cdata12 DATA12 0 7.8f ; 52 um from control to column 12
+cdata13 DATA13 0 8.4f ; 56 um from control to column 13
+cdata14 DATA14 0 9f ; 60 um from control to column 14
+cdata15 DATA15 0 9.6f ; 64 um from control to column 15
+cmask0 MASK0 0 0.6f ; 4 um from control to column 0
+cmask1 MASK1 0 1.2f ; 8 um from control to column 1
+cmask2 MASK2 0 1.8f ; 12 um from control to column 2
+cmask3 MASK3 0 2.4f ; 16 um from control to column 3
+cmask4 MASK4 0 3f ; 20 um from control to column 4
+cmask5 MASK5 0 3.6f ; 24 um from control to column 5
+cmask6 MASK6 0 4.2f ; 28 um from control to column 6
+cmask7 MASK7 0 4.8f ; 32 um from control to column 7
+cmask8 MASK8 0 5.4f ; 36 um from control to column 8
+cmask9 MASK9 0 6f ; 40 um from control to column 9
+cmask10 MASK10 0 6.6f ; 44 um from control to column 10
+cmask11 MASK11 0 7.2f ; 48 um from control to column 11
+cmask12 MASK12 0 7.8f ; 52 um from control to column 12
+cmask13 MASK13 0 8.4f ; 56 um from control to column 13
+cmask14 MASK14 0 9f ; 60 um from control to column 14
+cmask15 MASK15 0 9.6f ; 64 um from control to column 15
+cwwl_sense0 WWL0 0 1.5f ; 10 um from the decoder down to the word-line sense
+cwwl_sense1 WWL1 0 1.95f ; 13 um from the decoder down to the word-line sense
+cwwl_sense2 WWL2 0 2.4f ; 16 um from the decoder down to the word-line sense
+cwwl_sense3 WWL3 0 2.85f ; 19 um from the decoder down to the word-line sense
+cwwl_sense4 WWL4 0 3.3f ; 22 um from the decoder down to the word-line sense
+cwwl_sense5 WWL5 0 3.75f ; 25 um from the decoder down to the word-line sense
+cwwl_sense6 WWL6 0 4.2f ; 28 um from the decoder down to the word-line sense
+cwwl_sense7 WWL7 0 4.65f ; 31 um from the decoder down to the word-line sense
+cwwl_sense8 WWL8 0 5.1f ; 34 um from the decoder down to the word-line sense
+cwwl_sense9 WWL9 0 5.55f ; 37 um from the decoder down to the word-line sense
+cwwl_sense10 WWL10 0 6f ; 40 um from the decoder down to the word-line sense
+cwwl_sense11 WWL11 0 6.45f ; 43 um from the decoder down to the word-line sense
+cwwl_sense12 WWL12 0 6.9f ; 46 um from the decoder down to the word-line sense
+cwwl_sense13 WWL13 0 7.35f ; 49 um from the decoder down to the word-line sense
+cwwl_sense14 WWL14 0 7.8f ; 52 um from the decoder down to the word-line sense
+cwwl_sense15 WWL15 0 8.25f ; 55 um from the decoder down to the word-line sense
 
 * OUTPUT LOADS
 * 30 um to the edge, 20 fF of routing and a buf_2

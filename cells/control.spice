@@ -8,55 +8,66 @@
 + RWE WWE WDE SAE PCH_B RVGR VDD VSS
 
 * CLOCK
+* CLK_BUF runs only to write_pulse, about 20 um
 xclock CLK clock VDD VSS clock_buffer
+cclock clock VSS 3f ; 20 um
+
+* LATCH ENABLE
+* The latches open only once CLK is low and precharge has started, so the next
+* cycle's inputs reach the decoder and the write drivers only after every write
+* line has fallen and the read pulse has ended. In an idle cycle PCH_B stays low
+* and CLK alone opens them, never while CLK is high.
+xlatch_clock CLK PCH_B en en_b VDD VSS latch_clock
+cenable en VSS 15f ; 100 um along the latches
+cenable_b en_b VSS 15f ; 100 um along the latches
 
 * INPUT LATCHES
-* Transparent while CLK is low, so decoding is done before the rising edge.
-xlatch_cen CEN clock VSS VSS VDD VDD cen_latched sky130_fd_sc_hd__dlxtn_1
-xlatch_we WE clock VSS VSS VDD VDD we_latched sky130_fd_sc_hd__dlxtn_1
-xlatch_addr0 ADDR0 clock VSS VSS VDD VDD A0 sky130_fd_sc_hd__dlxtn_1
-xlatch_addr1 ADDR1 clock VSS VSS VDD VDD A1 sky130_fd_sc_hd__dlxtn_1
-xlatch_addr2 ADDR2 clock VSS VSS VDD VDD A2 sky130_fd_sc_hd__dlxtn_1
-xlatch_addr3 ADDR3 clock VSS VSS VDD VDD A3 sky130_fd_sc_hd__dlxtn_1
-xlatch_din0 DIN0 clock VSS VSS VDD VDD DATA0 sky130_fd_sc_hd__dlxtn_1
-xlatch_din1 DIN1 clock VSS VSS VDD VDD DATA1 sky130_fd_sc_hd__dlxtn_1
-xlatch_din2 DIN2 clock VSS VSS VDD VDD DATA2 sky130_fd_sc_hd__dlxtn_1
-xlatch_din3 DIN3 clock VSS VSS VDD VDD DATA3 sky130_fd_sc_hd__dlxtn_1
-xlatch_din4 DIN4 clock VSS VSS VDD VDD DATA4 sky130_fd_sc_hd__dlxtn_1
-xlatch_din5 DIN5 clock VSS VSS VDD VDD DATA5 sky130_fd_sc_hd__dlxtn_1
-xlatch_din6 DIN6 clock VSS VSS VDD VDD DATA6 sky130_fd_sc_hd__dlxtn_1
-xlatch_din7 DIN7 clock VSS VSS VDD VDD DATA7 sky130_fd_sc_hd__dlxtn_1
-xlatch_din8 DIN8 clock VSS VSS VDD VDD DATA8 sky130_fd_sc_hd__dlxtn_1
-xlatch_din9 DIN9 clock VSS VSS VDD VDD DATA9 sky130_fd_sc_hd__dlxtn_1
-xlatch_din10 DIN10 clock VSS VSS VDD VDD DATA10 sky130_fd_sc_hd__dlxtn_1
-xlatch_din11 DIN11 clock VSS VSS VDD VDD DATA11 sky130_fd_sc_hd__dlxtn_1
-xlatch_din12 DIN12 clock VSS VSS VDD VDD DATA12 sky130_fd_sc_hd__dlxtn_1
-xlatch_din13 DIN13 clock VSS VSS VDD VDD DATA13 sky130_fd_sc_hd__dlxtn_1
-xlatch_din14 DIN14 clock VSS VSS VDD VDD DATA14 sky130_fd_sc_hd__dlxtn_1
-xlatch_din15 DIN15 clock VSS VSS VDD VDD DATA15 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask0 WMASK0 clock VSS VSS VDD VDD MASK0 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask1 WMASK1 clock VSS VSS VDD VDD MASK1 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask2 WMASK2 clock VSS VSS VDD VDD MASK2 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask3 WMASK3 clock VSS VSS VDD VDD MASK3 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask4 WMASK4 clock VSS VSS VDD VDD MASK4 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask5 WMASK5 clock VSS VSS VDD VDD MASK5 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask6 WMASK6 clock VSS VSS VDD VDD MASK6 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask7 WMASK7 clock VSS VSS VDD VDD MASK7 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask8 WMASK8 clock VSS VSS VDD VDD MASK8 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask9 WMASK9 clock VSS VSS VDD VDD MASK9 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask10 WMASK10 clock VSS VSS VDD VDD MASK10 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask11 WMASK11 clock VSS VSS VDD VDD MASK11 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask12 WMASK12 clock VSS VSS VDD VDD MASK12 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask13 WMASK13 clock VSS VSS VDD VDD MASK13 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask14 WMASK14 clock VSS VSS VDD VDD MASK14 sky130_fd_sc_hd__dlxtn_1
-xlatch_wmask15 WMASK15 clock VSS VSS VDD VDD MASK15 sky130_fd_sc_hd__dlxtn_1
+xlatch_cen CEN en en_b cen_latched cen_inner VDD VSS input_latch
+xlatch_we WE en en_b we_latched we_inner VDD VSS input_latch
+xlatch_addr0 ADDR0 en en_b A0 addr0_inner VDD VSS input_latch
+xlatch_addr1 ADDR1 en en_b A1 addr1_inner VDD VSS input_latch
+xlatch_addr2 ADDR2 en en_b A2 addr2_inner VDD VSS input_latch
+xlatch_addr3 ADDR3 en en_b A3 addr3_inner VDD VSS input_latch
+xlatch_din0 DIN0 en en_b DATA0 din0_inner VDD VSS input_latch
+xlatch_din1 DIN1 en en_b DATA1 din1_inner VDD VSS input_latch
+xlatch_din2 DIN2 en en_b DATA2 din2_inner VDD VSS input_latch
+xlatch_din3 DIN3 en en_b DATA3 din3_inner VDD VSS input_latch
+xlatch_din4 DIN4 en en_b DATA4 din4_inner VDD VSS input_latch
+xlatch_din5 DIN5 en en_b DATA5 din5_inner VDD VSS input_latch
+xlatch_din6 DIN6 en en_b DATA6 din6_inner VDD VSS input_latch
+xlatch_din7 DIN7 en en_b DATA7 din7_inner VDD VSS input_latch
+xlatch_din8 DIN8 en en_b DATA8 din8_inner VDD VSS input_latch
+xlatch_din9 DIN9 en en_b DATA9 din9_inner VDD VSS input_latch
+xlatch_din10 DIN10 en en_b DATA10 din10_inner VDD VSS input_latch
+xlatch_din11 DIN11 en en_b DATA11 din11_inner VDD VSS input_latch
+xlatch_din12 DIN12 en en_b DATA12 din12_inner VDD VSS input_latch
+xlatch_din13 DIN13 en en_b DATA13 din13_inner VDD VSS input_latch
+xlatch_din14 DIN14 en en_b DATA14 din14_inner VDD VSS input_latch
+xlatch_din15 DIN15 en en_b DATA15 din15_inner VDD VSS input_latch
+xlatch_wmask0 WMASK0 en en_b MASK0 wmask0_inner VDD VSS input_latch
+xlatch_wmask1 WMASK1 en en_b MASK1 wmask1_inner VDD VSS input_latch
+xlatch_wmask2 WMASK2 en en_b MASK2 wmask2_inner VDD VSS input_latch
+xlatch_wmask3 WMASK3 en en_b MASK3 wmask3_inner VDD VSS input_latch
+xlatch_wmask4 WMASK4 en en_b MASK4 wmask4_inner VDD VSS input_latch
+xlatch_wmask5 WMASK5 en en_b MASK5 wmask5_inner VDD VSS input_latch
+xlatch_wmask6 WMASK6 en en_b MASK6 wmask6_inner VDD VSS input_latch
+xlatch_wmask7 WMASK7 en en_b MASK7 wmask7_inner VDD VSS input_latch
+xlatch_wmask8 WMASK8 en en_b MASK8 wmask8_inner VDD VSS input_latch
+xlatch_wmask9 WMASK9 en en_b MASK9 wmask9_inner VDD VSS input_latch
+xlatch_wmask10 WMASK10 en en_b MASK10 wmask10_inner VDD VSS input_latch
+xlatch_wmask11 WMASK11 en en_b MASK11 wmask11_inner VDD VSS input_latch
+xlatch_wmask12 WMASK12 en en_b MASK12 wmask12_inner VDD VSS input_latch
+xlatch_wmask13 WMASK13 en en_b MASK13 wmask13_inner VDD VSS input_latch
+xlatch_wmask14 WMASK14 en en_b MASK14 wmask14_inner VDD VSS input_latch
+xlatch_wmask15 WMASK15 en en_b MASK15 wmask15_inner VDD VSS input_latch
 
 * CYCLE DECODE
-xactive cen_latched VSS VSS VDD VDD active sky130_fd_sc_hd__inv_1
-xwrite_cycle cen_latched we_latched VSS VSS VDD VDD write sky130_fd_sc_hd__nor2b_1
-* SAE drops the arm, which ends the read pulse and keeps it ended until the
-* next precharge resets SAE.
-xarm SAE we_latched cen_latched VSS VSS VDD VDD arm sky130_fd_sc_hd__nor3_1
+xcycle cen_latched we_latched we_inner SAE active write arm VDD VSS cycle_decode
+ccen_latched cen_latched VSS 1.5f ; 10 um
+cwe_latched we_latched VSS 1.5f ; 10 um
+cactive active VSS 3f ; 20 um to pch_driver
+cwrite write VSS 3f ; 20 um to write_pulse
+carm arm VSS 3f ; 20 um to rwe_driver
 
 * READ PULSE
 xrwe CLK arm RWE VDD VSS rwe_driver
@@ -78,6 +89,7 @@ xtimer dummy_bitline RVGR PCH_B SAE VDD VSS sae_timer
 * WORD LINE SENSE
 * The write lines themselves, ORed, gate WDE and hold off precharge.
 xwordline_sense WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 wwl_any VDD VSS wordline_sense
+cwwl_any wwl_any VSS 3f ; 20 um to write_pulse and pch_driver
 
 * WRITE PULSES
 xwrite_pulse clock write wwl_any WDE WWE VDD VSS write_pulse

@@ -8,6 +8,10 @@ xinv0 A0 VSS VSS VDD VDD a0_b sky130_fd_sc_hd__inv_1
 xinv1 A1 VSS VSS VDD VDD a1_b sky130_fd_sc_hd__inv_1
 xinv2 A2 VSS VSS VDD VDD a2_b sky130_fd_sc_hd__inv_1
 xinv3 A3 VSS VSS VDD VDD a3_b sky130_fd_sc_hd__inv_1
+ca0_b a0_b VSS 1.5f ; 10 um to the predecoders
+ca1_b a1_b VSS 1.5f ; 10 um to the predecoders
+ca2_b a2_b VSS 1.5f ; 10 um to the predecoders
+ca3_b a3_b VSS 1.5f ; 10 um to the predecoders
 
 * PREDECODERS
 * and2_2 because each line fans out to eight final gates and about 48 um
