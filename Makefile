@@ -5,7 +5,7 @@ CORNER ?= tt
 # Each whole-macro run holds about 3.6 GB, so five at a time fit the machine.
 JOBS ?= 5
 
-.PHONY: sim check test signoff stimulus tables tables-check bench clean
+.PHONY: sim check test signoff stimulus tables tables-check bench setup-hold clean
 
 # whole macro at tt on its default pattern
 sim:
@@ -26,6 +26,18 @@ signoff:
 # one bench at one corner: make bench BENCH=read_margin CORNER=ss
 bench:
 	$(SIGNOFF) sim signoff/sram16x16.toml $(BENCH) --corner $(CORNER)
+
+# setup and hold of every input class on the whole macro, outside CI:
+# make setup-hold CORNERS="ss sf" PASSES=1
+CORNERS ?= tt ss ff sf fs
+PASSES ?= 2
+setup-hold:
+	mkdir -p build
+	set -e; for corner in $(CORNERS); do \
+	    SETUP_HOLD_PASSES=$(PASSES) $(SIGNOFF) sim signoff/sram16x16.toml setup_hold --corner $$corner \
+	        > build/setup_hold_$$corner.txt; \
+	    cat build/setup_hold_$$corner.txt; \
+	done
 
 PATTERNS := $(wildcard benches/patterns/*.pat)
 

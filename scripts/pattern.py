@@ -19,10 +19,19 @@ PERIOD_NS = 50.0        # 20 MHz
 HIGH_NS = 25.0          # CLK high for the first half of a cycle
 RAMP_NS = 50.0          # supply ramp from 0 to VDD
 FIRST_EDGE_NS = 150.0   # first CLK rising edge
-INPUT_DELAY_NS = 2.0    # inputs change this long after CLK falls
+TM_DELAY_NS = 2.0       # TM changes this long after CLK falls in its idle cycle
 EDGE_NS = 0.2           # 0-100% edge of every pin source
 SOURCE_OHMS = 500       # source impedance of every input pin
 CLOCK_SOURCE_OHMS = 100
+
+# INPUT TIMING
+# Setup and hold of each input class as the port table states them, from the
+# CLK crossing to the pin's crossing. Every pin holds its cycle's value only
+# inside that window and is driven to the complement outside it.
+SETUP_NS = {"CEN": 2.0, "WE": 2.0, "ADDR": 5.0, "DIN": 1.0, "WMASK": 1.0}
+HOLD_NS = {"CEN": 0.3, "WE": 0.3, "ADDR": 0.3, "DIN": 0.3, "WMASK": 0.3}
+IDLE_LEVELS = {"CEN": 1}  # power-up level of a pin, 0 unless given
+POWER_UP_HOLD_NS = 2.0    # the idle cycle before the first one holds its levels this long
 
 
 class PatternError(ValueError):
@@ -131,7 +140,15 @@ def end_ns(cycles):
 
 # STIMULUS
 
-def _levels(cycles):
+def pin_class(pin):
+    """Input class of a pin (CEN, WE, ADDR, DIN, WMASK or TM)."""
+    name = pin.rstrip("0123456789")
+    if name not in SETUP_NS and name != "TM":
+        raise PatternError(f"{pin} is no input pin")
+    return name
+
+
+def input_levels(cycles):
     """Logic level of every input pin in every cycle."""
     pins = {"CEN": [], "WE": [], "TM": []}
     for bit in range(ADDRESS_BITS):
@@ -159,22 +176,105 @@ def _levels(cycles):
     return pins
 
 
-def _pwl(levels, start_level):
-    """PWL points: the pin ramps with the supply at its idle level, then moves before each cycle."""
-    level = "{vdd}"
-    points = [("0", "0")]
-    previous = start_level
-    points.append((f"{RAMP_NS:g}n", level if previous else "0"))
-    for index, value in enumerate(levels):
-        if value == previous:
-            continue
-        change = rising_edge_ns(index) - PERIOD_NS + HIGH_NS + INPUT_DELAY_NS
-        if change <= RAMP_NS:
-            raise PatternError("first cycle changes an input during the supply ramp")
-        points.append((f"{change:g}n", level if previous else "0"))
-        points.append((f"{change + EDGE_NS:g}n", level if value else "0"))
+def windowed_levels(levels, windows, start_level):
+    """Level changes of a pin that holds each cycle's value only inside its window.
+
+    windows[k] is (setup, hold) of cycle k in ns. The pin holds the cycle's value
+    from setup before the edge to hold after it, then the complement of that
+    value, then, from halfway to the next window, the complement of the next
+    value. Before the first window it holds start_level as the power-up cycle's
+    value. Returns (time of the 50% crossing, level) pairs, the first at 0."""
+    if len(levels) != len(windows):
+        raise PatternError("one window is needed for each cycle")
+    edges = [rising_edge_ns(index) + EDGE_NS / 2 for index in range(-1, len(levels))]
+    values = [start_level] + list(levels)
+    spans = [(0.0, POWER_UP_HOLD_NS)] + list(windows)
+    changes = [(0.0, start_level)]
+
+    def move(at, level):
+        if level == changes[-1][1]:
+            return
+        if at < changes[-1][0] + EDGE_NS:
+            raise PatternError(f"pin changes at {at:g} ns, too close to its change at {changes[-1][0]:g} ns")
+        changes.append((at, level))
+
+    for index in range(len(values)):
+        edge, value = edges[index], values[index]
+        setup, hold = spans[index]
+        if index > 0:
+            if setup + hold < EDGE_NS:
+                raise PatternError(f"cycle {index - 1}: window of {setup + hold:g} ns is shorter than an edge")
+            move(edge - setup, value)
+        if index + 1 == len(values):
+            move(edge + hold, 1 - value)
+            break
+        opens = edges[index + 1] - spans[index + 1][0]
+        closes = edge + hold
+        if opens - closes < 2 * EDGE_NS:
+            raise PatternError(f"cycle {index}: windows of {setup:g} and {hold:g} ns leave no junk time")
+        move(closes, 1 - value)
+        move((closes + opens) / 2, 1 - values[index + 1])
+    return changes
+
+
+def _pwl(changes):
+    """PWL points from level changes, each ramp centred on its crossing, rising with the supply."""
+    level = lambda value: "{vdd}" if value else "0"
+    points = [("0", "0"), (f"{RAMP_NS:g}n", level(changes[0][1]))]
+    previous = changes[0][1]
+    for at, value in changes[1:]:
+        start = at - EDGE_NS / 2
+        if start <= RAMP_NS:
+            raise PatternError("an input changes during the supply ramp")
+        points.append((f"{round(start, 4):g}n", level(previous)))
+        points.append((f"{round(start + EDGE_NS, 4):g}n", level(value)))
         previous = value
     return points
+
+
+def _test_mode_changes(levels):
+    """TM is static and changes only in its own idle cycle, after CLK falls."""
+    changes = [(0.0, 0)]
+    for index, value in enumerate(levels):
+        if value != changes[-1][1]:
+            changes.append((rising_edge_ns(index) - PERIOD_NS + HIGH_NS + TM_DELAY_NS + EDGE_NS / 2, value))
+    return changes
+
+
+def stated_windows(cycles, pin):
+    """The port table's setup and hold of a pin, for every cycle."""
+    kind = pin_class(pin)
+    return [(SETUP_NS[kind], HOLD_NS[kind])] * len(cycles)
+
+
+def pin_sources(changes_by_pin):
+    """ngspice pin sources from each pin's level changes, and the clock."""
+    lines = []
+    for pin, changes in changes_by_pin.items():
+        body = " ".join(f"{t} {v}" for t, v in _pwl(changes))
+        lines.append(f"v{pin.lower()} {pin.lower()}_source 0 pwl({body})\n")
+        lines.append(f"r{pin.lower()} {pin.lower()}_source {pin} {SOURCE_OHMS}\n")
+    first = FIRST_EDGE_NS - PERIOD_NS
+    lines.append(f"vclk clk_source 0 pulse(0 {{vdd}} {first:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
+                 f"{HIGH_NS - EDGE_NS:g}n {PERIOD_NS:g}n)\n")
+    lines.append(f"rclk clk_source CLK {CLOCK_SOURCE_OHMS}\n")
+    return lines
+
+
+def level_changes(levels, windows=None):
+    """Level changes of every pin: TM as set in its idle cycle, the others inside their windows.
+
+    windows maps a pin to its (setup, hold) in every cycle, in place of the
+    stated figures."""
+    windows = windows or {}
+    changes = {}
+    for pin, values in levels.items():
+        if pin == "TM":
+            changes[pin] = _test_mode_changes(values)
+        else:
+            timing = windows.get(pin) or stated_windows(values, pin)
+            changes[pin] = windowed_levels(values, timing, IDLE_LEVELS.get(pin, 0))
+    return changes
 
 
 def stimulus(cycles, title, initial=None):
@@ -182,16 +282,7 @@ def stimulus(cycles, title, initial=None):
     lines = [f"* {title}: generated by scripts/pattern.py, do not edit\n"]
     if initial:
         lines.append(initial_conditions(initial, "xdut.xarray"))
-    idle = {"CEN": 1}
-    for pin, levels in _levels(cycles).items():
-        points = _pwl(levels, idle.get(pin, 0))
-        body = " ".join(f"{t} {v}" for t, v in points)
-        lines.append(f"v{pin.lower()} {pin.lower()}_source 0 pwl({body})\n")
-        lines.append(f"r{pin.lower()} {pin.lower()}_source {pin} {SOURCE_OHMS}\n")
-    first = FIRST_EDGE_NS - PERIOD_NS
-    lines.append(f"vclk clk_source 0 pulse(0 {{vdd}} {first:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
-                 f"{HIGH_NS - EDGE_NS:g}n {PERIOD_NS:g}n)\n")
-    lines.append(f"rclk clk_source CLK {CLOCK_SOURCE_OHMS}\n")
+    lines += pin_sources(level_changes(input_levels(cycles)))
     lines.append(f"* {len(cycles)} cycles, first CLK rise at {FIRST_EDGE_NS:g} ns, end at {end_ns(cycles):g} ns\n")
     return "".join(lines)
 

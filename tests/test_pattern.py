@@ -101,19 +101,80 @@ def test_garbled_patterns_are_refused():
             pattern.parse(text)
 
 
-def test_stimulus_moves_each_pin_before_its_cycle():
+def _crossings(line):
+    """(time in ns, level) of every ramp in a PWL source line, taken at its middle."""
+    body = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    points = [(float(body[i].rstrip("n")), body[i + 1]) for i in range(0, len(body), 2)]
+    changes = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 != v1 and t0 > 0:
+            assert t1 - t0 == pytest.approx(pattern.EDGE_NS)
+            changes.append((round((t0 + t1) / 2, 4), 1 if v1 == "{vdd}" else 0))
+    return changes
+
+
+def _sources(text):
+    return {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
+
+
+def test_each_pin_holds_its_value_only_inside_its_window():
     cycles = pattern.parse(TEXT)
-    text = pattern.stimulus(cycles, "test")
-    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
-    # WE rises for cycle 1 (a write) 2 ns after CLK falls in cycle 0
-    change = pattern.rising_edge_ns(1) - pattern.PERIOD_NS + pattern.HIGH_NS + pattern.INPUT_DELAY_NS
-    assert f"{change:g}n 0 {change + pattern.EDGE_NS:g}n {{vdd}}" in lines["vwe"]
-    # CEN starts high through the supply ramp and falls for cycle 1
+    lines = _sources(pattern.stimulus(cycles, "test"))
+    levels = pattern.input_levels(cycles)
+    for pin in ("CEN", "WE", "ADDR0", "DIN0", "WMASK8"):
+        kind = pattern.pin_class(pin)
+        changes = _crossings(lines[f"v{pin.lower()}"])
+        for index, value in enumerate(levels[pin]):
+            clock = pattern.rising_edge_ns(index) + pattern.EDGE_NS / 2
+            opens = clock - pattern.SETUP_NS[kind]
+            closes = clock + pattern.HOLD_NS[kind]
+            # exactly one change at each end of the window, none inside it
+            assert (round(opens, 4), value) in changes
+            assert (round(closes, 4), 1 - value) in changes
+            assert not [t for t, _ in changes if opens + 1e-6 < t < closes - 1e-6]
+
+
+def test_window_edges_follow_the_stated_figures_in_both_orders():
+    cycles = pattern.parse("write 0 ffff ffff\nread 0\n")
+    for setup, hold in ((3.0, 0.2), (1.0, -0.1)):
+        windows = {"WE": [(setup, hold)] * 2}
+        changes = pattern.level_changes(pattern.input_levels(cycles), windows)["WE"]
+        clock = pattern.rising_edge_ns(0) + pattern.EDGE_NS / 2
+        assert (clock - setup, 1) in changes
+        assert (clock + hold, 0) in changes
+        clock = pattern.rising_edge_ns(1) + pattern.EDGE_NS / 2
+        assert (clock - setup, 0) in changes
+        assert (clock + hold, 1) in changes
+
+
+def test_junk_takes_the_next_value_complement_halfway():
+    # WE is 1 in cycle 0 and 0 in cycle 1: after cycle 0's hold it goes to 0,
+    # then to 1 (the complement of cycle 1) halfway to cycle 1's window
+    cycles = pattern.parse("write 0 ffff ffff\nread 0\n")
+    changes = pattern.level_changes(pattern.input_levels(cycles))["WE"]
+    closes = pattern.rising_edge_ns(0) + pattern.EDGE_NS / 2 + pattern.HOLD_NS["WE"]
+    opens = pattern.rising_edge_ns(1) + pattern.EDGE_NS / 2 - pattern.SETUP_NS["WE"]
+    assert (closes, 0) in changes and ((closes + opens) / 2, 1) in changes and (opens, 0) in changes
+
+
+def test_cen_starts_high_through_the_supply_ramp():
+    lines = _sources(pattern.stimulus(pattern.parse(TEXT), "test"))
     assert lines["vcen"].startswith(f"vcen cen_source 0 pwl(0 0 {pattern.RAMP_NS:g}n {{vdd}}")
-    assert f"{change:g}n {{vdd}} {change + pattern.EDGE_NS:g}n 0" in lines["vcen"]
-    # DIN0 is 1 for 0x5555 and 0 for 0xaaaa
-    assert lines["vdin0"].count("{vdd}") == 2
-    assert "rclk clk_source CLK" in text
+    first = _crossings(lines["vcen"])[0][0]
+    assert first > pattern.rising_edge_ns(-1) + pattern.POWER_UP_HOLD_NS
+    assert "rclk clk_source CLK" in pattern.stimulus(pattern.parse(TEXT), "test")
+
+
+def test_impossible_windows_are_refused():
+    cycles = pattern.parse("write 0 ffff ffff\nread 0\n")
+    levels = pattern.input_levels(cycles)
+    for window in ((30.0, 25.0), (0.05, 0.05)):
+        with pytest.raises(pattern.PatternError):
+            pattern.level_changes(levels, {"WE": [window] * 2})
+    with pytest.raises(pattern.PatternError):
+        pattern.level_changes(levels, {"WE": [(2.0, 0.3)]})
+    with pytest.raises(pattern.PatternError):
+        pattern.pin_class("CLK")
 
 
 # BIT ERRORS AND ACCESS
@@ -219,13 +280,12 @@ def test_committed_stimulus_is_generated_from_its_pattern():
 def test_test_mode_cycle_raises_tm_with_the_macro_idle():
     cycles = pattern.parse("write 0 0000 ffff\nidle\ntm 1\nidle\nread 0\n")
     assert cycles[2] == pattern.Cycle("tm", test_mode=1)
-    text = pattern.stimulus(cycles, "test")
-    line = next(line for line in text.splitlines() if line.startswith("vtm "))
-    change = pattern.rising_edge_ns(2) - pattern.PERIOD_NS + pattern.HIGH_NS + pattern.INPUT_DELAY_NS
-    assert f"{change:g}n 0 {change + pattern.EDGE_NS:g}n {{vdd}}" in line
-    cen = next(line for line in text.splitlines() if line.startswith("vcen "))
-    rise = pattern.rising_edge_ns(1) - pattern.PERIOD_NS + pattern.HIGH_NS + pattern.INPUT_DELAY_NS
-    assert f"{rise:g}n 0 {rise + pattern.EDGE_NS:g}n {{vdd}}" in cen
+    lines = _sources(pattern.stimulus(cycles, "test"))
+    change = pattern.rising_edge_ns(2) - pattern.PERIOD_NS + pattern.HIGH_NS + pattern.TM_DELAY_NS
+    assert _crossings(lines["vtm"]) == [(round(change + pattern.EDGE_NS / 2, 4), 1)]
+    # CEN is high around the edges of cycles 1 to 3
+    levels = pattern.input_levels(cycles)["CEN"]
+    assert levels == [0, 1, 1, 1, 0]
     with pytest.raises(pattern.PatternError):
         pattern.parse("tm 2\n")
 

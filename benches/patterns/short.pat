@@ -1,9 +1,12 @@
-# Eight cycles for timing a whole-macro run
+# Eight cycles for timing a whole-macro run. Every input changes at its stated
+# hold after CLK rises, so each write closes with the next word at the latches:
+# writes to neighbouring rows with inverse data, a read after a write and a
+# write after a read.
 idle
-write 3 aaaa ffff
-write 12 5555 ffff
-read 3
-read 12
-write 3 5555 ffff
-read 3
-read 12
+write 4 aaaa ffff
+write 5 5555 ffff
+read 4
+write 4 5555 ffff
+read 5
+write 5 aaaa ffff
+read 5
