@@ -28,13 +28,14 @@ bench:
 	$(SIGNOFF) sim signoff/sram16x16.toml $(BENCH) --corner $(CORNER)
 
 # setup and hold of every input class on the whole macro, outside CI:
-# make setup-hold CORNERS="ss sf" PASSES=1
+# make setup-hold CORNERS="ss sf" PASSES=1 CLASSES="ADDR WE"
 CORNERS ?= tt ss ff sf fs
 PASSES ?= 2
+CLASSES ?= CEN WE ADDR DIN WMASK
 setup-hold:
 	mkdir -p build
 	set -e; for corner in $(CORNERS); do \
-	    SETUP_HOLD_PASSES=$(PASSES) $(SIGNOFF) sim signoff/sram16x16.toml setup_hold --corner $$corner \
+	    SETUP_HOLD_PASSES=$(PASSES) SETUP_HOLD_CLASSES="$(CLASSES)" $(SIGNOFF) sim signoff/sram16x16.toml setup_hold --corner $$corner \
 	        > build/setup_hold_$$corner.txt; \
 	    cat build/setup_hold_$$corner.txt; \
 	done

@@ -51,8 +51,12 @@ Leaf blocks
      - StrongARM with an nMOS input pair, SR latch and DOUT driver. RBL and
        VREF are the input gates themselves.
 
-Control stages that are custom transistors (clock buffer, SAE timing, PCH_B
-driver) are leaf blocks too, with their ports given in their own files.
+Control stages that are custom transistors (input latches, latch enable, cycle
+decode, clock buffer, SAE timing, PCH_B driver) are leaf blocks too, with their
+ports given in their own files. The hd cells (the decoder, the replica row's
+nand3_2 and the harness's buf_2) are simulated from the kit's own layout,
+extracted with capacitance, because the kit's SPICE gives their transistors no
+junction areas.
 
 Levels above
 ------------
@@ -137,6 +141,71 @@ comment. Once a block is drawn its estimate is replaced by its extraction.
      - 30 um from the slice to the macro's edge
      - 4.5 fF
      - sram16x16
+   * - RWE
+     - 70 um from control along the read gates
+     - 10.5 fF
+     - sram16x16
+   * - WWE
+     - 64 um from control along the write gates
+     - 9.6 fF
+     - sram16x16
+   * - A0 to A3
+     - 20 um from control to the predecoders
+     - 3 fF each
+     - sram16x16
+   * - DATA, MASK
+     - 4 um for column 0 to 64 um for column 15, from control along the
+       write drivers
+     - 0.6 to 9.6 fF
+     - sram16x16
+   * - WWL to the word-line sense
+     - 10 um for row 0 to 55 um for row 15, down the decoder to control
+     - 1.5 to 8.25 fF
+     - sram16x16
+   * - CLK, CEN, WE, ADDR, DIN, WMASK
+     - 20 um from the pin to control
+     - 3 fF each
+     - sram16x16
+   * - TM
+     - 70 um from the pin across the replicas
+     - 10.5 fF
+     - sram16x16
+   * - latch enables (en, en_b)
+     - 100 um along the 38 input latches
+     - 15 fF each
+     - control
+   * - CLK_BUF
+     - 20 um to write_pulse
+     - 3 fF
+     - control
+   * - active, write, arm, wwl_any
+     - 20 um between control stages
+     - 3 fF each
+     - control
+   * - latched CEN and WE
+     - 10 um to the cycle decode
+     - 1.5 fF each
+     - control
+   * - replica RSEL_B
+     - 10 um to the replica rd_driver
+     - 1.5 fF
+     - control
+   * - RVGR
+     - 64 um across the slices and 6 um to the driver
+     - 14 fF and 14.6 ohm, as a two-segment ladder
+     - control
+   * - dummy bitline
+     - 48 um of column and 12 um to the detector
+     - 9 fF
+     - sae_timer
+   * - predecode lines
+     - 48 um along the final gates
+     - 7 fF each
+     - decoder
+   * - address complements
+     - 10 um to the predecoders
+     - 1.5 fF each
+     - decoder
 
 Benches load DOUT with 20 fF of user routing and the input of a
 sky130_fd_sc_hd__buf_2.

@@ -34,8 +34,8 @@ STEP_NS = 1.0                # step limit, as in the other whole-macro benches
 # CANDIDATES
 # First-pass values of each class, in ns. A second pass sweeps between the last
 # failing and the first passing value.
-SETUP_GRID = {"CEN": [0.25, 0.5, 1.0, 1.5, 2.0], "WE": [0.25, 0.5, 1.0, 1.5, 2.0],
-              "ADDR": [1.0, 2.0, 3.0, 4.0, 5.0, 6.0],
+SETUP_GRID = {"CEN": [0.25, 0.5, 0.75, 1.0, 1.5], "WE": [0.25, 0.5, 0.75, 1.0, 1.5],
+              "ADDR": [2.0, 4.0, 6.0, 7.0, 8.0, 9.0, 10.0, 12.0],
               "DIN": [round(-0.5 + 0.2 * k, 2) for k in range(16)],
               "WMASK": [round(-0.5 + 0.2 * k, 2) for k in range(16)]}
 HOLD_GRID = {"CEN": [-0.3, 0.0, 0.15, 0.3], "WE": [-0.3, 0.0, 0.15, 0.3], "ADDR": [-0.3, 0.0, 0.15, 0.3],
@@ -361,9 +361,10 @@ def refine(results, count):
 
 # MAIN
 
-def measure(folder, header, netlist, vdd, passes, log=print):
-    """Outcomes of every class over the passes, and the latest and earliest DOUT change of any read."""
-    setup_grid, hold_grid = dict(SETUP_GRID), dict(HOLD_GRID)
+def measure(folder, header, netlist, vdd, passes, names=CLASSES, log=print):
+    """Outcomes of the named classes over the passes, and the latest and earliest DOUT change of any read."""
+    setup_grid = {name: SETUP_GRID[name] for name in names}
+    hold_grid = {name: HOLD_GRID[name] for name in names}
     merged = {}
     latest, earliest = [], []
     for number in range(passes):
@@ -392,11 +393,11 @@ def measure(folder, header, netlist, vdd, passes, log=print):
     return table, max(latest), min(earliest)
 
 
-def report(table):
-    """Figure lines: setup and hold of every class, and a flag where no tested value failed."""
+def report(table, names=CLASSES):
+    """Figure lines: setup and hold of the named classes, and a flag where no tested value failed."""
     lines = []
     for kind in ("setup", "hold"):
-        for name in CLASSES:
+        for name in names:
             results = table.get((kind, name))
             if results is None:
                 raise MeasurementError(f"no {kind} result for {name}")
@@ -410,12 +411,17 @@ def report(table):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--passes", type=int, default=int(os.environ.get("SETUP_HOLD_PASSES", "2")))
+    parser.add_argument("--classes", default=os.environ.get("SETUP_HOLD_CLASSES", " ".join(CLASSES)),
+                        help="input classes to sweep, separated by spaces")
     args = parser.parse_args(argv)
+    names = args.classes.split()
+    if not names or any(name not in CLASSES for name in names):
+        raise MeasurementError(f"unknown input class in {args.classes!r}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    table, latest, earliest = measure(folder, header, netlist, vdd, args.passes)
-    for line in report(table):
+    table, latest, earliest = measure(folder, header, netlist, vdd, args.passes, names)
+    for line in report(table, names):
         print(line)
     print(f"sweep_access_ns = {latest * 1e9:.4f}")
     print(f"dout_hold_ns = {earliest * 1e9:.4f}")
