@@ -95,3 +95,55 @@ fix, and the bench or run that covers it.
      - read_margin bench (written0_mv, the project's row written_margin_0),
        which writes a 0 over a 1 with every pull-up of the word 3 sigma slow
        and reads it in the next cycle; write_recovery bench.
+
+Second review of the first cut
+------------------------------
+
+The landed netlists were reviewed again as an integrator would use the macro,
+with inputs launched from registers on the same clock edge and DOUT captured
+by registers. The findings are T1 to T8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - At ff 1.32 V 70 C, the next write's inputs changed 2 ns after CLK rose.
+       DATA0 changed 41 ps before WDE crossed half of VDD and A0 535 ps before
+       WWL9 fell, because the input latches reopened on the falling edge of the
+       CLK_BUF that also ends WDE.
+     - serious
+     - The latches open only while CLK and PCH_B are both low, that is after
+       the precharge interlock has seen every write line fall and RVGR rise.
+       In an idle cycle CLK alone opens them, never while CLK is high.
+     - macro_short, whose inputs change at their 0.3 ns hold after every
+       rising edge (writes to neighbouring rows with inverse data, a read
+       after a write, a write after a read), at all five corners. Every
+       whole-macro pattern drives the inputs to their complement from the
+       hold on.
+   * - T2
+     - WE settled 10.7 ns after its change at sf, and the port table gave no
+       setup or hold. Inputs changed 10 ns before the edge gave 48 bit errors
+       at sf, and 5 ns gave 661 at sf and 793 at ss.
+     - serious
+     - Custom input latches and cycle decode with low-Vt pull-ups. Setup and
+       hold of every input class measured on the whole macro at all five
+       corners and stated in the port table.
+     - setup_hold testbench (make setup-hold), recorded in the control notes.
+       Every whole-macro pattern in the signoff run holds each input only
+       from its stated setup to its stated hold.
+   * - T3
+     - RWE (70 um, on the access path), WWE, CLK_BUF, the latched address and
+       the DATA and MASK lines carried no wire capacitor, and the hd cells,
+       simulated from the kit's SPICE, had no drain junctions.
+     - serious
+     - A wire capacitor with its length on every control and decoder net,
+       listed in the block list. Every hd cell of the macro and its harness
+       simulated from the kit's layout, extracted with capacitance.
+     - hd_cells testbench (output capacitance of each cell); path,
+       setup_hold, macro_short and checkerboard runs with the loads in place.

@@ -219,7 +219,9 @@ def windowed_levels(levels, windows, start_level):
 
 def _pwl(changes):
     """PWL points from level changes, each ramp centred on its crossing, rising with the supply."""
-    level = lambda value: "{vdd}" if value else "0"
+    def level(value):
+        return "{vdd}" if value else "0"
+
     points = [("0", "0"), (f"{RAMP_NS:g}n", level(changes[0][1]))]
     previous = changes[0][1]
     for at, value in changes[1:]:

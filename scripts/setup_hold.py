@@ -375,8 +375,9 @@ def measure(folder, header, netlist, vdd, passes, names=CLASSES, log=print):
         faults = cycle_faults(plan, time, vectors, array_states(cell_time, sampled, plan), vdd)
         for key, results in outcomes(plan, faults).items():
             merged.setdefault(key, {}).update(dict(results))
-        latest += [fault[1] for fault in faults if fault[1] is not None]
-        earliest += [fault[2] for fault in faults if fault[2] is not None]
+        # access and DOUT hold of the reads that went right
+        latest += [fault[1] for fault in faults if fault[1] is not None and fault[0] == 0]
+        earliest += [fault[2] for fault in faults if fault[2] is not None and fault[0] == 0]
         log(f"pass {number + 1}: {len(plan.cycles)} cycles")
         setup_grid, hold_grid = {}, {}
         for (kind, name), results in merged.items():
@@ -388,7 +389,7 @@ def measure(folder, header, netlist, vdd, passes, names=CLASSES, log=print):
         if not setup_grid and not hold_grid:
             break
     if not latest:
-        raise MeasurementError("no read moved DOUT")
+        raise MeasurementError("no read that went right moved DOUT")
     table = {key: sorted(results.items()) for key, results in merged.items()}
     return table, max(latest), min(earliest)
 
@@ -424,7 +425,7 @@ def main(argv=None):
     for line in report(table, names):
         print(line)
     print(f"sweep_access_ns = {latest * 1e9:.4f}")
-    print(f"dout_hold_ns = {earliest * 1e9:.4f}")
+    print(f"dout_change_ns = {earliest * 1e9:.4f}")
     with open(folder / "outcomes.json", "w") as handle:
         json.dump({f"{kind}_{name}": results for (kind, name), results in table.items()}, handle, indent=1)
     return 0

@@ -1,14 +1,15 @@
 Control and decoder
 ===================
 
-The control latches the inputs while CLK is low, so that the decoder has
-settled before the rising edge, and then times one access in the high phase.
-The rising edge reaches the read row through two custom stages and one hd
-gate. SAE comes from a replica of the read path, and precharge restarts only
-once the real write lines and the replica read ground say that the access is
-over. Every figure below comes from the schematic with the wire-load estimates
-of the block list, from ``signoff sim signoff/sram16x16.toml path --corner
-tt,ss,ff,sf,fs``.
+The control latches the inputs while CLK is low and precharge is on, so that
+the decoder has settled before the rising edge, and then times one access in
+the high phase. The rising edge reaches the read row through two custom stages
+and one hd gate. SAE comes from a replica of the read path, and precharge
+restarts only once the real write lines and the replica read ground say that
+the access is over. The input latches open only after that, so the next
+cycle's inputs never reach the decoder or the write drivers while an access
+is closing. Every figure below comes from the schematic with the wire-load
+estimates of the block list and the hd cells extracted from the kit's layout.
 
 Read cycle
 ----------
@@ -25,7 +26,8 @@ Read cycle
   the dummy line creeps back up once RVGR rises.
 * SAE drops ARM, which ends RWE. SAE stays high until the next precharge, so
   RWE cannot start again in the cycle.
-* Precharge restarts once CLK is low and RVGR is back high.
+* Precharge restarts once CLK is low and RVGR is back high, and then the
+  input latches open for the next cycle.
 
 The number of discharge devices sets the SAE delay. With four, SAE comes at
 0.4 to 1.2 ns after RVG falls, when RBL and VREF are already 210 mV or more
@@ -42,10 +44,14 @@ Write cycle
   only after WDE.
 * Precharge restarts once every write line is below VDD less one pMOS
   threshold. This is an interlock on the lines, not a delay.
+* The input latches open once PCH_B has fallen, so the next word reaches
+  DATA, MASK and the address lines only after WDE and every write line are
+  down.
 
 With CEN high the gates keep RWE, WWE, WDE and SAE low and PCH_B low, and DOUT
-holds. In the idle and write cycles of the bench no enable that must stay low
-rose above 0.004 of VDD (stray_enable_frac).
+holds. PCH_B then stays low through the whole cycle and CLK alone opens the
+latches, never while CLK is high, so a CEN change in an idle cycle's high
+phase cannot start an access.
 
 Ports of control
 ----------------
@@ -58,7 +64,7 @@ Ports of control
      - Function
    * - CLK, CEN, WE, ADDR0..3, DIN0..15, WMASK0..15
      - input
-     - Macro pins, latched while CLK is low (sky130_fd_sc_hd__dlxtn_1)
+     - Macro pins, latched while CLK is low and PCH_B is low (input_latch)
    * - WWL0..15
      - input
      - The decoder's write lines, sensed for WDE and for the precharge interlock
@@ -103,9 +109,20 @@ in the last 0.2 V of its gate's fall.
    * - Stage
      - Ports
      - Key sizes
+   * - input_latch
+     - ``D EN EN_B Q QB VDD VSS``
+     - Clocked-inverter latch, low-Vt input and output pMOS, output pMOS 1.5 um
+       for up to 13 fF
+   * - latch_clock
+     - ``CLK PCH_B EN EN_B VDD VSS``
+     - NOR of CLK and PCH_B with a 4 um nMOS on CLK, then an inverter with an
+       8 um low-Vt pMOS, for about 55 and 115 fF
+   * - cycle_decode
+     - ``CEN_Q WE_Q WE_QB SAE ACTIVE WRITE ARM VDD VSS``
+     - Inverter, NOR2 and NOR3 with 2 to 3 um low-Vt pull-ups
    * - clock_buffer
      - ``CLK CLK_BUF VDD VSS``
-     - Two inverters, output pMOS 6 um, for 38 latch gates and the write gates
+     - Two inverters, output pMOS 2 um, for the write pulse gates
    * - rwe_driver
      - ``CLK ARM RWE VDD VSS``
      - NAND2 with 4 um nMOS, output pMOS 12 um for about 95 fF
@@ -124,16 +141,21 @@ in the last 0.2 V of its gate's fall.
      - ``CLK_BUF WRITE WWL_ANY WDE WWE VDD VSS``
      - NAND3 and AOI21, WDE pMOS 6 um for about 100 fF
 
-The decoder uses inv_1 for the address complements, and2_2 predecoders,
-nand3_2 read gates and and3_4 write gates. The control's remaining hd cells are
-dlxtn_1, inv_1, nor2b_1, nor3_1 and the replica row's nand3_2.
+The latch closes when EN falls, one stage after CLK, and EN_B rises one stage
+later. Its input stage is a clocked inverter whose D devices sit away from the
+output node, so a data edge that arrives as EN_B rises moves the inner node
+too little to flip it. The decoder uses inv_1 for the address complements,
+and2_2 predecoders, nand3_2 read gates and and3_4 write gates. The control's
+only hd cell is the replica row's nand3_2.
 
 Results
 -------
 
-Read of a word of zeros with every other row at 0 (row 6), a write of 0x5555
-into row 9, and reads of 0xFFFF and of row 9 after its write. Edges are taken
-at half of VDD.
+The path testbench reads a word of zeros with every other row at 0 (row 6),
+writes 0x5555 into row 9, and reads 0xFFFF and row 9 after its write. Edges
+are taken at half of VDD. The figures below come from ``signoff sim
+signoff/sram16x16.toml path --corner tt,ss,ff,sf,fs``, one corner a run, on
+2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -145,107 +167,107 @@ at half of VDD.
      - sf
      - fs
    * - clk_to_rvg_ns
-     - 0.79
-     - 1.70
-     - 0.50
-     - 1.28
-     - 1.27
+     - 0.87
+     - 1.87
+     - 0.54
+     - 1.37
+     - 1.41
    * - rvg_to_sae_ns
-     - 0.56
+     - 0.55
      - 1.17
      - 0.38
-     - 0.85
-     - 0.89
+     - 0.92
+     - 0.86
    * - clk_to_sae_ns
-     - 1.35
-     - 2.87
-     - 0.87
-     - 2.13
-     - 2.16
+     - 1.42
+     - 3.04
+     - 0.91
+     - 2.29
+     - 2.28
    * - sae_to_dout_ns
-     - 1.13
-     - 1.82
-     - 0.79
-     - 1.71
-     - 1.61
-   * - clk_to_dout_ns
-     - 2.49
-     - 4.70
-     - 1.66
-     - 3.84
-     - 3.77
-   * - sae_split0_mv
-     - 453
-     - 295
-     - 342
-     - 448
-     - 211
-   * - sae_split1_mv
-     - 442
-     - 342
-     - 538
-     - 383
-     - 331
-   * - pch_to_rvg_ns
-     - 0.43
-     - 1.17
-     - 0.21
-     - 0.82
-     - 0.78
-   * - rwe_width_ns
-     - 2.01
-     - 3.94
-     - 1.37
-     - 3.02
-     - 3.14
-   * - clk_to_wwl_ns
-     - 1.21
-     - 2.77
+     - 1.09
+     - 1.84
      - 0.81
-     - 2.41
-     - 1.85
-   * - wwl_to_wde_ns
-     - 1.07
-     - 2.92
-     - 0.68
-     - 2.35
-     - 1.56
-   * - wde_fall_to_wwl_fall_ns
-     - 0.97
-     - 2.96
-     - 0.62
-     - 2.82
-     - 1.23
-   * - wwl_fall_to_pch_ns
-     - 2.55
-     - 5.08
      - 1.78
-     - 4.99
-     - 3.43
-   * - addr_settle_ns
+     - 1.55
+   * - clk_to_dout_ns
+     - 2.51
+     - 4.88
+     - 1.72
+     - 4.07
+     - 3.83
+   * - sae_split0_mv
+     - 452
+     - 328
+     - 344
+     - 437
+     - 216
+   * - sae_split1_mv
+     - 448
+     - 337
+     - 542
+     - 385
+     - 333
+   * - pch_to_rvg_ns
+     - 0.50
+     - 1.33
+     - 0.25
+     - 0.90
+     - 0.92
+   * - rwe_width_ns
+     - 2.10
+     - 4.17
+     - 1.43
+     - 3.24
+     - 3.28
+   * - clk_to_wwl_ns
+     - 1.38
+     - 3.36
+     - 0.90
+     - 2.90
+     - 2.12
+   * - wwl_to_wde_ns
+     - 1.20
+     - 3.32
+     - 0.73
+     - 2.64
+     - 1.69
+   * - wde_fall_to_wwl_fall_ns
+     - 1.19
+     - 3.98
+     - 0.73
+     - 3.77
      - 1.52
-     - 7.19
-     - 0.78
-     - 8.29
-     - 2.02
+   * - wwl_fall_to_pch_ns
+     - 2.66
+     - 5.21
+     - 1.81
+     - 5.17
+     - 3.53
+   * - addr_settle_ns
+     - 1.54
+     - 5.54
+     - 0.90
+     - 5.19
+     - 2.03
    * - we_settle_ns
-     - 1.67
-     - 8.63
-     - 0.80
-     - 10.7
-     - 1.61
+     - 0.51
+     - 0.88
+     - 0.36
+     - 0.59
+     - 0.83
    * - control_idd_ua
-     - 30.5
-     - 25.7
-     - 45.7
-     - 24.7
-     - 42.5
+     - 31.2
+     - 26.3
+     - 53.8
+     - 25.2
+     - 56.0
    * - decoder_idd_ua
-     - 1.6
+     - 2.0
+     - 1.7
+     - 2.3
      - 1.8
-     - 2.2
-     - 1.8
-     - 1.5
+     - 1.9
    * - read_bit_errors
      - 0
      - 0
@@ -258,17 +280,19 @@ at the instant SAE crosses half of VDD, on the RBL itself rather than at the
 latch gates. The supply currents average one read and one write. The
 control's share includes the PCH_B driver, which charges about 430 fF every
 active cycle (some 10 uA at tt) and is booked under precharge in the
-architecture note's budget.
+architecture note's budget. addr_settle_ns and we_settle_ns run from an input
+edge, while the latches are open, to the predecode line of row 6 and to the
+latched write decode. They are lower bounds on the setup time, which the next
+section gives. In the idle and write cycles no enable that must stay low rose
+above 0.0032 of VDD (stray_enable_frac).
 
 Open points
 -----------
 
-* The address and WE settle 7.3 and 8.6 ns after their edge at ss, and 8.3
-  and 10.7 ns at sf, against the architecture note's setup of about 5 ns. The
-  dlxtn_1 takes 4.3 ns from D to a rising Q at ss, and the and2_2 and nor2b_1
-  behind it rise through hvt pull-ups. These are lower bounds on the setup
-  time. The full setup time, with the final gates, is not measured yet.
-* The read pulse ends a fixed chain of gates after SAE (nor3_1, rwe_driver,
-  the hd read gate and rd_driver), not on the latch's own decision. At ss RWE
-  falls 1.4 ns after SAE, and RVG follows through the slow rise of the hd
-  read gate.
+* The address setup (7 ns at ss and sf) is set by the decoder's hd inv_1 and
+  and2_2, each of whose edges includes a rise through pfet_01v8_hvt. Stronger
+  hd cells there (inv_2 complements, and2_4 predecoders) would shorten it.
+* The read pulse ends a fixed chain of gates after SAE (the NOR3 of
+  cycle_decode, rwe_driver, the hd read gate and rd_driver), not on the
+  latch's own decision, and RVG follows through the slow rise of the hd read
+  gate.
