@@ -28,7 +28,7 @@ CLOCK_SOURCE_OHMS = 100
 # Setup and hold of each input class as the port table states them, from the
 # CLK crossing to the pin's crossing. Every pin holds its cycle's value only
 # inside that window and is driven to the complement outside it.
-SETUP_NS = {"CEN": 2.0, "WE": 1.5, "ADDR": 8.0, "DIN": 0.5, "WMASK": 0.5}
+SETUP_NS = {"CEN": 2.0, "WE": 2.0, "ADDR": 8.0, "DIN": 1.0, "WMASK": 1.0}
 HOLD_NS = {"CEN": 0.3, "WE": 0.3, "ADDR": 0.3, "DIN": 0.3, "WMASK": 0.3}
 IDLE_LEVELS = {"CEN": 1}  # power-up level of a pin, 0 unless given
 POWER_UP_HOLD_NS = 2.0    # the idle cycle before the first one holds its levels this long
