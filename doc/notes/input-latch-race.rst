@@ -29,3 +29,10 @@ Fix
    so every whole-macro testbench closes each write with the inverse word at
    the latches. The macro_short pattern writes neighbouring rows with inverse
    data, reads after a write and writes after a read.
+
+   With the stated figures (every input changing 0.3 ns after each rising
+   edge) macro_short gave zero bit errors at all five corners (``signoff sim
+   signoff/sram16x16.toml macro_short --corner CORNER``, 2026-12-22, schematic
+   with the extracted hd cells). Its access time was 2.61 ns at tt, 4.99 ns at
+   ss, 1.75 ns at ff, 4.26 ns at sf and 3.91 ns at fs, and each run took 129
+   to 155 s of CPU.
