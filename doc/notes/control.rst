@@ -428,6 +428,14 @@ window (``SETUP_NS`` and ``HOLD_NS`` in scripts/pattern.py), so the
 checkerboard and every other whole-macro testbench of the signoff run checks
 the stated figures at each of its corners.
 
+With the stated windows the checkerboard gave zero bit errors at ss and sf
+(``signoff sim signoff/sram16x16.toml checkerboard --corner ss`` and ``sf``,
+2026-12-22, schematic with the extracted hd cells). Its access time was
+5.06 ns at ss and 4.31 ns at sf, and the least time from a write line falling
+to precharge 4.26 ns and 4.19 ns. The runs took 1578 s and 1728 s of CPU,
+against about 1170 s at sf before, because every input now changes at both
+ends of its window in every cycle.
+
 Open points
 -----------
 
