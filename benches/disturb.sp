@@ -9,77 +9,50 @@
 * every other node settles in the precharge before the first cycle.
 vsupply supply 0 {vdd}
 vuser user_vdd 0 {vdd}
+* uic would start the supply nodes at 0 V and charge VDD through rsupply.
+.ic v(supply)={vdd} v(VDD)={vdd} v(user_vdd)={vdd}
 .include $ROOT/benches/stimulus/disturb.inc
 
-.save v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(DOUT4) v(DOUT5) v(DOUT6) v(DOUT7) v(DOUT8) v(DOUT9) v(DOUT10) v(DOUT11) v(DOUT12) v(DOUT13) v(DOUT14) v(DOUT15) v(VDD)
+.save v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(DOUT4) v(DOUT5) v(DOUT6) v(DOUT7) v(DOUT8) v(DOUT9) v(DOUT10) v(DOUT11) v(DOUT12) v(DOUT13) v(DOUT14) v(DOUT15) v(VDD) v(xdut.SAE)
 + v(xdut.xarray.xr0c0.q) v(xdut.xarray.xr0c0.qb) v(xdut.xarray.xr0c1.q) v(xdut.xarray.xr0c1.qb) v(xdut.xarray.xr0c2.q) v(xdut.xarray.xr0c2.qb) v(xdut.xarray.xr0c3.q) v(xdut.xarray.xr0c3.qb) v(xdut.xarray.xr0c4.q) v(xdut.xarray.xr0c4.qb) v(xdut.xarray.xr0c5.q) v(xdut.xarray.xr0c5.qb) v(xdut.xarray.xr0c6.q) v(xdut.xarray.xr0c6.qb) v(xdut.xarray.xr0c7.q) v(xdut.xarray.xr0c7.qb) v(xdut.xarray.xr0c8.q) v(xdut.xarray.xr0c8.qb) v(xdut.xarray.xr0c9.q) v(xdut.xarray.xr0c9.qb) v(xdut.xarray.xr0c10.q) v(xdut.xarray.xr0c10.qb) v(xdut.xarray.xr0c11.q) v(xdut.xarray.xr0c11.qb) v(xdut.xarray.xr0c12.q) v(xdut.xarray.xr0c12.qb) v(xdut.xarray.xr0c13.q) v(xdut.xarray.xr0c13.qb) v(xdut.xarray.xr0c14.q) v(xdut.xarray.xr0c14.qb) v(xdut.xarray.xr0c15.q) v(xdut.xarray.xr0c15.qb)
 + v(xdut.xarray.xr1c0.q) v(xdut.xarray.xr1c0.qb) v(xdut.xarray.xr1c1.q) v(xdut.xarray.xr1c1.qb) v(xdut.xarray.xr1c2.q) v(xdut.xarray.xr1c2.qb) v(xdut.xarray.xr1c3.q) v(xdut.xarray.xr1c3.qb) v(xdut.xarray.xr1c4.q) v(xdut.xarray.xr1c4.qb) v(xdut.xarray.xr1c5.q) v(xdut.xarray.xr1c5.qb) v(xdut.xarray.xr1c6.q) v(xdut.xarray.xr1c6.qb) v(xdut.xarray.xr1c7.q) v(xdut.xarray.xr1c7.qb) v(xdut.xarray.xr1c8.q) v(xdut.xarray.xr1c8.qb) v(xdut.xarray.xr1c9.q) v(xdut.xarray.xr1c9.qb) v(xdut.xarray.xr1c10.q) v(xdut.xarray.xr1c10.qb) v(xdut.xarray.xr1c11.q) v(xdut.xarray.xr1c11.qb) v(xdut.xarray.xr1c12.q) v(xdut.xarray.xr1c12.qb) v(xdut.xarray.xr1c13.q) v(xdut.xarray.xr1c13.qb) v(xdut.xarray.xr1c14.q) v(xdut.xarray.xr1c14.qb) v(xdut.xarray.xr1c15.q) v(xdut.xarray.xr1c15.qb)
 + v(xdut.xarray.xr2c0.q) v(xdut.xarray.xr2c0.qb) v(xdut.xarray.xr2c1.q) v(xdut.xarray.xr2c1.qb) v(xdut.xarray.xr2c2.q) v(xdut.xarray.xr2c2.qb) v(xdut.xarray.xr2c3.q) v(xdut.xarray.xr2c3.qb) v(xdut.xarray.xr2c4.q) v(xdut.xarray.xr2c4.qb) v(xdut.xarray.xr2c5.q) v(xdut.xarray.xr2c5.qb) v(xdut.xarray.xr2c6.q) v(xdut.xarray.xr2c6.qb) v(xdut.xarray.xr2c7.q) v(xdut.xarray.xr2c7.qb) v(xdut.xarray.xr2c8.q) v(xdut.xarray.xr2c8.qb) v(xdut.xarray.xr2c9.q) v(xdut.xarray.xr2c9.qb) v(xdut.xarray.xr2c10.q) v(xdut.xarray.xr2c10.qb) v(xdut.xarray.xr2c11.q) v(xdut.xarray.xr2c11.qb) v(xdut.xarray.xr2c12.q) v(xdut.xarray.xr2c12.qb) v(xdut.xarray.xr2c13.q) v(xdut.xarray.xr2c13.qb) v(xdut.xarray.xr2c14.q) v(xdut.xarray.xr2c14.qb) v(xdut.xarray.xr2c15.q) v(xdut.xarray.xr2c15.qb)
 + v(xdut.xarray.xr3c0.q) v(xdut.xarray.xr3c0.qb) v(xdut.xarray.xr3c1.q) v(xdut.xarray.xr3c1.qb) v(xdut.xarray.xr3c2.q) v(xdut.xarray.xr3c2.qb) v(xdut.xarray.xr3c3.q) v(xdut.xarray.xr3c3.qb) v(xdut.xarray.xr3c4.q) v(xdut.xarray.xr3c4.qb) v(xdut.xarray.xr3c5.q) v(xdut.xarray.xr3c5.qb) v(xdut.xarray.xr3c6.q) v(xdut.xarray.xr3c6.qb) v(xdut.xarray.xr3c7.q) v(xdut.xarray.xr3c7.qb) v(xdut.xarray.xr3c8.q) v(xdut.xarray.xr3c8.qb) v(xdut.xarray.xr3c9.q) v(xdut.xarray.xr3c9.qb) v(xdut.xarray.xr3c10.q) v(xdut.xarray.xr3c10.qb) v(xdut.xarray.xr3c11.q) v(xdut.xarray.xr3c11.qb) v(xdut.xarray.xr3c12.q) v(xdut.xarray.xr3c12.qb) v(xdut.xarray.xr3c13.q) v(xdut.xarray.xr3c13.qb) v(xdut.xarray.xr3c14.q) v(xdut.xarray.xr3c14.qb) v(xdut.xarray.xr3c15.q) v(xdut.xarray.xr3c15.qb)
 + v(xdut.xarray.xr4c0.q) v(xdut.xarray.xr4c0.qb) v(xdut.xarray.xr4c1.q) v(xdut.xarray.xr4c1.qb) v(xdut.xarray.xr4c2.q) v(xdut.xarray.xr4c2.qb) v(xdut.xarray.xr4c3.q) v(xdut.xarray.xr4c3.qb) v(xdut.xarray.xr4c4.q) v(xdut.xarray.xr4c4.qb) v(xdut.xarray.xr4c5.q) v(xdut.xarray.xr4c5.qb) v(xdut.xarray.xr4c6.q) v(xdut.xarray.xr4c6.qb) v(xdut.xarray.xr4c7.q) v(xdut.xarray.xr4c7.qb) v(xdut.xarray.xr4c8.q) v(xdut.xarray.xr4c8.qb) v(xdut.xarray.xr4c9.q) v(xdut.xarray.xr4c9.qb) v(xdut.xarray.xr4c10.q) v(xdut.xarray.xr4c10.qb) v(xdut.xarray.xr4c11.q) v(xdut.xarray.xr4c11.qb) v(xdut.xarray.xr4c12.q) v(xdut.xarray.xr4c12.qb) v(xdut.xarray.xr4c13.q) v(xdut.xarray.xr4c13.qb) v(xdut.xarray.xr4c14.q) v(xdut.xarray.xr4c14.qb) v(xdut.xarray.xr4c15.q) v(xdut.xarray.xr4c15.qb)
-+ v(xdut.xarray.xr5c0.q) v(xdut.xarray.xr5c0.qb) v(xdut.xarray.xr5c1.q) v(xdut.xarray.xr5c1.qb) v(xdut.xarray.xr5c2.q) v(xdut.xarray.xr5c2.qb) v(xdut.xarray.xr5c3.q) v(xdut.xarray.xr5c3.qb) v(xdut.xarray.xr5c4.q) v(xdut.xarray.xr5c4.qb) v(xdut.xarray.xr5c5.q) v(xdut.xarray.xr5c5.qb) v(xdut.xarray.xr5c6.q) v(xdut.xarray.xr5c6.qb) v(xdut.xarray.xr5c7.q) v(xdut.xarray.xr5c7.qb) v(xdut.xarray.xr5c8.q) v(xdut.xarray.xr5c8.qb) v(xdut.xarray.xr5c9.q) v(xdut.xarray.xr5c9.qb) v(xdut.xarray.xr5c10.q) v(xdut.xarray.xr5c10.qb) v(xdut.xarray.xr5c11.q) v(xdut.xarray.xr5c11.qb) v(xdut.xarray.xr5c12.q) v(xdut.xarray.xr5c12.qb) v(xdut.xarray.xr5c13.q) v(xdut.xarray.xr5c13.qb) v(xdut.xarray.xr5c14.q) v(xdut.xarray.xr5c14.qb) v(xdut.xarray.xr5c15.q) v(xdut.xarray.xr5c15.qb)
-+ v(xdut.xarray.xr6c0.q) v(xdut.xarray.xr6c0.qb) v(xdut.xarray.xr6c1.q) v(xdut.xarray.xr6c1.qb) v(xdut.xarray.xr6c2.q) v(xdut.xarray.xr6c2.qb) v(xdut.xarray.xr6c3.q) v(xdut.xarray.xr6c3.qb) v(xdut.xarray.xr6c4.q) v(xdut.xarray.xr6c4.qb) v(xdut.xarray.xr6c5.q) v(xdut.xarray.xr6c5.qb) v(xdut.xarray.xr6c6.q) v(xdut.xarray.xr6c6.qb) v(xdut.xarray.xr6c7.q) v(xdut.xarray.xr6c7.qb) v(xdut.xarray.xr6c8.q) v(xdut.xarray.xr6c8.qb) v(xdut.xarray.xr6c9.q) v(xdut.xarray.xr6c9.qb) v(xdut.xarray.xr6c10.q) v(xdut.xarray.xr6c10.qb) v(xdut.xarray.xr6c11.q) v(xdut.xarray.xr6c11.qb) v(xdut.xarray.xr6c12.q) v(xdut.xarray.xr6c12.qb) v(xdut.xarray.xr6c13.q) v(xdut.xarray.xr6c13.qb) v(xdut.xarray.xr6c14.q) v(xdut.xarray.xr6c14.qb) v(xdut.xarray.xr6c15.q) v(xdut.xarray.xr6c15.qb)
-+ v(xdut.xarray.xr7c0.q) v(xdut.xarray.xr7c0.qb) v(xdut.xarray.xr7c1.q) v(xdut.xarray.xr7c1.qb) v(xdut.xarray.xr7c2.q) v(xdut.xarray.xr7c2.qb) v(xdut.xarray.xr7c3.q) v(xdut.xarray.xr7c3.qb) v(xdut.xarray.xr7c4.q) v(xdut.xarray.xr7c4.qb) v(xdut.xarray.xr7c5.q) v(xdut.xarray.xr7c5.qb) v(xdut.xarray.xr7c6.q) v(xdut.xarray.xr7c6.qb) v(xdut.xarray.xr7c7.q) v(xdut.xarray.xr7c7.qb) v(xdut.xarray.xr7c8.q) v(xdut.xarray.xr7c8.qb) v(xdut.xarray.xr7c9.q) v(xdut.xarray.xr7c9.qb) v(xdut.xarray.xr7c10.q) v(xdut.xarray.xr7c10.qb) v(xdut.xarray.xr7c11.q) v(xdut.xarray.xr7c11.qb) v(xdut.xarray.xr7c12.q) v(xdut.xarray.xr7c12.qb) v(xdut.xarray.xr7c13.q) v(xdut.xarray.xr7c13.qb) v(xdut.xarray.xr7c14.q) v(xdut.xarray.xr7c14.qb) v(xdut.xarray.xr7c15.q) v(xdut.xarray.xr7c15.qb)
-+ v(xdut.xarray.xr8c0.q) v(xdut.xarray.xr8c0.qb) v(xdut.xarray.xr8c1.q) v(xdut.xarray.xr8c1.qb) v(xdut.xarray.xr8c2.q) v(xdut.xarray.xr8c2.qb) v(xdut.xarray.xr8c3.q) v(xdut.xarray.xr8c3.qb) v(xdut.xarray.xr8c4.q) v(xdut.xarray.xr8c4.qb) v(xdut.xarray.xr8c5.q) v(xdut.xarray.xr8c5.qb) v(xdut.xarray.xr8c6.q) v(xdut.xarray.xr8c6.qb) v(xdut.xarray.xr8c7.q) v(xdut.xarray.xr8c7.qb) v(xdut.xarray.xr8c8.q) v(xdut.xarray.xr8c8.qb) v(xdut.xarray.xr8c9.q) v(xdut.xarray.xr8c9.qb) v(xdut.xarray.xr8c10.q) v(xdut.xarray.xr8c10.qb) v(xdut.xarray.xr8c11.q) v(xdut.xarray.xr8c11.qb) v(xdut.xarray.xr8c12.q) v(xdut.xarray.xr8c12.qb) v(xdut.xarray.xr8c13.q) v(xdut.xarray.xr8c13.qb) v(xdut.xarray.xr8c14.q) v(xdut.xarray.xr8c14.qb) v(xdut.xarray.xr8c15.q) v(xdut.xarray.xr8c15.qb)
-+ v(xdut.xarray.xr9c0.q) v(xdut.xarray.xr9c0.qb) v(xdut.xarray.xr9c1.q) v(xdut.xarray.xr9c1.qb) v(xdut.xarray.xr9c2.q) v(xdut.xarray.xr9c2.qb) v(xdut.xarray.xr9c3.q) v(xdut.xarray.xr9c3.qb) v(xdut.xarray.xr9c4.q) v(xdut.xarray.xr9c4.qb) v(xdut.xarray.xr9c5.q) v(xdut.xarray.xr9c5.qb) v(xdut.xarray.xr9c6.q) v(xdut.xarray.xr9c6.qb) v(xdut.xarray.xr9c7.q) v(xdut.xarray.xr9c7.qb) v(xdut.xarray.xr9c8.q) v(xdut.xarray.xr9c8.qb) v(xdut.xarray.xr9c9.q) v(xdut.xarray.xr9c9.qb) v(xdut.xarray.xr9c10.q) v(xdut.xarray.xr9c10.qb) v(xdut.xarray.xr9c11.q) v(xdut.xarray.xr9c11.qb) v(xdut.xarray.xr9c12.q) v(xdut.xarray.xr9c12.qb) v(xdut.xarray.xr9c13.q) v(xdut.xarray.xr9c13.qb) v(xdut.xarray.xr9c14.q) v(xdut.xarray.xr9c14.qb) v(xdut.xarray.xr9c15.q) v(xdut.xarray.xr9c15.qb)
-+ v(xdut.xarray.xr10c0.q) v(xdut.xarray.xr10c0.qb) v(xdut.xarray.xr10c1.q) v(xdut.xarray.xr10c1.qb) v(xdut.xarray.xr10c2.q) v(xdut.xarray.xr10c2.qb) v(xdut.xarray.xr10c3.q) v(xdut.xarray.xr10c3.qb) v(xdut.xarray.xr10c4.q) v(xdut.xarray.xr10c4.qb) v(xdut.xarray.xr10c5.q) v(xdut.xarray.xr10c5.qb) v(xdut.xarray.xr10c6.q) v(xdut.xarray.xr10c6.qb) v(xdut.xarray.xr10c7.q) v(xdut.xarray.xr10c7.qb) v(xdut.xarray.xr10c8.q) v(xdut.xarray.xr10c8.qb) v(xdut.xarray.xr10c9.q) v(xdut.xarray.xr10c9.qb) v(xdut.xarray.xr10c10.q) v(xdut.xarray.xr10c10.qb) v(xdut.xarray.xr10c11.q) v(xdut.xarray.xr10c11.qb) v(xdut.xarray.xr10c12.q) v(xdut.xarray.xr10c12.qb) v(xdut.xarray.xr10c13.q) v(xdut.xarray.xr10c13.qb) v(xdut.xarray.xr10c14.q) v(xdut.xarray.xr10c14.qb) v(xdut.xarray.xr10c15.q) v(xdut.xarray.xr10c15.qb)
-+ v(xdut.xarray.xr11c0.q) v(xdut.xarray.xr11c0.qb) v(xdut.xarray.xr11c1.q) v(xdut.xarray.xr11c1.qb) v(xdut.xarray.xr11c2.q) v(xdut.xarray.xr11c2.qb) v(xdut.xarray.xr11c3.q) v(xdut.xarray.xr11c3.qb) v(xdut.xarray.xr11c4.q) v(xdut.xarray.xr11c4.qb) v(xdut.xarray.xr11c5.q) v(xdut.xarray.xr11c5.qb) v(xdut.xarray.xr11c6.q) v(xdut.xarray.xr11c6.qb) v(xdut.xarray.xr11c7.q) v(xdut.xarray.xr11c7.qb) v(xdut.xarray.xr11c8.q) v(xdut.xarray.xr11c8.qb) v(xdut.xarray.xr11c9.q) v(xdut.xarray.xr11c9.qb) v(xdut.xarray.xr11c10.q) v(xdut.xarray.xr11c10.qb) v(xdut.xarray.xr11c11.q) v(xdut.xarray.xr11c11.qb) v(xdut.xarray.xr11c12.q) v(xdut.xarray.xr11c12.qb) v(xdut.xarray.xr11c13.q) v(xdut.xarray.xr11c13.qb) v(xdut.xarray.xr11c14.q) v(xdut.xarray.xr11c14.qb) v(xdut.xarray.xr11c15.q) v(xdut.xarray.xr11c15.qb)
-+ v(xdut.xarray.xr12c0.q) v(xdut.xarray.xr12c0.qb) v(xdut.xarray.xr12c1.q) v(xdut.xarray.xr12c1.qb) v(xdut.xarray.xr12c2.q) v(xdut.xarray.xr12c2.qb) v(xdut.xarray.xr12c3.q) v(xdut.xarray.xr12c3.qb) v(xdut.xarray.xr12c4.q) v(xdut.xarray.xr12c4.qb) v(xdut.xarray.xr12c5.q) v(xdut.xarray.xr12c5.qb) v(xdut.xarray.xr12c6.q) v(xdut.xarray.xr12c6.qb) v(xdut.xarray.xr12c7.q) v(xdut.xarray.xr12c7.qb) v(xdut.xarray.xr12c8.q) v(xdut.xarray.xr12c8.qb) v(xdut.xarray.xr12c9.q) v(xdut.xarray.xr12c9.qb) v(xdut.xarray.xr12c10.q) v(xdut.xarray.xr12c10.qb) v(xdut.xarray.xr12c11.q) v(xdut.xarray.xr12c11.qb) v(xdut.xarray.xr12c12.q) v(xdut.xarray.xr12c12.qb) v(xdut.xarray.xr12c13.q) v(xdut.xarray.xr12c13.qb) v(xdut.xarray.xr12c14.q) v(xdut.xarray.xr12c14.qb) v(xdut.xarray.xr12c15.q) v(xdut.xarray.xr12c15.qb)
-+ v(xdut.xarray.xr13c0.q) v(xdut.xarray.xr13c0.qb) v(xdut.xarray.xr13c1.q) v(xdut.xarray.xr13c1.qb) v(xdut.xarray.xr13c2.q) v(xdut.xarray.xr13c2.qb) v(xdut.xarray.xr13c3.q) v(xdut.xarray.xr13c3.qb) v(xdut.xarray.xr13c4.q) v(xdut.xarray.xr13c4.qb) v(xdut.xarray.xr13c5.q) v(xdut.xarray.xr13c5.qb) v(xdut.xarray.xr13c6.q) v(xdut.xarray.xr13c6.qb) v(xdut.xarray.xr13c7.q) v(xdut.xarray.xr13c7.qb) v(xdut.xarray.xr13c8.q) v(xdut.xarray.xr13c8.qb) v(xdut.xarray.xr13c9.q) v(xdut.xarray.xr13c9.qb) v(xdut.xarray.xr13c10.q) v(xdut.xarray.xr13c10.qb) v(xdut.xarray.xr13c11.q) v(xdut.xarray.xr13c11.qb) v(xdut.xarray.xr13c12.q) v(xdut.xarray.xr13c12.qb) v(xdut.xarray.xr13c13.q) v(xdut.xarray.xr13c13.qb) v(xdut.xarray.xr13c14.q) v(xdut.xarray.xr13c14.qb) v(xdut.xarray.xr13c15.q) v(xdut.xarray.xr13c15.qb)
-+ v(xdut.xarray.xr14c0.q) v(xdut.xarray.xr14c0.qb) v(xdut.xarray.xr14c1.q) v(xdut.xarray.xr14c1.qb) v(xdut.xarray.xr14c2.q) v(xdut.xarray.xr14c2.qb) v(xdut.xarray.xr14c3.q) v(xdut.xarray.xr14c3.qb) v(xdut.xarray.xr14c4.q) v(xdut.xarray.xr14c4.qb) v(xdut.xarray.xr14c5.q) v(xdut.xarray.xr14c5.qb) v(xdut.xarray.xr14c6.q) v(xdut.xarray.xr14c6.qb) v(xdut.xarray.xr14c7.q) v(xdut.xarray.xr14c7.qb) v(xdut.xarray.xr14c8.q) v(xdut.xarray.xr14c8.qb) v(xdut.xarray.xr14c9.q) v(xdut.xarray.xr14c9.qb) v(xdut.xarray.xr14c10.q) v(xdut.xarray.xr14c10.qb) v(xdut.xarray.xr14c11.q) v(xdut.xarray.xr14c11.qb) v(xdut.xarray.xr14c12.q) v(xdut.xarray.xr14c12.qb) v(xdut.xarray.xr14c13.q) v(xdut.xarray.xr14c13.qb) v(xdut.xarray.xr14c14.q) v(xdut.xarray.xr14c14.qb) v(xdut.xarray.xr14c15.q) v(xdut.xarray.xr14c15.qb)
-+ v(xdut.xarray.xr15c0.q) v(xdut.xarray.xr15c0.qb) v(xdut.xarray.xr15c1.q) v(xdut.xarray.xr15c1.qb) v(xdut.xarray.xr15c2.q) v(xdut.xarray.xr15c2.qb) v(xdut.xarray.xr15c3.q) v(xdut.xarray.xr15c3.qb) v(xdut.xarray.xr15c4.q) v(xdut.xarray.xr15c4.qb) v(xdut.xarray.xr15c5.q) v(xdut.xarray.xr15c5.qb) v(xdut.xarray.xr15c6.q) v(xdut.xarray.xr15c6.qb) v(xdut.xarray.xr15c7.q) v(xdut.xarray.xr15c7.qb) v(xdut.xarray.xr15c8.q) v(xdut.xarray.xr15c8.qb) v(xdut.xarray.xr15c9.q) v(xdut.xarray.xr15c9.qb) v(xdut.xarray.xr15c10.q) v(xdut.xarray.xr15c10.qb) v(xdut.xarray.xr15c11.q) v(xdut.xarray.xr15c11.qb) v(xdut.xarray.xr15c12.q) v(xdut.xarray.xr15c12.qb) v(xdut.xarray.xr15c13.q) v(xdut.xarray.xr15c13.qb) v(xdut.xarray.xr15c14.q) v(xdut.xarray.xr15c14.qb) v(xdut.xarray.xr15c15.q) v(xdut.xarray.xr15c15.qb)
++ v(xdut.xarray.xr5c1.q) v(xdut.xarray.xr5c1.qb) v(xdut.xarray.xr5c2.q) v(xdut.xarray.xr5c2.qb) v(xdut.xarray.xr5c3.q) v(xdut.xarray.xr5c3.qb) v(xdut.xarray.xr5c4.q) v(xdut.xarray.xr5c4.qb) v(xdut.xarray.xr5c5.q) v(xdut.xarray.xr5c5.qb) v(xdut.xarray.xr5c6.q) v(xdut.xarray.xr5c6.qb) v(xdut.xarray.xr5c7.q) v(xdut.xarray.xr5c7.qb) v(xdut.xarray.xr5c8.q) v(xdut.xarray.xr5c8.qb) v(xdut.xarray.xr5c9.q) v(xdut.xarray.xr5c9.qb) v(xdut.xarray.xr5c10.q) v(xdut.xarray.xr5c10.qb) v(xdut.xarray.xr5c11.q) v(xdut.xarray.xr5c11.qb) v(xdut.xarray.xr5c12.q) v(xdut.xarray.xr5c12.qb) v(xdut.xarray.xr5c13.q) v(xdut.xarray.xr5c13.qb) v(xdut.xarray.xr5c14.q) v(xdut.xarray.xr5c14.qb) v(xdut.xarray.xr5c15.q) v(xdut.xarray.xr5c15.qb) v(xdut.xarray.xr6c0.q) v(xdut.xarray.xr6c0.qb)
++ v(xdut.xarray.xr6c1.q) v(xdut.xarray.xr6c1.qb) v(xdut.xarray.xr6c2.q) v(xdut.xarray.xr6c2.qb) v(xdut.xarray.xr6c3.q) v(xdut.xarray.xr6c3.qb) v(xdut.xarray.xr6c4.q) v(xdut.xarray.xr6c4.qb) v(xdut.xarray.xr6c5.q) v(xdut.xarray.xr6c5.qb) v(xdut.xarray.xr6c6.q) v(xdut.xarray.xr6c6.qb) v(xdut.xarray.xr6c7.q) v(xdut.xarray.xr6c7.qb) v(xdut.xarray.xr6c8.q) v(xdut.xarray.xr6c8.qb) v(xdut.xarray.xr6c9.q) v(xdut.xarray.xr6c9.qb) v(xdut.xarray.xr6c10.q) v(xdut.xarray.xr6c10.qb) v(xdut.xarray.xr6c11.q) v(xdut.xarray.xr6c11.qb) v(xdut.xarray.xr6c12.q) v(xdut.xarray.xr6c12.qb) v(xdut.xarray.xr6c13.q) v(xdut.xarray.xr6c13.qb) v(xdut.xarray.xr6c14.q) v(xdut.xarray.xr6c14.qb) v(xdut.xarray.xr6c15.q) v(xdut.xarray.xr6c15.qb) v(xdut.xarray.xr7c0.q) v(xdut.xarray.xr7c0.qb)
++ v(xdut.xarray.xr7c1.q) v(xdut.xarray.xr7c1.qb) v(xdut.xarray.xr7c2.q) v(xdut.xarray.xr7c2.qb) v(xdut.xarray.xr7c3.q) v(xdut.xarray.xr7c3.qb) v(xdut.xarray.xr7c4.q) v(xdut.xarray.xr7c4.qb) v(xdut.xarray.xr7c5.q) v(xdut.xarray.xr7c5.qb) v(xdut.xarray.xr7c6.q) v(xdut.xarray.xr7c6.qb) v(xdut.xarray.xr7c7.q) v(xdut.xarray.xr7c7.qb) v(xdut.xarray.xr7c8.q) v(xdut.xarray.xr7c8.qb) v(xdut.xarray.xr7c9.q) v(xdut.xarray.xr7c9.qb) v(xdut.xarray.xr7c10.q) v(xdut.xarray.xr7c10.qb) v(xdut.xarray.xr7c11.q) v(xdut.xarray.xr7c11.qb) v(xdut.xarray.xr7c12.q) v(xdut.xarray.xr7c12.qb) v(xdut.xarray.xr7c13.q) v(xdut.xarray.xr7c13.qb) v(xdut.xarray.xr7c14.q) v(xdut.xarray.xr7c14.qb) v(xdut.xarray.xr7c15.q) v(xdut.xarray.xr7c15.qb) v(xdut.xarray.xr8c0.q) v(xdut.xarray.xr8c0.qb)
++ v(xdut.xarray.xr8c1.q) v(xdut.xarray.xr8c1.qb) v(xdut.xarray.xr8c2.q) v(xdut.xarray.xr8c2.qb) v(xdut.xarray.xr8c3.q) v(xdut.xarray.xr8c3.qb) v(xdut.xarray.xr8c4.q) v(xdut.xarray.xr8c4.qb) v(xdut.xarray.xr8c5.q) v(xdut.xarray.xr8c5.qb) v(xdut.xarray.xr8c6.q) v(xdut.xarray.xr8c6.qb) v(xdut.xarray.xr8c7.q) v(xdut.xarray.xr8c7.qb) v(xdut.xarray.xr8c8.q) v(xdut.xarray.xr8c8.qb) v(xdut.xarray.xr8c9.q) v(xdut.xarray.xr8c9.qb) v(xdut.xarray.xr8c10.q) v(xdut.xarray.xr8c10.qb) v(xdut.xarray.xr8c11.q) v(xdut.xarray.xr8c11.qb) v(xdut.xarray.xr8c12.q) v(xdut.xarray.xr8c12.qb) v(xdut.xarray.xr8c13.q) v(xdut.xarray.xr8c13.qb) v(xdut.xarray.xr8c14.q) v(xdut.xarray.xr8c14.qb) v(xdut.xarray.xr8c15.q) v(xdut.xarray.xr8c15.qb) v(xdut.xarray.xr9c0.q) v(xdut.xarray.xr9c0.qb)
++ v(xdut.xarray.xr9c1.q) v(xdut.xarray.xr9c1.qb) v(xdut.xarray.xr9c2.q) v(xdut.xarray.xr9c2.qb) v(xdut.xarray.xr9c3.q) v(xdut.xarray.xr9c3.qb) v(xdut.xarray.xr9c4.q) v(xdut.xarray.xr9c4.qb) v(xdut.xarray.xr9c5.q) v(xdut.xarray.xr9c5.qb) v(xdut.xarray.xr9c6.q) v(xdut.xarray.xr9c6.qb) v(xdut.xarray.xr9c7.q) v(xdut.xarray.xr9c7.qb) v(xdut.xarray.xr9c8.q) v(xdut.xarray.xr9c8.qb) v(xdut.xarray.xr9c9.q) v(xdut.xarray.xr9c9.qb) v(xdut.xarray.xr9c10.q) v(xdut.xarray.xr9c10.qb) v(xdut.xarray.xr9c11.q) v(xdut.xarray.xr9c11.qb) v(xdut.xarray.xr9c12.q) v(xdut.xarray.xr9c12.qb) v(xdut.xarray.xr9c13.q) v(xdut.xarray.xr9c13.qb) v(xdut.xarray.xr9c14.q) v(xdut.xarray.xr9c14.qb) v(xdut.xarray.xr9c15.q) v(xdut.xarray.xr9c15.qb) v(xdut.xarray.xr10c0.q) v(xdut.xarray.xr10c0.qb)
++ v(xdut.xarray.xr10c1.q) v(xdut.xarray.xr10c1.qb) v(xdut.xarray.xr10c2.q) v(xdut.xarray.xr10c2.qb) v(xdut.xarray.xr10c3.q) v(xdut.xarray.xr10c3.qb) v(xdut.xarray.xr10c4.q) v(xdut.xarray.xr10c4.qb) v(xdut.xarray.xr10c5.q) v(xdut.xarray.xr10c5.qb) v(xdut.xarray.xr10c6.q) v(xdut.xarray.xr10c6.qb) v(xdut.xarray.xr10c7.q) v(xdut.xarray.xr10c7.qb) v(xdut.xarray.xr10c8.q) v(xdut.xarray.xr10c8.qb) v(xdut.xarray.xr10c9.q) v(xdut.xarray.xr10c9.qb) v(xdut.xarray.xr10c10.q) v(xdut.xarray.xr10c10.qb) v(xdut.xarray.xr10c11.q) v(xdut.xarray.xr10c11.qb) v(xdut.xarray.xr10c12.q) v(xdut.xarray.xr10c12.qb) v(xdut.xarray.xr10c13.q) v(xdut.xarray.xr10c13.qb) v(xdut.xarray.xr10c14.q) v(xdut.xarray.xr10c14.qb) v(xdut.xarray.xr10c15.q) v(xdut.xarray.xr10c15.qb) v(xdut.xarray.xr11c0.q) v(xdut.xarray.xr11c0.qb)
++ v(xdut.xarray.xr11c1.q) v(xdut.xarray.xr11c1.qb) v(xdut.xarray.xr11c2.q) v(xdut.xarray.xr11c2.qb) v(xdut.xarray.xr11c3.q) v(xdut.xarray.xr11c3.qb) v(xdut.xarray.xr11c4.q) v(xdut.xarray.xr11c4.qb) v(xdut.xarray.xr11c5.q) v(xdut.xarray.xr11c5.qb) v(xdut.xarray.xr11c6.q) v(xdut.xarray.xr11c6.qb) v(xdut.xarray.xr11c7.q) v(xdut.xarray.xr11c7.qb) v(xdut.xarray.xr11c8.q) v(xdut.xarray.xr11c8.qb) v(xdut.xarray.xr11c9.q) v(xdut.xarray.xr11c9.qb) v(xdut.xarray.xr11c10.q) v(xdut.xarray.xr11c10.qb) v(xdut.xarray.xr11c11.q) v(xdut.xarray.xr11c11.qb) v(xdut.xarray.xr11c12.q) v(xdut.xarray.xr11c12.qb) v(xdut.xarray.xr11c13.q) v(xdut.xarray.xr11c13.qb) v(xdut.xarray.xr11c14.q) v(xdut.xarray.xr11c14.qb) v(xdut.xarray.xr11c15.q) v(xdut.xarray.xr11c15.qb) v(xdut.xarray.xr12c0.q) v(xdut.xarray.xr12c0.qb)
++ v(xdut.xarray.xr12c1.q) v(xdut.xarray.xr12c1.qb) v(xdut.xarray.xr12c2.q) v(xdut.xarray.xr12c2.qb) v(xdut.xarray.xr12c3.q) v(xdut.xarray.xr12c3.qb) v(xdut.xarray.xr12c4.q) v(xdut.xarray.xr12c4.qb) v(xdut.xarray.xr12c5.q) v(xdut.xarray.xr12c5.qb) v(xdut.xarray.xr12c6.q) v(xdut.xarray.xr12c6.qb) v(xdut.xarray.xr12c7.q) v(xdut.xarray.xr12c7.qb) v(xdut.xarray.xr12c8.q) v(xdut.xarray.xr12c8.qb) v(xdut.xarray.xr12c9.q) v(xdut.xarray.xr12c9.qb) v(xdut.xarray.xr12c10.q) v(xdut.xarray.xr12c10.qb) v(xdut.xarray.xr12c11.q) v(xdut.xarray.xr12c11.qb) v(xdut.xarray.xr12c12.q) v(xdut.xarray.xr12c12.qb) v(xdut.xarray.xr12c13.q) v(xdut.xarray.xr12c13.qb) v(xdut.xarray.xr12c14.q) v(xdut.xarray.xr12c14.qb) v(xdut.xarray.xr12c15.q) v(xdut.xarray.xr12c15.qb) v(xdut.xarray.xr13c0.q) v(xdut.xarray.xr13c0.qb)
++ v(xdut.xarray.xr13c1.q) v(xdut.xarray.xr13c1.qb) v(xdut.xarray.xr13c2.q) v(xdut.xarray.xr13c2.qb) v(xdut.xarray.xr13c3.q) v(xdut.xarray.xr13c3.qb) v(xdut.xarray.xr13c4.q) v(xdut.xarray.xr13c4.qb) v(xdut.xarray.xr13c5.q) v(xdut.xarray.xr13c5.qb) v(xdut.xarray.xr13c6.q) v(xdut.xarray.xr13c6.qb) v(xdut.xarray.xr13c7.q) v(xdut.xarray.xr13c7.qb) v(xdut.xarray.xr13c8.q) v(xdut.xarray.xr13c8.qb) v(xdut.xarray.xr13c9.q) v(xdut.xarray.xr13c9.qb) v(xdut.xarray.xr13c10.q) v(xdut.xarray.xr13c10.qb) v(xdut.xarray.xr13c11.q) v(xdut.xarray.xr13c11.qb) v(xdut.xarray.xr13c12.q) v(xdut.xarray.xr13c12.qb) v(xdut.xarray.xr13c13.q) v(xdut.xarray.xr13c13.qb) v(xdut.xarray.xr13c14.q) v(xdut.xarray.xr13c14.qb) v(xdut.xarray.xr13c15.q) v(xdut.xarray.xr13c15.qb) v(xdut.xarray.xr14c0.q) v(xdut.xarray.xr14c0.qb)
++ v(xdut.xarray.xr14c1.q) v(xdut.xarray.xr14c1.qb) v(xdut.xarray.xr14c2.q) v(xdut.xarray.xr14c2.qb) v(xdut.xarray.xr14c3.q) v(xdut.xarray.xr14c3.qb) v(xdut.xarray.xr14c4.q) v(xdut.xarray.xr14c4.qb) v(xdut.xarray.xr14c5.q) v(xdut.xarray.xr14c5.qb) v(xdut.xarray.xr14c6.q) v(xdut.xarray.xr14c6.qb) v(xdut.xarray.xr14c7.q) v(xdut.xarray.xr14c7.qb) v(xdut.xarray.xr14c8.q) v(xdut.xarray.xr14c8.qb) v(xdut.xarray.xr14c9.q) v(xdut.xarray.xr14c9.qb) v(xdut.xarray.xr14c10.q) v(xdut.xarray.xr14c10.qb) v(xdut.xarray.xr14c11.q) v(xdut.xarray.xr14c11.qb) v(xdut.xarray.xr14c12.q) v(xdut.xarray.xr14c12.qb) v(xdut.xarray.xr14c13.q) v(xdut.xarray.xr14c13.qb) v(xdut.xarray.xr14c14.q) v(xdut.xarray.xr14c14.qb) v(xdut.xarray.xr14c15.q) v(xdut.xarray.xr14c15.qb) v(xdut.xarray.xr15c0.q) v(xdut.xarray.xr15c0.qb)
++ v(xdut.xarray.xr15c1.q) v(xdut.xarray.xr15c1.qb) v(xdut.xarray.xr15c2.q) v(xdut.xarray.xr15c2.qb) v(xdut.xarray.xr15c3.q) v(xdut.xarray.xr15c3.qb) v(xdut.xarray.xr15c4.q) v(xdut.xarray.xr15c4.qb) v(xdut.xarray.xr15c5.q) v(xdut.xarray.xr15c5.qb) v(xdut.xarray.xr15c6.q) v(xdut.xarray.xr15c6.qb) v(xdut.xarray.xr15c7.q) v(xdut.xarray.xr15c7.qb) v(xdut.xarray.xr15c8.q) v(xdut.xarray.xr15c8.qb) v(xdut.xarray.xr15c9.q) v(xdut.xarray.xr15c9.qb) v(xdut.xarray.xr15c10.q) v(xdut.xarray.xr15c10.qb) v(xdut.xarray.xr15c11.q) v(xdut.xarray.xr15c11.qb) v(xdut.xarray.xr15c12.q) v(xdut.xarray.xr15c12.qb) v(xdut.xarray.xr15c13.q) v(xdut.xarray.xr15c13.qb) v(xdut.xarray.xr15c14.q) v(xdut.xarray.xr15c14.qb) v(xdut.xarray.xr15c15.q) v(xdut.xarray.xr15c15.qb)
 .tran 1n 450n uic
 
 .control
 run
-wrdata pattern.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-let vdd_v = v(vdd)[0]
-
-* EXCURSION OF A NODE
-* The one-bit writes are cycles 0 and 1 (150 to 250 ns), the full-word writes
-* cycles 2 and 3 (250 to 350 ns), all into word 5. A node's excursion is its
-* largest move from where it stood at the start of the window.
-let column = 0
-let row = 0
-let r = 0
-while r < 16
-  let c = 0
-  while c < 16
-    foreach node q qb
-      let wave = v(xdut.xarray.xr{$&r}c{$&c}.$node)
-      if r ne 5
-        if c eq 0
-          meas tran start find wave at=150n
-          meas tran high max wave from=150n to=250n
-          meas tran low min wave from=150n to=250n
-          let move = high - start
-          let move = move + (start - low - move) * (start - low gt move)
-          let column = column + (move - column) * (move gt column)
-        end
-        meas tran start find wave at=250n
-        meas tran high max wave from=250n to=350n
-        meas tran low min wave from=250n to=350n
-        let move = high - start
-        let move = move + (start - low - move) * (start - low gt move)
-        let column = column + (move - column) * (move gt column)
-      else
-        if c ne 0
-          meas tran start find wave at=150n
-          meas tran high max wave from=150n to=250n
-          meas tran low min wave from=150n to=250n
-          let move = high - start
-          let move = move + (start - low - move) * (start - low gt move)
-          let row = row + (move - row) * (move gt row)
-        end
-      end
-    end
-    let c = c + 1
-  end
-  let r = r + 1
-end
-let column_frac = column / vdd_v
-let row_frac = row / vdd_v
-echo "column_frac = $&column_frac"
-echo "row_frac = $&row_frac"
+set wr_singlescale
+set wr_vecnames
+wrdata pattern.dat v(clk) v(xdut.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+wrdata disturb.dat v(clk) v(vdd)
++ v(xdut.xarray.xr0c0.q) v(xdut.xarray.xr0c0.qb) v(xdut.xarray.xr0c1.q) v(xdut.xarray.xr0c1.qb) v(xdut.xarray.xr0c2.q) v(xdut.xarray.xr0c2.qb) v(xdut.xarray.xr0c3.q) v(xdut.xarray.xr0c3.qb) v(xdut.xarray.xr0c4.q) v(xdut.xarray.xr0c4.qb) v(xdut.xarray.xr0c5.q) v(xdut.xarray.xr0c5.qb) v(xdut.xarray.xr0c6.q) v(xdut.xarray.xr0c6.qb) v(xdut.xarray.xr0c7.q) v(xdut.xarray.xr0c7.qb) v(xdut.xarray.xr0c8.q) v(xdut.xarray.xr0c8.qb) v(xdut.xarray.xr0c9.q) v(xdut.xarray.xr0c9.qb) v(xdut.xarray.xr0c10.q) v(xdut.xarray.xr0c10.qb) v(xdut.xarray.xr0c11.q) v(xdut.xarray.xr0c11.qb) v(xdut.xarray.xr0c12.q) v(xdut.xarray.xr0c12.qb) v(xdut.xarray.xr0c13.q) v(xdut.xarray.xr0c13.qb) v(xdut.xarray.xr0c14.q) v(xdut.xarray.xr0c14.qb) v(xdut.xarray.xr0c15.q) v(xdut.xarray.xr0c15.qb)
++ v(xdut.xarray.xr1c0.q) v(xdut.xarray.xr1c0.qb) v(xdut.xarray.xr1c1.q) v(xdut.xarray.xr1c1.qb) v(xdut.xarray.xr1c2.q) v(xdut.xarray.xr1c2.qb) v(xdut.xarray.xr1c3.q) v(xdut.xarray.xr1c3.qb) v(xdut.xarray.xr1c4.q) v(xdut.xarray.xr1c4.qb) v(xdut.xarray.xr1c5.q) v(xdut.xarray.xr1c5.qb) v(xdut.xarray.xr1c6.q) v(xdut.xarray.xr1c6.qb) v(xdut.xarray.xr1c7.q) v(xdut.xarray.xr1c7.qb) v(xdut.xarray.xr1c8.q) v(xdut.xarray.xr1c8.qb) v(xdut.xarray.xr1c9.q) v(xdut.xarray.xr1c9.qb) v(xdut.xarray.xr1c10.q) v(xdut.xarray.xr1c10.qb) v(xdut.xarray.xr1c11.q) v(xdut.xarray.xr1c11.qb) v(xdut.xarray.xr1c12.q) v(xdut.xarray.xr1c12.qb) v(xdut.xarray.xr1c13.q) v(xdut.xarray.xr1c13.qb) v(xdut.xarray.xr1c14.q) v(xdut.xarray.xr1c14.qb) v(xdut.xarray.xr1c15.q) v(xdut.xarray.xr1c15.qb)
++ v(xdut.xarray.xr2c0.q) v(xdut.xarray.xr2c0.qb) v(xdut.xarray.xr2c1.q) v(xdut.xarray.xr2c1.qb) v(xdut.xarray.xr2c2.q) v(xdut.xarray.xr2c2.qb) v(xdut.xarray.xr2c3.q) v(xdut.xarray.xr2c3.qb) v(xdut.xarray.xr2c4.q) v(xdut.xarray.xr2c4.qb) v(xdut.xarray.xr2c5.q) v(xdut.xarray.xr2c5.qb) v(xdut.xarray.xr2c6.q) v(xdut.xarray.xr2c6.qb) v(xdut.xarray.xr2c7.q) v(xdut.xarray.xr2c7.qb) v(xdut.xarray.xr2c8.q) v(xdut.xarray.xr2c8.qb) v(xdut.xarray.xr2c9.q) v(xdut.xarray.xr2c9.qb) v(xdut.xarray.xr2c10.q) v(xdut.xarray.xr2c10.qb) v(xdut.xarray.xr2c11.q) v(xdut.xarray.xr2c11.qb) v(xdut.xarray.xr2c12.q) v(xdut.xarray.xr2c12.qb) v(xdut.xarray.xr2c13.q) v(xdut.xarray.xr2c13.qb) v(xdut.xarray.xr2c14.q) v(xdut.xarray.xr2c14.qb) v(xdut.xarray.xr2c15.q) v(xdut.xarray.xr2c15.qb)
++ v(xdut.xarray.xr3c0.q) v(xdut.xarray.xr3c0.qb) v(xdut.xarray.xr3c1.q) v(xdut.xarray.xr3c1.qb) v(xdut.xarray.xr3c2.q) v(xdut.xarray.xr3c2.qb) v(xdut.xarray.xr3c3.q) v(xdut.xarray.xr3c3.qb) v(xdut.xarray.xr3c4.q) v(xdut.xarray.xr3c4.qb) v(xdut.xarray.xr3c5.q) v(xdut.xarray.xr3c5.qb) v(xdut.xarray.xr3c6.q) v(xdut.xarray.xr3c6.qb) v(xdut.xarray.xr3c7.q) v(xdut.xarray.xr3c7.qb) v(xdut.xarray.xr3c8.q) v(xdut.xarray.xr3c8.qb) v(xdut.xarray.xr3c9.q) v(xdut.xarray.xr3c9.qb) v(xdut.xarray.xr3c10.q) v(xdut.xarray.xr3c10.qb) v(xdut.xarray.xr3c11.q) v(xdut.xarray.xr3c11.qb) v(xdut.xarray.xr3c12.q) v(xdut.xarray.xr3c12.qb) v(xdut.xarray.xr3c13.q) v(xdut.xarray.xr3c13.qb) v(xdut.xarray.xr3c14.q) v(xdut.xarray.xr3c14.qb) v(xdut.xarray.xr3c15.q) v(xdut.xarray.xr3c15.qb)
++ v(xdut.xarray.xr4c0.q) v(xdut.xarray.xr4c0.qb) v(xdut.xarray.xr4c1.q) v(xdut.xarray.xr4c1.qb) v(xdut.xarray.xr4c2.q) v(xdut.xarray.xr4c2.qb) v(xdut.xarray.xr4c3.q) v(xdut.xarray.xr4c3.qb) v(xdut.xarray.xr4c4.q) v(xdut.xarray.xr4c4.qb) v(xdut.xarray.xr4c5.q) v(xdut.xarray.xr4c5.qb) v(xdut.xarray.xr4c6.q) v(xdut.xarray.xr4c6.qb) v(xdut.xarray.xr4c7.q) v(xdut.xarray.xr4c7.qb) v(xdut.xarray.xr4c8.q) v(xdut.xarray.xr4c8.qb) v(xdut.xarray.xr4c9.q) v(xdut.xarray.xr4c9.qb) v(xdut.xarray.xr4c10.q) v(xdut.xarray.xr4c10.qb) v(xdut.xarray.xr4c11.q) v(xdut.xarray.xr4c11.qb) v(xdut.xarray.xr4c12.q) v(xdut.xarray.xr4c12.qb) v(xdut.xarray.xr4c13.q) v(xdut.xarray.xr4c13.qb) v(xdut.xarray.xr4c14.q) v(xdut.xarray.xr4c14.qb) v(xdut.xarray.xr4c15.q) v(xdut.xarray.xr4c15.qb)
++ v(xdut.xarray.xr5c1.q) v(xdut.xarray.xr5c1.qb) v(xdut.xarray.xr5c2.q) v(xdut.xarray.xr5c2.qb) v(xdut.xarray.xr5c3.q) v(xdut.xarray.xr5c3.qb) v(xdut.xarray.xr5c4.q) v(xdut.xarray.xr5c4.qb) v(xdut.xarray.xr5c5.q) v(xdut.xarray.xr5c5.qb) v(xdut.xarray.xr5c6.q) v(xdut.xarray.xr5c6.qb) v(xdut.xarray.xr5c7.q) v(xdut.xarray.xr5c7.qb) v(xdut.xarray.xr5c8.q) v(xdut.xarray.xr5c8.qb) v(xdut.xarray.xr5c9.q) v(xdut.xarray.xr5c9.qb) v(xdut.xarray.xr5c10.q) v(xdut.xarray.xr5c10.qb) v(xdut.xarray.xr5c11.q) v(xdut.xarray.xr5c11.qb) v(xdut.xarray.xr5c12.q) v(xdut.xarray.xr5c12.qb) v(xdut.xarray.xr5c13.q) v(xdut.xarray.xr5c13.qb) v(xdut.xarray.xr5c14.q) v(xdut.xarray.xr5c14.qb) v(xdut.xarray.xr5c15.q) v(xdut.xarray.xr5c15.qb) v(xdut.xarray.xr6c0.q) v(xdut.xarray.xr6c0.qb)
++ v(xdut.xarray.xr6c1.q) v(xdut.xarray.xr6c1.qb) v(xdut.xarray.xr6c2.q) v(xdut.xarray.xr6c2.qb) v(xdut.xarray.xr6c3.q) v(xdut.xarray.xr6c3.qb) v(xdut.xarray.xr6c4.q) v(xdut.xarray.xr6c4.qb) v(xdut.xarray.xr6c5.q) v(xdut.xarray.xr6c5.qb) v(xdut.xarray.xr6c6.q) v(xdut.xarray.xr6c6.qb) v(xdut.xarray.xr6c7.q) v(xdut.xarray.xr6c7.qb) v(xdut.xarray.xr6c8.q) v(xdut.xarray.xr6c8.qb) v(xdut.xarray.xr6c9.q) v(xdut.xarray.xr6c9.qb) v(xdut.xarray.xr6c10.q) v(xdut.xarray.xr6c10.qb) v(xdut.xarray.xr6c11.q) v(xdut.xarray.xr6c11.qb) v(xdut.xarray.xr6c12.q) v(xdut.xarray.xr6c12.qb) v(xdut.xarray.xr6c13.q) v(xdut.xarray.xr6c13.qb) v(xdut.xarray.xr6c14.q) v(xdut.xarray.xr6c14.qb) v(xdut.xarray.xr6c15.q) v(xdut.xarray.xr6c15.qb) v(xdut.xarray.xr7c0.q) v(xdut.xarray.xr7c0.qb)
++ v(xdut.xarray.xr7c1.q) v(xdut.xarray.xr7c1.qb) v(xdut.xarray.xr7c2.q) v(xdut.xarray.xr7c2.qb) v(xdut.xarray.xr7c3.q) v(xdut.xarray.xr7c3.qb) v(xdut.xarray.xr7c4.q) v(xdut.xarray.xr7c4.qb) v(xdut.xarray.xr7c5.q) v(xdut.xarray.xr7c5.qb) v(xdut.xarray.xr7c6.q) v(xdut.xarray.xr7c6.qb) v(xdut.xarray.xr7c7.q) v(xdut.xarray.xr7c7.qb) v(xdut.xarray.xr7c8.q) v(xdut.xarray.xr7c8.qb) v(xdut.xarray.xr7c9.q) v(xdut.xarray.xr7c9.qb) v(xdut.xarray.xr7c10.q) v(xdut.xarray.xr7c10.qb) v(xdut.xarray.xr7c11.q) v(xdut.xarray.xr7c11.qb) v(xdut.xarray.xr7c12.q) v(xdut.xarray.xr7c12.qb) v(xdut.xarray.xr7c13.q) v(xdut.xarray.xr7c13.qb) v(xdut.xarray.xr7c14.q) v(xdut.xarray.xr7c14.qb) v(xdut.xarray.xr7c15.q) v(xdut.xarray.xr7c15.qb) v(xdut.xarray.xr8c0.q) v(xdut.xarray.xr8c0.qb)
++ v(xdut.xarray.xr8c1.q) v(xdut.xarray.xr8c1.qb) v(xdut.xarray.xr8c2.q) v(xdut.xarray.xr8c2.qb) v(xdut.xarray.xr8c3.q) v(xdut.xarray.xr8c3.qb) v(xdut.xarray.xr8c4.q) v(xdut.xarray.xr8c4.qb) v(xdut.xarray.xr8c5.q) v(xdut.xarray.xr8c5.qb) v(xdut.xarray.xr8c6.q) v(xdut.xarray.xr8c6.qb) v(xdut.xarray.xr8c7.q) v(xdut.xarray.xr8c7.qb) v(xdut.xarray.xr8c8.q) v(xdut.xarray.xr8c8.qb) v(xdut.xarray.xr8c9.q) v(xdut.xarray.xr8c9.qb) v(xdut.xarray.xr8c10.q) v(xdut.xarray.xr8c10.qb) v(xdut.xarray.xr8c11.q) v(xdut.xarray.xr8c11.qb) v(xdut.xarray.xr8c12.q) v(xdut.xarray.xr8c12.qb) v(xdut.xarray.xr8c13.q) v(xdut.xarray.xr8c13.qb) v(xdut.xarray.xr8c14.q) v(xdut.xarray.xr8c14.qb) v(xdut.xarray.xr8c15.q) v(xdut.xarray.xr8c15.qb) v(xdut.xarray.xr9c0.q) v(xdut.xarray.xr9c0.qb)
++ v(xdut.xarray.xr9c1.q) v(xdut.xarray.xr9c1.qb) v(xdut.xarray.xr9c2.q) v(xdut.xarray.xr9c2.qb) v(xdut.xarray.xr9c3.q) v(xdut.xarray.xr9c3.qb) v(xdut.xarray.xr9c4.q) v(xdut.xarray.xr9c4.qb) v(xdut.xarray.xr9c5.q) v(xdut.xarray.xr9c5.qb) v(xdut.xarray.xr9c6.q) v(xdut.xarray.xr9c6.qb) v(xdut.xarray.xr9c7.q) v(xdut.xarray.xr9c7.qb) v(xdut.xarray.xr9c8.q) v(xdut.xarray.xr9c8.qb) v(xdut.xarray.xr9c9.q) v(xdut.xarray.xr9c9.qb) v(xdut.xarray.xr9c10.q) v(xdut.xarray.xr9c10.qb) v(xdut.xarray.xr9c11.q) v(xdut.xarray.xr9c11.qb) v(xdut.xarray.xr9c12.q) v(xdut.xarray.xr9c12.qb) v(xdut.xarray.xr9c13.q) v(xdut.xarray.xr9c13.qb) v(xdut.xarray.xr9c14.q) v(xdut.xarray.xr9c14.qb) v(xdut.xarray.xr9c15.q) v(xdut.xarray.xr9c15.qb) v(xdut.xarray.xr10c0.q) v(xdut.xarray.xr10c0.qb)
++ v(xdut.xarray.xr10c1.q) v(xdut.xarray.xr10c1.qb) v(xdut.xarray.xr10c2.q) v(xdut.xarray.xr10c2.qb) v(xdut.xarray.xr10c3.q) v(xdut.xarray.xr10c3.qb) v(xdut.xarray.xr10c4.q) v(xdut.xarray.xr10c4.qb) v(xdut.xarray.xr10c5.q) v(xdut.xarray.xr10c5.qb) v(xdut.xarray.xr10c6.q) v(xdut.xarray.xr10c6.qb) v(xdut.xarray.xr10c7.q) v(xdut.xarray.xr10c7.qb) v(xdut.xarray.xr10c8.q) v(xdut.xarray.xr10c8.qb) v(xdut.xarray.xr10c9.q) v(xdut.xarray.xr10c9.qb) v(xdut.xarray.xr10c10.q) v(xdut.xarray.xr10c10.qb) v(xdut.xarray.xr10c11.q) v(xdut.xarray.xr10c11.qb) v(xdut.xarray.xr10c12.q) v(xdut.xarray.xr10c12.qb) v(xdut.xarray.xr10c13.q) v(xdut.xarray.xr10c13.qb) v(xdut.xarray.xr10c14.q) v(xdut.xarray.xr10c14.qb) v(xdut.xarray.xr10c15.q) v(xdut.xarray.xr10c15.qb) v(xdut.xarray.xr11c0.q) v(xdut.xarray.xr11c0.qb)
++ v(xdut.xarray.xr11c1.q) v(xdut.xarray.xr11c1.qb) v(xdut.xarray.xr11c2.q) v(xdut.xarray.xr11c2.qb) v(xdut.xarray.xr11c3.q) v(xdut.xarray.xr11c3.qb) v(xdut.xarray.xr11c4.q) v(xdut.xarray.xr11c4.qb) v(xdut.xarray.xr11c5.q) v(xdut.xarray.xr11c5.qb) v(xdut.xarray.xr11c6.q) v(xdut.xarray.xr11c6.qb) v(xdut.xarray.xr11c7.q) v(xdut.xarray.xr11c7.qb) v(xdut.xarray.xr11c8.q) v(xdut.xarray.xr11c8.qb) v(xdut.xarray.xr11c9.q) v(xdut.xarray.xr11c9.qb) v(xdut.xarray.xr11c10.q) v(xdut.xarray.xr11c10.qb) v(xdut.xarray.xr11c11.q) v(xdut.xarray.xr11c11.qb) v(xdut.xarray.xr11c12.q) v(xdut.xarray.xr11c12.qb) v(xdut.xarray.xr11c13.q) v(xdut.xarray.xr11c13.qb) v(xdut.xarray.xr11c14.q) v(xdut.xarray.xr11c14.qb) v(xdut.xarray.xr11c15.q) v(xdut.xarray.xr11c15.qb) v(xdut.xarray.xr12c0.q) v(xdut.xarray.xr12c0.qb)
++ v(xdut.xarray.xr12c1.q) v(xdut.xarray.xr12c1.qb) v(xdut.xarray.xr12c2.q) v(xdut.xarray.xr12c2.qb) v(xdut.xarray.xr12c3.q) v(xdut.xarray.xr12c3.qb) v(xdut.xarray.xr12c4.q) v(xdut.xarray.xr12c4.qb) v(xdut.xarray.xr12c5.q) v(xdut.xarray.xr12c5.qb) v(xdut.xarray.xr12c6.q) v(xdut.xarray.xr12c6.qb) v(xdut.xarray.xr12c7.q) v(xdut.xarray.xr12c7.qb) v(xdut.xarray.xr12c8.q) v(xdut.xarray.xr12c8.qb) v(xdut.xarray.xr12c9.q) v(xdut.xarray.xr12c9.qb) v(xdut.xarray.xr12c10.q) v(xdut.xarray.xr12c10.qb) v(xdut.xarray.xr12c11.q) v(xdut.xarray.xr12c11.qb) v(xdut.xarray.xr12c12.q) v(xdut.xarray.xr12c12.qb) v(xdut.xarray.xr12c13.q) v(xdut.xarray.xr12c13.qb) v(xdut.xarray.xr12c14.q) v(xdut.xarray.xr12c14.qb) v(xdut.xarray.xr12c15.q) v(xdut.xarray.xr12c15.qb) v(xdut.xarray.xr13c0.q) v(xdut.xarray.xr13c0.qb)
++ v(xdut.xarray.xr13c1.q) v(xdut.xarray.xr13c1.qb) v(xdut.xarray.xr13c2.q) v(xdut.xarray.xr13c2.qb) v(xdut.xarray.xr13c3.q) v(xdut.xarray.xr13c3.qb) v(xdut.xarray.xr13c4.q) v(xdut.xarray.xr13c4.qb) v(xdut.xarray.xr13c5.q) v(xdut.xarray.xr13c5.qb) v(xdut.xarray.xr13c6.q) v(xdut.xarray.xr13c6.qb) v(xdut.xarray.xr13c7.q) v(xdut.xarray.xr13c7.qb) v(xdut.xarray.xr13c8.q) v(xdut.xarray.xr13c8.qb) v(xdut.xarray.xr13c9.q) v(xdut.xarray.xr13c9.qb) v(xdut.xarray.xr13c10.q) v(xdut.xarray.xr13c10.qb) v(xdut.xarray.xr13c11.q) v(xdut.xarray.xr13c11.qb) v(xdut.xarray.xr13c12.q) v(xdut.xarray.xr13c12.qb) v(xdut.xarray.xr13c13.q) v(xdut.xarray.xr13c13.qb) v(xdut.xarray.xr13c14.q) v(xdut.xarray.xr13c14.qb) v(xdut.xarray.xr13c15.q) v(xdut.xarray.xr13c15.qb) v(xdut.xarray.xr14c0.q) v(xdut.xarray.xr14c0.qb)
++ v(xdut.xarray.xr14c1.q) v(xdut.xarray.xr14c1.qb) v(xdut.xarray.xr14c2.q) v(xdut.xarray.xr14c2.qb) v(xdut.xarray.xr14c3.q) v(xdut.xarray.xr14c3.qb) v(xdut.xarray.xr14c4.q) v(xdut.xarray.xr14c4.qb) v(xdut.xarray.xr14c5.q) v(xdut.xarray.xr14c5.qb) v(xdut.xarray.xr14c6.q) v(xdut.xarray.xr14c6.qb) v(xdut.xarray.xr14c7.q) v(xdut.xarray.xr14c7.qb) v(xdut.xarray.xr14c8.q) v(xdut.xarray.xr14c8.qb) v(xdut.xarray.xr14c9.q) v(xdut.xarray.xr14c9.qb) v(xdut.xarray.xr14c10.q) v(xdut.xarray.xr14c10.qb) v(xdut.xarray.xr14c11.q) v(xdut.xarray.xr14c11.qb) v(xdut.xarray.xr14c12.q) v(xdut.xarray.xr14c12.qb) v(xdut.xarray.xr14c13.q) v(xdut.xarray.xr14c13.qb) v(xdut.xarray.xr14c14.q) v(xdut.xarray.xr14c14.qb) v(xdut.xarray.xr14c15.q) v(xdut.xarray.xr14c15.qb) v(xdut.xarray.xr15c0.q) v(xdut.xarray.xr15c0.qb)
++ v(xdut.xarray.xr15c1.q) v(xdut.xarray.xr15c1.qb) v(xdut.xarray.xr15c2.q) v(xdut.xarray.xr15c2.qb) v(xdut.xarray.xr15c3.q) v(xdut.xarray.xr15c3.qb) v(xdut.xarray.xr15c4.q) v(xdut.xarray.xr15c4.qb) v(xdut.xarray.xr15c5.q) v(xdut.xarray.xr15c5.qb) v(xdut.xarray.xr15c6.q) v(xdut.xarray.xr15c6.qb) v(xdut.xarray.xr15c7.q) v(xdut.xarray.xr15c7.qb) v(xdut.xarray.xr15c8.q) v(xdut.xarray.xr15c8.qb) v(xdut.xarray.xr15c9.q) v(xdut.xarray.xr15c9.qb) v(xdut.xarray.xr15c10.q) v(xdut.xarray.xr15c10.qb) v(xdut.xarray.xr15c11.q) v(xdut.xarray.xr15c11.qb) v(xdut.xarray.xr15c12.q) v(xdut.xarray.xr15c12.qb) v(xdut.xarray.xr15c13.q) v(xdut.xarray.xr15c13.qb) v(xdut.xarray.xr15c14.q) v(xdut.xarray.xr15c14.qb) v(xdut.xarray.xr15c15.q) v(xdut.xarray.xr15c15.qb)
 .endc
 .end

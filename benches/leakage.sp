@@ -166,15 +166,14 @@ rrvg15 RVG15 vdd 100
 + v(xarray.xr15c8.q)={vdd} v(xarray.xr15c8.qb)=0 v(xarray.xr15c9.q)=0 v(xarray.xr15c9.qb)={vdd} v(xarray.xr15c10.q)={vdd} v(xarray.xr15c10.qb)=0 v(xarray.xr15c11.q)=0 v(xarray.xr15c11.qb)={vdd}
 + v(xarray.xr15c12.q)={vdd} v(xarray.xr15c12.qb)=0 v(xarray.xr15c13.q)=0 v(xarray.xr15c13.qb)={vdd} v(xarray.xr15c14.q)={vdd} v(xarray.xr15c14.qb)=0 v(xarray.xr15c15.q)=0 v(xarray.xr15c15.qb)={vdd}
 
-.save v(vdd) i(vsupply)
+.save i(vsupply)
 .tran 1n 300n
 
 .control
 run
-let vdd_v = v(vdd)[0]
-meas tran supply_avg avg i(vsupply) from=150n to=300n
-let leak_na_per_bit = -supply_avg / 256 * 1e9
-echo "leak_na_per_bit = $&leak_na_per_bit"
+set wr_singlescale
+set wr_vecnames
+wrdata supply.dat i(vsupply)
 .endc
 
 .end

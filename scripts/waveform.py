@@ -1,6 +1,11 @@
 """Edge, delay and threshold measurements on sampled waveforms."""
 
+from pathlib import Path
+
 import numpy as np
+
+
+ROUNDING_S = 1e-15
 
 
 class MeasurementError(ValueError):
@@ -23,6 +28,81 @@ def read_wrdata(path, names):
         if not np.array_equal(data[:, column], sweep):
             raise MeasurementError(f"{path}: column {column} has another sweep")
     return sweep, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def read_table(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns the sweep and the vectors asked for, by their names in the header."""
+    path = Path(path)
+    try:
+        with path.open() as handle:
+            header = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if not header or header[0] != "time":
+        raise MeasurementError(f"{path}: no header of vector names starting with time")
+    if data.shape[1] != len(header):
+        raise MeasurementError(f"{path}: {data.shape[1]} columns under {len(header)} names")
+    if data.shape[0] < 2:
+        raise MeasurementError(f"{path}: fewer than two points")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: non-finite value")
+    sweep = data[:, 0]
+    if not np.all(np.diff(sweep) > 0):
+        raise MeasurementError(f"{path}: time does not rise through the file")
+    vectors = {}
+    for name in names:
+        columns = [index for index, label in enumerate(header) if label.lower() == name.lower()]
+        if len(columns) != 1:
+            raise MeasurementError(f"{path}: {len(columns)} columns named {name}")
+        vectors[name] = data[:, columns[0]]
+    return sweep, vectors
+
+
+def _inside(time, at):
+    # times given in ns and scaled miss the sweep's own end points by rounding
+    if time[0] - ROUNDING_S <= at <= time[-1] + ROUNDING_S:
+        return min(max(at, time[0]), time[-1])
+    raise MeasurementError(f"{at:g} s lies outside the sweep {time[0]:g} to {time[-1]:g} s")
+
+
+def value_at(time, value, at):
+    """Linear interpolation of value at one instant inside the sweep."""
+    return float(np.interp(_inside(time, at), time, value))
+
+
+def window(time, value, start, stop):
+    """Samples of value from start to stop, with both ends interpolated."""
+    start, stop = _inside(time, start), _inside(time, stop)
+    if not start < stop:
+        raise MeasurementError(f"empty window from {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[value_at(time, value, start)], value[inside], [value_at(time, value, stop)]])
+    return times, values
+
+
+def average(time, value, start, stop):
+    """Time average of value from start to stop, trapezoidal, for unevenly spaced samples."""
+    times, values = window(time, value, start, stop)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
+
+
+def excursion(time, value, start, stop):
+    """Largest distance, either way, of value from where it stood at start."""
+    _, values = window(time, value, start, stop)
+    return float(np.max(np.abs(values - values[0])))
+
+
+def settled(time, value, start, stop, tolerance):
+    """Mean of value from start to stop, which must stay within tolerance from end to end."""
+    _, values = window(time, value, start, stop)
+    spread = float(np.max(values) - np.min(values))
+    if spread > tolerance:
+        raise MeasurementError(f"not settled between {start} and {stop}: moves by {spread:.4g}")
+    return average(time, value, start, stop)
 
 
 def crossings(time, value, level):

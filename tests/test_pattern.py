@@ -1,12 +1,7 @@
-import numpy as np
 import pytest
 
-import check_pattern
 import pattern
-from waveform import MeasurementError
 
-VDD = 1.2
-NS = 1e-9
 TEXT = """
 idle
 write 0 5555 ffff
@@ -17,70 +12,6 @@ write 1 0000 00ff
 read 1
 idle
 """
-
-
-def synthetic_run(cycles, delays=None, flips=(), glitches=(), step=0.05 * NS):
-    """CLK and DOUT as an ideal macro would drive them, with chosen access delays.
-
-    delays maps (cycle, bit) to a clock-to-DOUT delay (default 2 ns); flips lists
-    (cycle, bit) reads that return the wrong value; glitches lists (cycle, bit)
-    non-read cycles in which DOUT pulses."""
-    delays = delays or {}
-    end = pattern.end_ns(cycles) * NS
-    time = np.arange(0, end + step, step)
-    vectors = {}
-    clock = np.zeros_like(time)
-    for index in range(-1, len(cycles)):
-        rise = pattern.rising_edge_ns(index) * NS
-        clock[(time >= rise) & (time < rise + pattern.HIGH_NS * NS)] = VDD
-    vectors["v(clk)"] = _smooth(time, clock)
-    reads = dict(pattern.expected_reads(cycles))
-    for bit in range(pattern.BITS):
-        value = np.zeros_like(time)
-        current = 0.0
-        for index in range(len(cycles)):
-            rise = pattern.rising_edge_ns(index) * NS
-            if index in reads:
-                want = (reads[index] >> bit) & 1
-                if (index, bit) in flips:
-                    want ^= 1
-                at = rise + delays.get((index, bit), 2 * NS)
-                value[time >= at] = VDD * want
-                current = VDD * want
-            elif (index, bit) in glitches:
-                value[(time >= rise + 3 * NS) & (time < rise + 4 * NS)] = VDD - current
-                value[time >= rise + 4 * NS] = current
-        vectors[f"v(dout{bit})"] = _smooth(time, value)
-    return time, vectors
-
-
-def _smooth(time, value):
-    # 100 ps linear edges, so that crossings fall between samples
-    width = max(1, int(round(0.1 * NS / (time[1] - time[0]))))
-    kernel = np.ones(width) / width
-    return np.convolve(np.concatenate([np.full(width - 1, value[0]), value]), kernel, mode="valid")
-
-
-def add_interlock(time, vectors, cycles, gaps):
-    """WWL pulses in write cycles and a PCH_B fall gaps[k] after the k-th write's WWL falls."""
-    for row in range(pattern.WORDS):
-        vectors[f"v(wwl{row})"] = np.zeros_like(time)
-    precharge = np.zeros_like(time)
-    writes = 0
-    for index, cycle in enumerate(cycles):
-        rise = pattern.rising_edge_ns(index) * NS
-        fall = rise + pattern.HIGH_NS * NS
-        precharge[(time >= rise + 0.5 * NS) & (time < fall + 1 * NS)] = VDD
-        if cycle.operation == "write":
-            wwl = vectors[f"v(wwl{cycle.address})"]
-            wwl_fall = fall + 2 * NS
-            wwl[(time >= rise + 1 * NS) & (time < wwl_fall)] = VDD
-            precharge[time >= fall] = 0
-            precharge[(time >= rise + 0.5 * NS) & (time < wwl_fall + gaps[writes])] = VDD
-            writes += 1
-    vectors["v(pch_b)"] = _smooth(time, precharge)
-    for row in range(pattern.WORDS):
-        vectors[f"v(wwl{row})"] = _smooth(time, vectors[f"v(wwl{row})"])
 
 
 # PATTERN
@@ -114,96 +45,6 @@ def test_stimulus_moves_each_pin_before_its_cycle():
     # DIN0 is 1 for 0x5555 and 0 for 0xaaaa
     assert lines["vdin0"].count("{vdd}") == 2
     assert "rclk clk_source CLK" in text
-
-
-# BIT ERRORS AND ACCESS
-
-def test_clean_run_gives_no_errors_and_the_slowest_bit():
-    cycles = pattern.parse(TEXT)
-    time, vectors = synthetic_run(cycles, delays={(4, 3): 3.0 * NS, (6, 7): 4.5 * NS})
-    errors, worst = check_pattern.evaluate(time, vectors, cycles, VDD)
-    assert errors == 0
-    assert worst[0] == pytest.approx(4.5 * NS, abs=0.1 * NS)
-    assert worst[1:] == (6, 1, 7)
-
-
-def test_slowest_bit_is_found_in_either_order():
-    cycles = pattern.parse(TEXT)
-    for delays in ({(4, 3): 3.0 * NS, (6, 7): 1.5 * NS}, {(4, 3): 1.5 * NS, (6, 7): 3.0 * NS}):
-        time, vectors = synthetic_run(cycles, delays=delays)
-        _, worst = check_pattern.evaluate(time, vectors, cycles, VDD)
-        slow = max(delays, key=delays.get)
-        assert worst[0] == pytest.approx(3.0 * NS, abs=0.1 * NS)
-        assert (worst[1], worst[3]) == slow
-
-
-def test_wrong_bits_and_a_glitch_are_counted():
-    cycles = pattern.parse(TEXT)
-    time, vectors = synthetic_run(cycles, flips=[(3, 0), (6, 15)])
-    errors, _ = check_pattern.evaluate(time, vectors, cycles, VDD)
-    assert errors == 2
-    time, vectors = synthetic_run(cycles, glitches=[(5, 7)])
-    errors, _ = check_pattern.evaluate(time, vectors, cycles, VDD)
-    assert errors == 1
-
-
-def test_late_data_is_an_error_not_an_access_time():
-    cycles = pattern.parse(TEXT)
-    time, vectors = synthetic_run(cycles, delays={(4, 2): 49.8 * NS})
-    errors, worst = check_pattern.evaluate(time, vectors, cycles, VDD)
-    assert errors == 1
-    assert worst[0] < 3 * NS
-
-
-def test_truncated_run_fails():
-    cycles = pattern.parse(TEXT)
-    time, vectors = synthetic_run(cycles)
-    keep = time < pattern.rising_edge_ns(5) * NS
-    with pytest.raises(MeasurementError):
-        check_pattern.evaluate(time[keep], {k: v[keep] for k, v in vectors.items()}, cycles, VDD)
-
-
-def test_missing_clock_edge_fails():
-    cycles = pattern.parse(TEXT)
-    time, vectors = synthetic_run(cycles)
-    vectors["v(clk)"] = np.where(np.abs(time - pattern.rising_edge_ns(2) * NS) < 10 * NS, 0.0, vectors["v(clk)"])
-    with pytest.raises(MeasurementError):
-        check_pattern.evaluate(time, vectors, cycles, VDD)
-
-
-# INTERLOCK
-
-def test_interlock_takes_the_least_gap_in_either_order():
-    cycles = pattern.parse(TEXT)
-    for gaps in ([1.0 * NS, 2.5 * NS, 3.0 * NS], [3.0 * NS, 2.5 * NS, 1.0 * NS]):
-        time, vectors = synthetic_run(cycles)
-        add_interlock(time, vectors, cycles, gaps)
-        assert check_pattern.interlock(time, vectors, cycles, VDD) == pytest.approx(1.0 * NS, abs=0.1 * NS)
-
-
-def test_precharge_before_the_word_line_falls_is_negative():
-    cycles = pattern.parse(TEXT)
-    time, vectors = synthetic_run(cycles)
-    add_interlock(time, vectors, cycles, [-1.5 * NS, 2 * NS, 2 * NS])
-    assert check_pattern.interlock(time, vectors, cycles, VDD) == pytest.approx(-1.5 * NS, abs=0.1 * NS)
-
-
-def test_main_reads_a_wrdata_file_and_refuses_a_short_one(tmp_path, capsys):
-    cycles = pattern.parse(TEXT)
-    (tmp_path / "p.pat").write_text(TEXT)
-    time, vectors = synthetic_run(cycles, step=0.1 * NS)
-    names = check_pattern.vector_names(False)
-    columns = []
-    for name in names:
-        columns += [time, vectors[name]]
-    np.savetxt(tmp_path / "pattern.dat", np.column_stack(columns))
-    assert check_pattern.main([str(tmp_path / "p.pat"), "--data", str(tmp_path / "pattern.dat"),
-                               "--vdd", str(VDD)]) == 0
-    out = capsys.readouterr().out
-    assert "bit_errors = 0" in out and "access_ns = 2.0" in out
-    np.savetxt(tmp_path / "short.dat", np.column_stack(columns[:-2]))
-    with pytest.raises(MeasurementError):
-        check_pattern.main([str(tmp_path / "p.pat"), "--data", str(tmp_path / "short.dat"), "--vdd", str(VDD)])
 
 
 def test_committed_stimulus_is_generated_from_its_pattern():

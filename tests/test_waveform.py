@@ -1,8 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from waveform import (MeasurementError, crossing, crossings, edge_delays, read_wrdata,
-                      threshold_voltage)
+from waveform import (MeasurementError, average, crossing, crossings, edge_delays, excursion, read_table,
+                      read_wrdata, settled, threshold_voltage, value_at)
 
 VDD = 1.2
 
@@ -142,3 +144,70 @@ def test_read_wrdata_garbled(tmp_path):
     path.write_text(" 0 1 0 5\n 1 2 9 6\n")
     with pytest.raises(MeasurementError):
         read_wrdata(path, ["a", "b"])
+
+
+# NAMED TABLES
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_read_table_by_name_in_any_order():
+    sweep, values = read_table(CASES / "wrdata_named.dat", ["i(vsupply)", "v(xdut.sae)", "V(CLK)"])
+    assert list(sweep) == pytest.approx([0, 1e-9, 2.5e-9, 4e-9])
+    assert list(values["v(xdut.sae)"]) == pytest.approx([0, 0.1, 1.1, 1.2])
+    assert list(values["V(CLK)"]) == pytest.approx([0, 1.2, 1.2, 0])
+    assert values["i(vsupply)"][1] == pytest.approx(-2.5e-5)
+
+
+def test_read_table_refuses_garbled_files(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_table(CASES / "wrdata_named.dat", ["v(dout0)"])
+    for case in ("wrdata_pairs.dat", "wrdata_short_row.dat", "wrdata_backwards.dat", "wrdata_text.dat", "wrdata_nan.dat",
+                 "wrdata_twice.dat"):
+        with pytest.raises(MeasurementError):
+            read_table(CASES / case, ["v(clk)"])
+    with pytest.raises(MeasurementError):
+        read_table(tmp_path / "missing.dat", ["v(clk)"])
+
+
+# REDUCTIONS
+
+def test_value_at_interpolates_and_refuses_outside_the_sweep():
+    time = np.array([0, 1e-9, 3e-9])
+    value = np.array([0.0, 1.0, 0.0])
+    assert value_at(time, value, 2e-9) == pytest.approx(0.5)
+    assert value_at(time, value, 3e-9 + 1e-16) == pytest.approx(0.0)
+    with pytest.raises(MeasurementError):
+        value_at(time, value, 4e-9)
+
+
+def test_average_weights_uneven_steps_by_time():
+    # 1 for 1 ns in two samples, then 3 for 3 ns in one step: mean (1 + 9) / 4
+    time = np.array([0, 0.5e-9, 1e-9, 1e-9 + 1e-15, 4e-9])
+    value = np.array([1.0, 1.0, 1.0, 3.0, 3.0])
+    assert average(time, value, 0, 4e-9) == pytest.approx(2.5, rel=1e-5)
+    assert average(time, value, 2e-9, 4e-9) == pytest.approx(3.0)
+    assert average(time, -value, 0, 1e-9) == pytest.approx(-1.0)
+    with pytest.raises(MeasurementError):
+        average(time, value, 3e-9, 2e-9)
+    with pytest.raises(MeasurementError):
+        average(time, value, 0, 5e-9)
+
+
+def test_excursion_is_taken_either_way_from_the_start():
+    time = np.linspace(0, 10e-9, 101)
+    rise = np.interp(time, [0, 2e-9, 3e-9, 4e-9, 10e-9], [0.1, 0.1, 0.35, 0.1, 0.1])
+    fall = np.interp(time, [0, 2e-9, 3e-9, 4e-9, 10e-9], [1.2, 1.2, 0.8, 1.2, 1.2])
+    assert excursion(time, rise, 1e-9, 8e-9) == pytest.approx(0.25)
+    assert excursion(time, fall, 1e-9, 8e-9) == pytest.approx(0.4)
+    # a node that starts inside its disturbance counts from where it stands
+    assert excursion(time, rise, 3e-9, 8e-9) == pytest.approx(0.25)
+    assert excursion(time, rise, 5e-9, 8e-9) == 0
+
+
+def test_settled_level_and_a_level_still_moving():
+    time = np.linspace(0, 100e-9, 1001)
+    charging = 1.2 - 0.24 * np.exp(-time / 10e-9)
+    assert settled(time, charging, 80e-9, 90e-9, 1e-3) == pytest.approx(1.2, abs=1e-4)
+    with pytest.raises(MeasurementError):
+        settled(time, charging, 0, 10e-9, 1e-3)

@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Read margins at the latch input gates of the read_margin bench, worst column, at the sense instant."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pattern  # noqa: E402
+from check_pattern import cycle_bounds, sense_instant, settled_vdd  # noqa: E402
+from waveform import MeasurementError, read_table, value_at  # noqa: E402
+
+ALL_ONES = (1 << pattern.BITS) - 1
+
+
+def vector_names():
+    return (["v(clk)", "v(vdd)", "v(xdut.sae)", "v(xdut.vref)"]
+            + [f"v(xdut.rbl{column})" for column in range(pattern.BITS)])
+
+
+def worst_column(time, vectors, at, stored):
+    """Least margin over the 16 columns and its column: VREF less RBL for a 0, RBL less VREF for a 1."""
+    vref = value_at(time, vectors["v(xdut.vref)"], at)
+    sign = -1 if stored else 1
+    margins = [sign * (vref - value_at(time, vectors[f"v(xdut.rbl{column})"], at)) for column in range(pattern.BITS)]
+    column = min(range(pattern.BITS), key=margins.__getitem__)
+    return margins[column], column
+
+
+def check_reads(cycles, initial, written, zero, one):
+    """The three reads must be those the figures are named after."""
+    reads = dict(pattern.expected_reads(cycles, initial))
+    for name, index, word in (("written", written, 0), ("zero", zero, 0), ("one", one, ALL_ONES)):
+        if reads.get(index) != word:
+            raise MeasurementError(f"cycle {index} ({name}) is not a read of {word:04x}")
+    before = cycles[written - 1] if written > 0 else None
+    if (before is None or before.operation != "write" or before.address != cycles[written].address
+            or before.mask != ALL_ONES or before.data != 0):
+        raise MeasurementError(f"cycle {written} does not read the word that the cycle before wrote to 0")
+    if initial is None or initial[cycles[written].address] != ALL_ONES:
+        raise MeasurementError(f"the word read in cycle {written} did not hold 1s before its write")
+
+
+def figures(time, vectors, cycles, initial, written, zero, one):
+    check_reads(cycles, initial, written, zero, one)
+    vdd = settled_vdd(time, vectors["v(vdd)"])
+    bounds = cycle_bounds(time, vectors, cycles, vdd)
+    instants = {index: sense_instant(time, vectors["v(xdut.sae)"], *bounds[index], vdd)
+                for index in (written, zero, one)}
+    margin0, column0 = worst_column(time, vectors, instants[zero], 0)
+    margin1, column1 = worst_column(time, vectors, instants[one], 1)
+    written0, column_written = worst_column(time, vectors, instants[written], 0)
+    return [("vdd_v", round(vdd, 5)),
+            ("clk_to_sae_ns", round((instants[zero] - bounds[zero][0]) * 1e9, 4)),
+            ("margin0_mv", round(margin0 * 1e3, 2)), ("margin0_column", column0),
+            ("margin1_mv", round(margin1 * 1e3, 2)), ("margin1_column", column1),
+            ("written0_mv", round(written0 * 1e3, 2)), ("written0_column", column_written)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("pattern", type=Path)
+    parser.add_argument("--written", type=int, required=True, help="cycle that reads the word just written to 0")
+    parser.add_argument("--zero", type=int, required=True, help="cycle that reads 0s, every other row at 0")
+    parser.add_argument("--one", type=int, required=True, help="cycle that reads 1s, every other row at 1")
+    parser.add_argument("--data", type=Path, help="wrdata file (default: margin.dat in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    try:
+        data = args.data or Path(os.environ["SIGNOFF_DIR"]) / "margin.dat"
+        cycles = pattern.load(args.pattern)
+        initial = pattern.load_state(args.pattern)
+        time, vectors = read_table(data, vector_names())
+        values = figures(time, vectors, cycles, initial, args.written, args.zero, args.one)
+    except (KeyError, OSError, ValueError) as error:
+        print(f"read_margin: {error}", file=sys.stderr)
+        return 1
+    for name, value in values:
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
