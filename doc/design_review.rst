@@ -95,3 +95,72 @@ fix, and the bench or run that covers it.
      - read_margin bench (written0_mv, the project's row written_margin_0),
        which writes a 0 over a 1 with every pull-up of the word 3 sigma slow
        and reads it in the next cycle; write_recovery bench.
+
+Second review of the first cut
+------------------------------
+
+A review of the landed netlists, benches and measurements found eight more
+cases (T1 to T8). Each is listed with its fix and the run or test that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T4
+     - read_margin, vref and disturb run with ``uic`` and no ``.ic`` on VDD,
+       which starts at 0 V and charges through the 0.5 ohm supply resistor,
+       and each deck took VDD from its first saved point (0.96 V for 1.2 V
+       in a small deck of that shape, 1.004 V for 1.08 V in vref and
+       read_margin at ss). That value set the SAE level that
+       defines the sense instant, the VDD - 100 mV level of the VREF fall and
+       the denominator of both disturbance fractions.
+     - serious
+     - ``.ic`` at VDD on VDD and on the supply side of the resistor. The
+       scripts take VDD as its mean over the 10 ns before the first CLK edge,
+       which must be flat to 1 mV, and print it as ``vdd_v``.
+     - vdd_v of read_margin, vref and disturb; tests that feed each script a
+       supply starting at 0.96 V.
+   * - T6
+     - The pattern check judged a read that returns the value DOUT already
+       holds only by its level 0.5 ns before the next edge, so a dip, a late
+       recovery or a sense amplifier that never fired passed, and 360 of the
+       928 read bits of the checkerboard are of this kind. DOUT0 wrong from 2
+       to 30 ns of such a read gave no error.
+     - serious
+     - Any crossing in a cycle in which a bit should hold is an error; every
+       bit is also sampled at CLK plus 10 ns; every sample after the first read
+       must be a logic level; a read needs exactly one SAE pulse and any other
+       cycle none, and every whole-macro deck writes v(xdut.sae).
+     - test_check_pattern, a case for each rule that the old check passed;
+       every whole-macro bench prints sae_faults.
+   * - T7
+     - The reductions in the decks (the worst-column loops of read_margin, the
+       two-sided excursion of disturb, the sign of the VREF shift and its
+       100 mV fall time, the sign and scale of idd_ua and of the leakage) had
+       no test. Swapping ``lt`` for ``gt`` in the read_margin loop passed every
+       test.
+     - serious
+     - The decks only run and write named vectors with ``wrdata``. The
+       reductions are Python scripts (read_margin.py, vref_shift.py,
+       disturb.py, supply_current.py) that fail and print no figure when a
+       file, a vector or an edge is missing. Figure names are unchanged.
+     - test_read_margin, test_vref_shift, test_disturb, test_supply_current
+       (known answers, worst in both orders, broken inputs), and test_decks,
+       which holds each deck's saved and written vectors to what its scripts
+       read.
+   * - T8
+     - check_pattern.py printed ``wwl_to_pch_ns`` and R9 names it as its cover,
+       but no row held it, so a precharge that starts while a write line is
+       still up would pass as long as no bit failed.
+     - minor
+     - Project row wwl_precharge_gap: at least 1 ns from the written WWL at
+       VDD/2 to PCH_B at VDD/2, so that WWL is below 0.1 VDD and the
+       wvg_switch nMOS is off when the precharge pMOS turns on.
+     - checkerboard at every corner, which also prints the WWL fall from
+       VDD/2 to 0.1 VDD (wwl_fall_ns).

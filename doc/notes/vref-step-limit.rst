@@ -1,0 +1,67 @@
+VREF shift and the step limit
+=============================
+
+What failed
+   After the supply fix, the vref bench gave a TM shift of 40.85 mV at sf,
+   over the 40 mV limit, against 30.76 mV before. The supply level itself
+   moved the sense instant by 16 ps and the shift by less than 0.1 mV.
+
+Cause
+   VREF at the sense instant sits on the step that the slices' MIM capacitors
+   couple onto it as SAE rises, and the kickback of the decision follows
+   within 0.3 ns. With a 1 ns step limit the run places about one point every
+   0.17 ns on that edge, and which points it takes depends on everything that
+   came before. A change in the initial state moves VREF at the instant by
+   10 mV or more. Reads with the same DOUT history before both of them (a
+   scratch pattern with a read of word 7 first) gave 26.28 mV at sf against
+   26.22 mV with the committed pattern, both at a 0.1 ns limit, so the DOUT
+   history is not the cause.
+
+Runs
+   ``signoff sim signoff/sram16x16.toml vref --corner C`` on the schematic
+   (2026-12-22). The 0.1 ns and 0.05 ns columns are scratch copies of the deck
+   with only the step limit of ``.tran`` changed.
+
+   .. list-table:: vref shift_mv
+      :header-rows: 1
+
+      * - Corner
+        - VDD from the first point, 1 ns
+        - Committed deck, 1 ns
+        - 0.1 ns
+        - 0.05 ns
+      * - tt
+        - 34.70
+        - 36.34
+        - 34.70
+        -
+      * - ss
+        - 27.96
+        - 25.07
+        - 25.81
+        -
+      * - ff
+        - 32.02
+        - 30.72
+        - 40.82
+        - 40.29
+      * - sf
+        - 30.76
+        - 40.85
+        - 26.22
+        - 27.07
+      * - fs
+        - 30.16
+        - 38.09
+        - 30.75
+        -
+
+   At 0.1 ns a run takes about 3.5 times the CPU of the 1 ns run (255 s
+   against 70 s at sf).
+
+Fix
+   Not made yet. The bench needs a finer step around the two sense instants,
+   where the shift converges to within 1 mV between 0.1 and 0.05 ns. With it
+   the shift is 40.3 mV at ff, over the 40 mV limit, so vref_test_shift is not
+   met there either. VREF itself at ff still moved by 18 mV between 0.1 and
+   0.05 ns, so the level (vref_mv) needs the same care.
