@@ -95,3 +95,33 @@ fix, and the bench or run that covers it.
      - read_margin bench (written0_mv, the project's row written_margin_0),
        which writes a 0 over a 1 with every pull-up of the word 3 sigma slow
        and reads it in the next cycle; write_recovery bench.
+
+Second review of the first cut
+------------------------------
+
+The landed netlists and benches were reviewed again once the first cut ran at
+every corner. Each finding is kept below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T5
+     - The offset testbench held both inputs near 0.70 V, the VREF of an
+       earlier design, while VREF at the sense instant lies at 0.79 to 0.87 V.
+       Its 5 kOhm sources restored kickback within 28 to 70 ps, which VREF
+       and a floating RBL cannot, and a DOUT still undecided at the 4 ns
+       sample was taken as a decision.
+     - serious
+     - The testbench measures VREF at the sense instant in the same run, from
+       the 16 replicas discharged by an rd_driver and timed by the SAE timer,
+       with all 16 slices on VREF. RBL is driven through the fight resistance
+       of a real column, measured in the same run, onto the column's own load.
+       A step whose slice has not decided prints no offset.
+     - sa_offset bench (signoff/sense_core.toml, five corners, 40 samples);
+       tests/test_sa_offset.py for the bisection's reduction.
