@@ -174,6 +174,7 @@ xreplica12 VREF RVGR PCH_B TM vdd 0 vref_replica
 xreplica13 VREF RVGR PCH_B TM vdd 0 vref_replica
 xreplica14 VREF RVGR PCH_B TM vdd 0 vref_replica
 xreplica15 VREF RVGR PCH_B TM vdd 0 vref_replica
+cbitlines VREF 0 144f ; 16 replica bitlines, each 48 um of array and 12 um to its slice
 xslice0 RBL0 VREF SAE DOUT0 vdd 0 sense_slice
 xslice1 RBL1 VREF SAE DOUT1 vdd 0 sense_slice
 xslice2 RBL2 VREF SAE DOUT2 vdd 0 sense_slice

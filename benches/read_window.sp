@@ -124,6 +124,7 @@ xrep12 vref rvgr pch_b tm vdd vss vref_replica
 xrep13 vref rvgr pch_b tm vdd vss vref_replica
 xrep14 vref rvgr pch_b tm vdd vss vref_replica
 xrep15 vref rvgr pch_b tm vdd vss vref_replica
+cbitlines vref vss 144f ; 16 replica bitlines, each 48 um of array and 12 um to its slice
 cvref vref vss 10f ; 64 um across the slices
 xsa0 rbl0 vref sae dout0 vdd vss sense_slice
 xsa1 rbl1 vref sae dout1 vdd vss sense_slice

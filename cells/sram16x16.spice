@@ -98,6 +98,7 @@ xref12 VREF RVGR PCH_B TM VDD VSS vref_replica
 xref13 VREF RVGR PCH_B TM VDD VSS vref_replica
 xref14 VREF RVGR PCH_B TM VDD VSS vref_replica
 xref15 VREF RVGR PCH_B TM VDD VSS vref_replica
+cref VREF VSS 144f ; 16 replica bitlines, each 48 um of array and 12 um to its slice
 
 * SENSE
 xsa0 RBL0 VREF SAE DOUT0 VDD VSS sense_slice

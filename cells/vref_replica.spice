@@ -1,8 +1,7 @@
 .subckt vref_replica VREF RVGR PCH_B TM VDD VSS
 
-* BITLINE LOAD
-* 48 um of array and 12 um to the slice, as on RBL
-cwire VREF VSS 9f
+* PRECHARGE
+* The bitline's 9 fF of wire belongs to the level above, which routes it.
 xpc VREF PCH_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as in rbl_precharge
 
 * DUMMY READ DEVICES
