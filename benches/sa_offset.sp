@@ -185,7 +185,7 @@ let fight_r = (v(fight) - $rbl0_s)/1e-6
 set fight_s = "$&fight_r"
 alter iprobe dc = 0
 alter rfight = $fight_s
-echo "range -0.16 0.16 8" > offset_steps.txt
+echo "range -0.24 0.24 9" > offset_steps.txt
 echo "fight $rbl0_s $fight_s" >> offset_steps.txt
 
 * VREF AT THE SENSE INSTANT
@@ -216,16 +216,18 @@ echo "vref $&vdd_v $&t_sae $&vref_sense $&vref_edge" >> offset_steps.txt
 * decided, and finds the offset.
 * Each step runs until the slice has decided, or 20 ns after the sense
 * instant, before the next precharge at 20 MHz.
-let rail_low = 0.1*vdd_v
-let rail_high = 0.9*vdd_v
+let rail_low = 0.2*vdd_v
+let rail_high = 0.8*vdd_v
+let dout_low = 0.1*vdd_v
+let dout_high = 0.9*vdd_v
 let tstop = t_sae + 20e-9
 let level_v = vref_edge - (rbl_edge - vdd_v)
-set limits = ( "$&rail_low" "$&rail_high" "$&tstop" )
-set keep = ( "-0.16" "0.16" "0" "$&level_v" "0" )
-stop when v(xsa.outn) < $limits[1] when v(xsa.outp) > $limits[2] when v(dout) > $limits[2]
-stop when v(xsa.outp) < $limits[1] when v(xsa.outn) > $limits[2] when v(dout) < $limits[1]
+set limits = ( "$&rail_low" "$&rail_high" "$&tstop" "$&dout_low" "$&dout_high" )
+set keep = ( "-0.24" "0.24" "0" "$&level_v" "0" )
+stop when v(xsa.outn) < $limits[1] when v(xsa.outp) > $limits[2] when v(dout) > $limits[5]
+stop when v(xsa.outp) < $limits[1] when v(xsa.outn) > $limits[2] when v(dout) < $limits[4]
 let step = 0
-while step lt 8
+while step lt 9
   let low = $keep[1]
   let high = $keep[2]
   let split = $keep[3]

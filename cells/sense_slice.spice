@@ -1,31 +1,34 @@
 .subckt sense_slice RBL VREF SAE DOUT VDD VSS
 
 * TAIL
-* 3 um keeps the integration long enough for a 60 mV step with both inputs near
-* VDD at ff. At 4 um that case resolved the wrong way.
-xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 6/0.3 carries what 3/0.15 did at ss (7 uA/um at VGS 0.84 V in the gm/ID table
+* for both lengths) with half its Vt sigma. The tail's Vt moves the decision
+* later while VREF is still falling, 0.38 mV of offset per mV at ss.
+xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * INPUT PAIR
-* 1 um2 a device for 3.4 mV of Vt sigma. Near threshold the current per um hardly
-* depends on L, so the area goes into width at minimum length, which also matches
-* the replica diode's threshold.
-xinp p RBL tail VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xinn n VREF tail VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+* 2.5 um2 a device at L 0.3, where the kit scales its Vt mismatch by 1.2 against
+* 1.42 at L 0.15, for 2.6 mV a device. Drawn as two fingers each, A B B A.
+xinp p RBL tail VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.3 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xinn n VREF tail VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.3 ad=2.436 as=2.436 pd=17.38 ps=17.38
 
 * KICKBACK COMPENSATION
 * SAE steps both inputs up by about 0.1 VDD through equal MIM capacitors. This
 * offsets the charge that the conducting input's falling drain pulls off VREF,
 * which only the replica diodes hold and which would otherwise sink below the
-* input threshold at ss and fs before a 0 is decided.
-xcr RBL SAE sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-xcv VREF SAE sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+* input threshold at ss and fs before a 0 is decided. Their area is 1.7 times
+* the input gate's, as in the first cut. At 1.3 x 1.3 um with this pair the
+* offset without mismatch was -207 mV at ff, against -120 mV at 2.1 x 2.1 um.
+xcr RBL SAE sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+xcv VREF SAE sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 * LATCH
-* nMOS at 3/0.2 for their share of the offset. The pMOS are low-Vt because a
-* pfet_01v8 at sf (|Vt| 0.93 V at 1.08 V) left the losing output near 0.7 V, which
-* held qb up and delayed a 1 by 0.5 ns. Their mismatch hardly shows at the input.
-xlnp outn outp p VSS sky130_fd_pr__nfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlnn outp outn n VSS sky130_fd_pr__nfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* nMOS at 4/0.3 for their share of the offset (0.26 mV per mV at ss). The pMOS are
+* low-Vt because a pfet_01v8 at sf (|Vt| 0.93 V at 1.08 V) left the losing output
+* near 0.7 V, which held qb up and delayed a 1 by 0.5 ns. Their mismatch does not
+* show at the input at ss.
+xlnp outn outp p VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlnn outp outn n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlpp outn outp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlpn outp outn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -39,16 +42,17 @@ xrn n SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 * Low-Vt pMOS at 0.35 um, the kit's shortest for it, because a pfet_01v8 with |Vt|
 * 0.88 V at ss only starts to conduct in the last 0.2 V of its gate swing.
 * outn falls for RBL above VREF and sets q, outp falls for RBL below VREF and clears it.
-* The two gates are equal so that outn and outp carry the same load. Their
-* pull-downs are wide because a 1 reaches DOUT through q, qb and the driver.
+* outn and outp drive the lower nMOS of each stack, whose source is VSS, so that
+* their gate load does not depend on the state held. On the upper device the load
+* followed the last read and moved the offset by 19 mV at tt.
 xsp1 q outn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xsp2 q qb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsn1 q outn sq VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xsn2 sq qb VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xsp2 q qb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xsn1 q qb sq VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xsn2 sq outn VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xrp1 qb outp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xrp2 qb q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xrn1 qb outp sqb VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xrn2 sqb q VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xrp2 qb q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xrn1 qb q sqb VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xrn2 sqb outp VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * OUTPUT DRIVER
 * about 30 fF with the wire, the user routing and a buf_2 input, sized at ss

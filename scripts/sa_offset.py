@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 STEPS_FILE = "offset_steps.txt"
-RAIL = 0.1  # a decided node lies within this share of VDD of its rail
+LATCH_RAIL = 0.2  # share of VDD within which a decided latch output lies of its rail
+DOUT_RAIL = 0.1
 TARGET_TOLERANCE = 1e-6  # V, well above the printed precision
 
 
@@ -84,10 +85,11 @@ def parse(text):
 
 def decision(step, vdd):
     """1 if the slice took RBL as above VREF, 0 if below; OffsetError if it had not decided."""
-    low, high = RAIL * vdd, (1 - RAIL) * vdd
-    if step.outn <= low and step.outp >= high and step.dout >= high:
+    low, high = LATCH_RAIL * vdd, (1 - LATCH_RAIL) * vdd
+    dout_low, dout_high = DOUT_RAIL * vdd, (1 - DOUT_RAIL) * vdd
+    if step.outn <= low and step.outp >= high and step.dout >= dout_high:
         return 1
-    if step.outp <= low and step.outn >= high and step.dout <= low:
+    if step.outp <= low and step.outn >= high and step.dout <= dout_low:
         return 0
     raise OffsetError(f"undecided at the deadline: DOUT {step.dout:.3f} V, outn {step.outn:.3f} V, "
                       f"outp {step.outp:.3f} V with VDD {vdd:.3f} V")

@@ -125,3 +125,17 @@ def test_missing_file(tmp_path, capsys):
 def test_garbled(damage):
     with pytest.raises(OffsetError):
         offset(parse(damage(bisection_text(0.0073))))
+
+
+def test_latch_output_within_a_fifth_of_vdd():
+    # a 0 whose low latch output rests at 0.15 VDD is decided; at 0.25 VDD it is not
+    lines = bisection_text(0.0073).splitlines()
+    words = lines[3].split()  # the first step decides 0
+    assert float(words[8]) == 0.0
+    words[8] = str(0.15 * VDD)
+    lines[3] = " ".join(words)
+    assert offset(parse("\n".join(lines)))[0] == pytest.approx(0.0073, abs=1e-3)
+    words[8] = str(0.25 * VDD)
+    lines[3] = " ".join(words)
+    with pytest.raises(OffsetError, match="undecided"):
+        offset(parse("\n".join(lines)))
