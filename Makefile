@@ -5,23 +5,31 @@ CORNER ?= tt
 # Each whole-macro run holds about 3.6 GB, so five at a time fit the machine.
 JOBS ?= 5
 
-.PHONY: sim check test signoff stimulus tables tables-check bench clean
+.PHONY: sim check test signoff stimulus tables tables-check bench clean layout pictures
 
 # whole macro at tt on its default pattern
 sim:
 	$(SIGNOFF) sim signoff/sram16x16.toml checkerboard --corner tt
 
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	cat signoff/pending
 	set -e; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config -j $(JOBS); \
 	    $(PYTHON) scripts/bench_times.py build/signoff/$$(basename $$config .toml)/spec; \
 	done
+
+# GDS of the drawn sense core, which signoff reads from build/gds
+layout:
+	$(PYTHON) layout/sense_core.py build/gds
+
+# pictures of the drawn cells in doc/
+pictures: layout
+	$(PYTHON) layout/render.py build/gds doc
 
 # one bench at one corner: make bench BENCH=read_margin CORNER=ss
 bench:

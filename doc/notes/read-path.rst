@@ -30,18 +30,22 @@ Blocks
      - p 2/0.15
    * - vref_replica
      - ``VREF RVGR PCH_B TM VDD VSS``
-     - 9 fF wire, the 16 dummy MR drains as one off n 6.72/0.15 (gate VSS,
-       source VDD), precharge p 2/0.15, diode stack of three n 1.5/0.15 with
-       the lowest bypassed unless TM is set, TM inverter
+     - the 16 dummy MR drains as one off n 6.72/0.15 (gate VSS, source VDD),
+       precharge p 2/0.15, diode stack of three n 1.5/0.15 with the lowest
+       bypassed unless TM is set, TM inverter. Its 9 fF of bitline wire is
+       placed at the level above.
    * - sense_slice
      - ``RBL VREF SAE DOUT VDD VSS``
-     - input pair n 6.72/0.15, tail n 3/0.15, latch n 3/0.2 and lvt p 2/0.35,
+     - input pair n 8.4/0.3, tail n 6/0.3, latch n 4/0.3 and lvt p 2/0.35,
        MIM 1.3 x 1.3 um from SAE to each input, SR latch of NAND gates with lvt
-       pull-ups, DOUT driver lvt p 5/0.35 and n 1.68/0.15
+       pull-ups and outn, outp on the lower nMOS, DOUT driver lvt p 5/0.35 and
+       n 1.68/0.15
 
 The reasons for each size are in the cell files and in the notes on the
 test-mode step, kickback, sense input level, sense output at ss, offset
-symmetry and precharge.
+symmetry, the offset testbench, offset sizing and precharge. The figures below
+were taken with the earlier slice (input pair n 6.72/0.15, tail n 3/0.15,
+latch n 3/0.2).
 
 Test mode
 ---------
