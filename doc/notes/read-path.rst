@@ -211,8 +211,9 @@ over the corners, so the 0.70 V column is close to the lowest corner's own
 level, and at ss and fs (thresholds 0.75 and 0.73 V) it is below the input
 threshold.
 
-The offset testbench gives a sigma of 7.18 mV over 40 samples at tt (mean
-+0.9 mV) and +1.1 mV without mismatch.
+The first offset testbench gave a sigma of 7.18 mV over 40 samples at tt
+(mean +0.9 mV) for the first-cut slice. The present testbench and its
+figures are in the notes on the offset testbench and on offset sizing.
 
 Open items
 ----------
@@ -221,7 +222,11 @@ Open items
   more to DOUT, over both 0.8 ns budgets. At VREF 0.86 V it takes 0.50 and
   0.71 ns. VREF sits at 0.78 V before the step at the stand-in's sense
   instant at ss, and an earlier SAE there, where VREF is higher, shortens both.
-* The offset sigma is 7.18 mV against 7 mV in the budget (limit 10 mV).
+* The offset sigma of the extracted slice is 8.35 mV at ss and 6.56 to
+  8.10 mV at the other corners, against 7 mV in the budget (limit 10 mV).
+* The offsets of the extracted slice lie between -148 mV (ff) and +7 mV (ss)
+  over the 200 samples: a 0 needs RBL that far below VREF as SAE starts,
+  which the margins taken at SAE through VDD/2 do not show.
 * The margins above depend on the stand-in's sense instant. The read_margin
   and vref testbenches take them on the whole macro with the control's
   replica timing, and their figures are in the README.
