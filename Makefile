@@ -2,26 +2,36 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-# Each whole-macro run holds about 3.6 GB, so five at a time fit the machine.
+# Each whole-macro run holds about 3.5 GB, so five at a time fit the machine.
+# The sense core's runs are small and take the remaining cores beside them.
 JOBS ?= 5
+CORE_JOBS ?= 3
 
 .PHONY: sim check test signoff stimulus tables tables-check bench setup-hold clean layout pictures
 
-# whole macro at tt on its default pattern
-sim:
-	$(SIGNOFF) sim signoff/sram16x16.toml checkerboard --corner tt
+# a short whole-macro run at tt: eight cycles of writes and reads
+sim: layout
+	$(SIGNOFF) sim signoff/sram16x16.toml macro_short --corner tt
 
 check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run side by side. A configuration added to signoff/ must
+# be added here too, or the check stops.
 signoff: layout
 	cat signoff/pending
-	set -e; for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config -j $(JOBS); \
-	    $(PYTHON) scripts/bench_times.py build/signoff/$$(basename $$config .toml)/spec; \
-	done
+	test "$(CONFIGS)" = "signoff/sense_core.toml signoff/sram16x16.toml"
+	mkdir -p build
+	core=0; macro=0; \
+	$(SIGNOFF) run signoff/sense_core.toml -j $(CORE_JOBS) > build/sense_core.log 2>&1 & pid=$$!; \
+	$(SIGNOFF) run signoff/sram16x16.toml -j $(JOBS) || macro=$$?; \
+	wait $$pid || core=$$?; \
+	cat build/sense_core.log; \
+	$(PYTHON) scripts/bench_times.py build/signoff/sram16x16/spec || macro=1; \
+	$(PYTHON) scripts/bench_times.py build/signoff/sense_core/spec || core=1; \
+	test $$macro -eq 0 -a $$core -eq 0
 
 # GDS of the drawn sense core, which signoff reads from build/gds
 layout:
