@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 5
 CORE_JOBS ?= 3
 
-.PHONY: sim check test signoff stimulus tables tables-check bench setup-hold clean layout pictures
+.PHONY: sim check test signoff stimulus tables tables-check bench setup-hold clean layout pictures crossings
 
 # a short whole-macro run at tt: eight cycles of writes and reads
 sim: layout
@@ -73,6 +73,22 @@ tables:
 tables-check:
 	$(PYTHON) scripts/tables.py --jobs 5 --out build/tables-fresh --work build/tables-work
 	$(PYTHON) scripts/compare_tables.py tables build/tables-fresh
+
+# each block's shortest testbench at the crossings of benches/crossings.toml,
+# outside CI; the figures go to build/crossings/BENCH.txt
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CROSSINGS ?= ff_hot_low ff_cold_high ss_hot ss_passives_low ff_passives_high
+CROSSING_BENCHES ?= macro_short path read_margin vref disturb write_recovery sense_decision vref_replicas leakage
+CROSSING_JOBS ?= 4
+crossings: layout
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	        -j $(CROSSING_JOBS) --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1; \
+	    echo "$$bench: exit $$?" | tee -a build/crossings/status.txt; \
+	done
 
 clean:
 	rm -rf build

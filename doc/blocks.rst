@@ -113,10 +113,10 @@ comment. Once a block is drawn its estimate is replaced by its extraction.
      - 64 um of row and 6 um to the decoder
      - 10.5 fF
      - array16x16
-   * - replica bitline
-     - same as RBL
-     - 9 fF
-     - vref_replica
+   * - replica bitlines
+     - 16 lines, each the same as RBL
+     - 9 fF each, 144 fF on VREF (the replica is a drawn cell and carries no wire estimate)
+     - sram16x16
    * - VREF
      - 64 um across the slices
      - 10 fF
@@ -209,3 +209,16 @@ comment. Once a block is drawn its estimate is replaced by its extraction.
 
 Benches load DOUT with 20 fF of user routing and the input of a
 sky130_fd_sc_hd__buf_2.
+
+Stability and start-up
+----------------------
+
+The macro has no feedback amplifier and no self-biased block, so no
+stability or start-up row applies to it. Every analog node is either driven
+by a logic stage or set by a device that the access itself switches on: the
+StrongARM latch regenerates only while SAE is high and is reset by it, VREF
+is precharged to VDD and pulled down by diode-connected replicas during the
+read pulse, and RBL sits on the fight of its read devices. No block holds a
+bias current between accesses, and nothing needs a start-up circuit. The
+checkerboard testbench starts from a supply ramp with no initial condition
+on the array, the latches or the slices.
