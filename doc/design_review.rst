@@ -147,3 +147,17 @@ by registers. The findings are T1 to T8.
        simulated from the kit's layout, extracted with capacitance.
      - hd_cells testbench (output capacitance of each cell); path,
        setup_hold, macro_short and checkerboard runs with the loads in place.
+   * - T5
+     - The offset testbench held both inputs near 0.70 V, the VREF of an
+       earlier design, while VREF at the sense instant lies at 0.79 to 0.87 V.
+       Its 5 kOhm sources restored kickback within 28 to 70 ps, which VREF
+       and a floating RBL cannot, and a DOUT still undecided at the 4 ns
+       sample was taken as a decision.
+     - serious
+     - The testbench measures VREF at the sense instant in the same run, from
+       the 16 replicas discharged by an rd_driver and timed by the SAE timer,
+       with all 16 slices on VREF. RBL is driven through the fight resistance
+       of a real column, measured in the same run, onto the column's own load.
+       A step whose slice has not decided prints no offset.
+     - sa_offset bench (signoff/sense_core.toml, five corners, 40 samples);
+       tests/test_sa_offset.py for the bisection's reduction.
