@@ -5,7 +5,7 @@ CORNER ?= tt
 # Each whole-macro run holds about 3.6 GB, so five at a time fit the machine.
 JOBS ?= 5
 
-.PHONY: sim check test signoff stimulus tables tables-check bench setup-hold clean layout pictures
+.PHONY: sim check test signoff stimulus tables tables-check bench setup-hold margin200 clean layout pictures
 
 # whole macro at tt on its default pattern
 sim:
@@ -47,6 +47,13 @@ setup-hold:
 	        > build/setup_hold_$$corner.txt; \
 	    cat build/setup_hold_$$corner.txt; \
 	done
+
+# read margins of one column less its slice offset, 200 mismatch samples at
+# tt, ss and fs, outside CI: make margin200 MARGIN_JOBS=4
+MARGIN_JOBS ?= 4
+margin200:
+	-$(SIGNOFF) sim benches/margin200.toml margin200 -j $(MARGIN_JOBS) --out build/signoff/margin200
+	$(PYTHON) scripts/margin200_table.py build/signoff/margin200/spec doc/margin200.csv doc/margin200_summary.csv
 
 PATTERNS := $(wildcard benches/patterns/*.pat)
 
