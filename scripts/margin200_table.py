@@ -22,7 +22,7 @@ HEADER = ("seed", "corner", "margin0_mv", "margin1_mv", "offset_mv", "dout_right
           "raw_margin0_mv", "raw_margin1_mv", "offset_edge_mv", "note")
 SUMMARY = ("corner", "samples", "margin0_worst_mv", "margin0_mean_mv", "margin0_sigma_mv",
            "margin1_worst_mv", "margin1_mean_mv", "margin1_sigma_mv", "offset_mean_mv",
-           "offset_sigma_mv", "failing", "failing_seeds")
+           "offset_sigma_mv", "dout_failing", "failing", "failing_seeds")
 
 
 class TableError(ValueError):
@@ -159,6 +159,7 @@ def summary(rows, corners=CORNERS):
         _, mean, sigma = _statistics([row.figures["offset_mv"] for row in corner_rows if "offset_mv" in row.figures])
         line["offset_mean_mv"], line["offset_sigma_mv"] = _number(mean), _number(sigma)
         failing = [row.seed for row in corner_rows if row.failing]
+        line["dout_failing"] = sum(not row.dout_right for row in corner_rows)
         line["failing"] = len(failing)
         line["failing_seeds"] = " ".join(str(seed) for seed in failing)
         yield line
@@ -195,8 +196,8 @@ def main(argv):
         print(f"{line['corner']}: {line['samples']} samples, margin 0 less offset worst {line['margin0_worst_mv']} mV, "
               f"mean {line['margin0_mean_mv']}, sigma {line['margin0_sigma_mv']}; margin 1 less offset worst "
               f"{line['margin1_worst_mv']} mV, mean {line['margin1_mean_mv']}, sigma {line['margin1_sigma_mv']}; "
-              f"offset mean {line['offset_mean_mv']} mV, sigma {line['offset_sigma_mv']}; {line['failing']} failing "
-              f"{line['failing_seeds']}".rstrip())
+              f"offset mean {line['offset_mean_mv']} mV, sigma {line['offset_sigma_mv']}; {line['failing']} failing, "
+              f"{line['dout_failing']} of them with DOUT wrong or undecided: {line['failing_seeds']}".rstrip(": "))
     return 0
 
 

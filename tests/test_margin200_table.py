@@ -100,6 +100,7 @@ def test_table_file(tmp_path):
     assert rows[3]["note"] == "no figures" and rows[3]["dout_right"] == ""
     summary_rows = list(csv.DictReader(totals.read_text().splitlines()[1:]))
     assert summary_rows[0]["failing"] == "3"
+    assert summary_rows[0]["dout_failing"] == "2"
     assert summary_rows[0]["failing_seeds"] == "12 13 14"
     # the undecided sample's margins count in the statistics
     assert summary_rows[0]["margin0_worst_mv"] == "-28.00"
@@ -110,6 +111,8 @@ def test_right_dout_with_negative_margin_fails(tmp_path):
     rows = collect(tmp_path, ("ss",), 2)
     assert [row.failing for row in rows] == [True, False]
     assert "at or below 0" in rows[0].note
+    [line] = summary(rows, ("ss",))
+    assert (line["failing"], line["dout_failing"], line["failing_seeds"]) == (1, 0, "1")
 
 
 # MISSING OR GARBLED INPUT
