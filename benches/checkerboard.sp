@@ -14,7 +14,7 @@ vuser user_vdd 0 pwl(0 0 50n {vdd})
 * Bypass skips the evaluation of devices whose voltages have not moved. It cut
 * an eight-cycle run by a quarter and moved its access time by 0.3%.
 .option bypass=1
-.tran 2n 4650n
+.tran 2n 3950n
 
 .control
 run

@@ -54,8 +54,8 @@ fix, and the bench or run that covers it.
        1.4 mA, and RBL0 rises about 15 mV for every 10 ohm of its pull-down.
      - serious
      - rd_driver sized for the full row at ff.
-     - read_margin reads all 16 columns at 0 with the array at 0; all-0 pass of
-       the checkerboard; all-zero reads in the alternating bench.
+     - read_margin reads all 16 columns at 0 with the array at 0 at every
+       corner; all-zero reads in the alternating bench.
    * - R6
      - TM shift at ff. Switching off a fraction of the diode moves VREF by
        27 mV at ss and 40 to 75 mV at ff, wider than 20 to 40 mV.
@@ -101,7 +101,7 @@ Second review of the first cut
 
 The landed netlists were reviewed again as an integrator would use the macro,
 with inputs launched from registers on the same clock edge and DOUT captured
-by registers. The findings are T1 to T8.
+by registers. The findings are T1 to T8; T9 was found while repairing T4.
 
 .. list-table::
    :header-rows: 1
@@ -213,3 +213,16 @@ by registers. The findings are T1 to T8.
        wvg_switch nMOS is off when the precharge pMOS turns on.
      - checkerboard at every corner, which also prints the WWL fall from
        VDD/2 to 0.1 VDD (wwl_fall_ns).
+   * - T9
+     - The vref and read_margin decks ran with a 1 ns step limit, so VREF at
+       the sense instant was read from about one point every 0.17 ns on the
+       step that the slices' capacitors couple onto it as SAE rises. A change
+       of the initial state moved the TM shift by 10 mV (40.85 mV at sf after
+       the supply fix of T4, 30.76 mV before it).
+     - serious
+     - Both decks place a time point every 20 ps from 0.3 ns before to 3.8 ns
+       after each measured edge. The TM shift on the schematic slice was
+       then over its 40 mV limit at ff (45.2 mV); with the drawn slice and
+       replica extracted it lies inside the limit at every corner.
+     - vref at every corner (shift_mv, vref_test_shift); the design note on
+       the VREF shift and the step limit.

@@ -115,7 +115,8 @@ def test_committed_stimulus_is_generated_from_its_pattern():
     for name in names:
         cycles = pattern.load(root / "patterns" / f"{name}.pat")
         initial = pattern.load_state(root / "patterns" / f"{name}.pat")
-        assert (root / "stimulus" / f"{name}.inc").read_text() == pattern.stimulus(cycles, name, initial)
+        timing = pattern.load_timing(root / "patterns" / f"{name}.pat")
+        assert (root / "stimulus" / f"{name}.inc").read_text() == pattern.stimulus(cycles, name, initial, timing)
 
 
 def test_test_mode_cycle_raises_tm_with_the_macro_idle():
@@ -143,3 +144,51 @@ def test_initial_state_feeds_the_reads_and_the_initial_conditions():
         pattern.parse("read 0\nstate 0000*16\n")
     with pytest.raises(pattern.PatternError):
         pattern.initial_state("state 0000*15\n")
+
+
+# REGISTERED INPUTS
+
+def test_registered_pins_change_once_a_cycle_at_their_hold():
+    text = "inputs registered\n" + TEXT
+    assert pattern.input_timing(text) == "registered"
+    assert pattern.input_timing(TEXT) == "windowed"
+    cycles = pattern.parse(text)
+    lines = _sources(pattern.stimulus(cycles, "test", timing="registered"))
+    levels = pattern.input_levels(cycles)
+    for pin in ("CEN", "WE", "ADDR0", "DIN0", "WMASK8"):
+        hold = pattern.HOLD_NS[pattern.pin_class(pin)]
+        expected = []
+        previous = pattern.IDLE_LEVELS.get(pin, 0)
+        for index, value in enumerate(levels[pin]):
+            edge = pattern.rising_edge_ns(index - 1) + pattern.EDGE_NS / 2
+            if value != previous:
+                expected.append((round(edge + (pattern.POWER_UP_HOLD_NS if index == 0 else hold), 4), value))
+            previous = value
+        assert _crossings(lines[f"v{pin.lower()}"]) == expected
+
+
+def test_registered_known_answer():
+    # WE: 0 (idle), 1, 1, 0: it rises at the power-up hold before cycle 1's
+    # edge, not before, and falls 0.3 ns after cycle 2's edge
+    levels = {"WE": [0, 1, 1, 0]}
+    changes = pattern.level_changes(levels, timing="registered")["WE"]
+    edge = [pattern.rising_edge_ns(k) + pattern.EDGE_NS / 2 for k in range(4)]
+    assert changes == [(0.0, 0), (edge[0] + pattern.HOLD_NS["WE"], 1), (edge[2] + pattern.HOLD_NS["WE"], 0)]
+    # the reverse sequence falls and rises at the same instants
+    changes = pattern.level_changes({"WE": [1, 0, 0, 1]}, timing="registered")["WE"]
+    power_up = pattern.rising_edge_ns(-1) + pattern.EDGE_NS / 2 + pattern.POWER_UP_HOLD_NS
+    assert power_up == pytest.approx(102.1)
+    assert changes == [(0.0, 0), (power_up, 1),
+                       (edge[0] + pattern.HOLD_NS["WE"], 0), (edge[2] + pattern.HOLD_NS["WE"], 1)]
+
+
+def test_registered_timing_is_refused_when_garbled_or_late():
+    for text in ("inputs sometimes\nread 0\n", "inputs\nread 0\n", "read 0\ninputs registered\n"):
+        with pytest.raises(pattern.PatternError):
+            pattern.parse(text)
+    with pytest.raises(pattern.PatternError):
+        pattern.input_timing("inputs late\n")
+    with pytest.raises(pattern.PatternError):
+        pattern.level_changes({"WE": [0, 1]}, timing="late")
+    with pytest.raises(pattern.PatternError):
+        pattern.registered_levels([0, 1], -0.1, 0)

@@ -1,4 +1,8 @@
 # Reads and bit-masked writes alternating at 20 MHz, with all-zero reads among them
+# Registers on the same clock edge drive the pins, each changing once a cycle,
+# as a typical workload for the supply current. The checkerboard drives them to
+# the complement outside their stated setup and hold.
+inputs registered
 write 0 0000 ffff
 read 0
 write 9 ffff ffff

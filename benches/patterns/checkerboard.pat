@@ -51,40 +51,26 @@ read 14
 write 14 5555 ffff
 read 15
 write 15 aaaa ffff
-# read the inverse and write 0, falling; word 15 is read right after its write
+# read the inverse, falling; word 15 is read right after its write
 read 15
-write 15 0000 ffff
 read 14
-write 14 0000 ffff
 read 13
-write 13 0000 ffff
 read 12
-write 12 0000 ffff
 read 11
-write 11 0000 ffff
 read 10
-write 10 0000 ffff
 read 9
-write 9 0000 ffff
 read 8
-write 8 0000 ffff
 read 7
-write 7 0000 ffff
 read 6
-write 6 0000 ffff
 read 5
-write 5 0000 ffff
 read 4
-write 4 0000 ffff
 read 3
-write 3 0000 ffff
 read 2
-write 2 0000 ffff
 read 1
-write 1 0000 ffff
 read 0
+# words of zeros, the second read holding DOUT
 write 0 0000 ffff
-# words of zeros with the whole array at 0, the second read holding DOUT
+write 1 0000 ffff
 read 0
 read 1
 # words of ones, the second read holding DOUT

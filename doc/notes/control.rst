@@ -336,7 +336,7 @@ A value marked "at most" is the least one tested, which passed.
      - 0.5
      - 1.0
      - 1.5
-     - 1.5
+     - 2.0
    * - ADDR setup
      - at most 2.0
      - 7.0
@@ -350,14 +350,14 @@ A value marked "at most" is the least one tested, which passed.
      - 0.1
      - 0.3
      - 0.5
-     - 0.5
+     - 1.0
    * - WMASK setup
      - 0.3
      - 0.3
      - 0.1
      - 0.3
      - 0.5
-     - 0.5
+     - 1.0
    * - CEN hold
      - 0.0
      - 0.0

@@ -70,10 +70,11 @@ the CLK edge to the DOUT crossing of every bit that turns over, and the worst
 is printed with its cycle, word and bit. A bit that shows a wrong value is
 expected to hold that value afterwards, so one wrong read is one error.
 
-In the checkerboard 360 of the 928 read bits return the value that DOUT
-already holds (the whole all-0 and all-1 passes). Before, these were judged
-only by their level 0.5 ns before the next edge, so a dip, a late recovery or
-a read without a sense pulse passed.
+In the checkerboard of that revision 360 of the 928 read bits returned the
+value that DOUT already held (its whole all-0 and all-1 passes); in the
+present one, of 76 cycles, 56 of the 608 read bits do. Before, these were
+judged only by their level 0.5 ns before the next edge, so a dip, a late
+recovery or a read without a sense pulse passed.
 
 Supply level
 ------------
