@@ -19,16 +19,19 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run side by side. A configuration added to signoff/ must
-# be added here too, or the check stops.
+# be added here too, or the check stops. The sense core ends well before the
+# whole macro, so the sizing tables are regenerated and compared on its cores
+# after it.
 signoff: layout
 	cat signoff/pending
 	test "$(CONFIGS)" = "signoff/sense_core.toml signoff/sram16x16.toml"
 	mkdir -p build
 	core=0; macro=0; \
-	$(SIGNOFF) run signoff/sense_core.toml -j $(CORE_JOBS) > build/sense_core.log 2>&1 & pid=$$!; \
+	( $(SIGNOFF) run signoff/sense_core.toml -j $(CORE_JOBS) > build/sense_core.log 2>&1 || exit 1; \
+	  $(MAKE) --no-print-directory tables-check TABLE_JOBS=$(CORE_JOBS) > build/tables_check.log 2>&1 ) & pid=$$!; \
 	$(SIGNOFF) run signoff/sram16x16.toml -j $(JOBS) || macro=$$?; \
 	wait $$pid || core=$$?; \
-	cat build/sense_core.log; \
+	cat build/sense_core.log build/tables_check.log; \
 	$(PYTHON) scripts/bench_times.py build/signoff/sram16x16/spec || macro=1; \
 	$(PYTHON) scripts/bench_times.py build/signoff/sense_core/spec || core=1; \
 	test $$macro -eq 0 -a $$core -eq 0
@@ -77,8 +80,9 @@ tables:
 	$(PYTHON) scripts/tables.py --jobs 5
 
 # regenerate the committed tables and compare
+TABLE_JOBS ?= 5
 tables-check:
-	$(PYTHON) scripts/tables.py --jobs 5 --out build/tables-fresh --work build/tables-work
+	$(PYTHON) scripts/tables.py --jobs $(TABLE_JOBS) --out build/tables-fresh --work build/tables-work
 	$(PYTHON) scripts/compare_tables.py tables build/tables-fresh
 
 # each block's shortest testbench at the crossings of benches/crossings.toml,

@@ -11,7 +11,7 @@ vuser user_vdd 0 pwl(0 0 50n {vdd})
 
 .save v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(DOUT4) v(DOUT5) v(DOUT6) v(DOUT7) v(DOUT8) v(DOUT9) v(DOUT10) v(DOUT11) v(DOUT12) v(DOUT13) v(DOUT14) v(DOUT15) v(xdut.SAE) i(vsupply)
 * Bypass skips the evaluation of devices whose voltages have not moved, as in
-* the read_margin and vref testbenches.
+* the read_margin testbench.
 .option bypass=1
 .tran 2n 1350n
 

@@ -31,7 +31,7 @@ vuser user_vdd 0 {vdd}
 + v(xdut.xarray.xr14c1.q) v(xdut.xarray.xr14c1.qb) v(xdut.xarray.xr14c2.q) v(xdut.xarray.xr14c2.qb) v(xdut.xarray.xr14c3.q) v(xdut.xarray.xr14c3.qb) v(xdut.xarray.xr14c4.q) v(xdut.xarray.xr14c4.qb) v(xdut.xarray.xr14c5.q) v(xdut.xarray.xr14c5.qb) v(xdut.xarray.xr14c6.q) v(xdut.xarray.xr14c6.qb) v(xdut.xarray.xr14c7.q) v(xdut.xarray.xr14c7.qb) v(xdut.xarray.xr14c8.q) v(xdut.xarray.xr14c8.qb) v(xdut.xarray.xr14c9.q) v(xdut.xarray.xr14c9.qb) v(xdut.xarray.xr14c10.q) v(xdut.xarray.xr14c10.qb) v(xdut.xarray.xr14c11.q) v(xdut.xarray.xr14c11.qb) v(xdut.xarray.xr14c12.q) v(xdut.xarray.xr14c12.qb) v(xdut.xarray.xr14c13.q) v(xdut.xarray.xr14c13.qb) v(xdut.xarray.xr14c14.q) v(xdut.xarray.xr14c14.qb) v(xdut.xarray.xr14c15.q) v(xdut.xarray.xr14c15.qb) v(xdut.xarray.xr15c0.q) v(xdut.xarray.xr15c0.qb)
 + v(xdut.xarray.xr15c1.q) v(xdut.xarray.xr15c1.qb) v(xdut.xarray.xr15c2.q) v(xdut.xarray.xr15c2.qb) v(xdut.xarray.xr15c3.q) v(xdut.xarray.xr15c3.qb) v(xdut.xarray.xr15c4.q) v(xdut.xarray.xr15c4.qb) v(xdut.xarray.xr15c5.q) v(xdut.xarray.xr15c5.qb) v(xdut.xarray.xr15c6.q) v(xdut.xarray.xr15c6.qb) v(xdut.xarray.xr15c7.q) v(xdut.xarray.xr15c7.qb) v(xdut.xarray.xr15c8.q) v(xdut.xarray.xr15c8.qb) v(xdut.xarray.xr15c9.q) v(xdut.xarray.xr15c9.qb) v(xdut.xarray.xr15c10.q) v(xdut.xarray.xr15c10.qb) v(xdut.xarray.xr15c11.q) v(xdut.xarray.xr15c11.qb) v(xdut.xarray.xr15c12.q) v(xdut.xarray.xr15c12.qb) v(xdut.xarray.xr15c13.q) v(xdut.xarray.xr15c13.qb) v(xdut.xarray.xr15c14.q) v(xdut.xarray.xr15c14.qb) v(xdut.xarray.xr15c15.q) v(xdut.xarray.xr15c15.qb)
 * Bypass skips the evaluation of devices whose voltages have not moved, as in
-* the read_margin and vref testbenches.
+* the read_margin testbench.
 .option bypass=1
 .tran 1n 450n uic
 

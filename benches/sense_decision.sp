@@ -39,8 +39,8 @@ xbuf dout vss vss vdd vdd dbuf sky130_fd_sc_hd__buf_2
 
 .control
 * Case one has RBL at VDD and VREF 60 mV below it. The zero cases have VREF at
-* 0.70, 0.78 and 0.86 V, which span its level at the sense instant over the
-* corners, and RBL 60 mV below it.
+* 0.70, 0.78 and 0.86 V and RBL 60 mV below it. VREF at the sense instant now
+* lies at 0.80 to 0.96 V, and at ss the 0.70 V case does not decide in the run.
 
 * ONE
 run

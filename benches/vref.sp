@@ -23,9 +23,6 @@ vwindow1 window1 0 pulse(0 1 400.3n 20p 20p 0 40p 88)
 rwindow1 window1 0 1k
 
 .save v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(DOUT4) v(DOUT5) v(DOUT6) v(DOUT7) v(DOUT8) v(DOUT9) v(DOUT10) v(DOUT11) v(DOUT12) v(DOUT13) v(DOUT14) v(DOUT15) v(VDD) v(xdut.SAE) v(xdut.VREF) v(xdut.RVGR)
-* Bypass skips the evaluation of devices whose voltages have not moved. At tt
-* it cut this run by 15% and moved shift_mv by 1.1 mV.
-.option bypass=1
 .tran 1n 450n uic
 
 .control

@@ -28,3 +28,75 @@ Fix
      area and perimeter, which removes 251 of the macro's devices.
    * ``make check`` runs signoff with five jobs, so that five whole-macro runs
      at once stay inside the machine's memory.
+
+What failed next
+   With the sense core configuration beside the whole macro, ``.ci/run`` on a
+   clean clone took 2186 s, over the 30 minutes that CI aims at. The
+   sram16x16 spec check took 1918 s and its faults check 120 s, and the
+   prelude (virtual environment, tables, tests, layout) about 150 s.
+
+Cause
+   The whole-macro runs set the time. Each holds 3.4 GB (``ps`` during the
+   crossings runs), so five run side by side, and their CPU time in that run
+   was 9,163 s: checkerboard 5,643 s, read_margin 1,535 s, disturb 542 s,
+   vref 516 s, alternating 362 s, and 547 s for the 40 offset samples. The
+   sense core's 200 offset samples (3,594 s, about 1.1 GB each) run on the
+   other three cores and end first. The checkerboard's cost per cycle rose by
+   about a third when every input began to change at both ends of its stated
+   window.
+
+   We timed the choices on scratch copies of the decks at one corner, with
+   the other runs of the machine going on beside them, so the figures are
+   good to about 10%:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Run
+        - CPU before, s
+        - CPU after, s
+        - Effect on the figures
+      * - ``.option bypass=1``
+        - vref, tt
+        - 115
+        - 99
+        - shift_mv 35.4 to 34.3 mV
+      * - ``.option bypass=1``
+        - read_margin, ss, registered inputs
+        - 224
+        - 210
+        - margins within 2 mV
+      * - inputs changed once a cycle, as registers drive them
+        - read_margin, ss
+        - 304
+        - 224
+        - margin0 191 to 209 mV, written0 175 to 211 mV
+      * - ``method=gear``
+        - vref, tt, registered inputs
+        - 91
+        - 105
+        - shift_mv 33.8 to 29.6 mV
+      * - 5 ns step limit in place of 2 ns
+        - checkerboard, first 21 cycles, tt
+        - 300 (wall)
+        - 293 (wall)
+        -
+
+Fix
+   * Bypass in every whole-macro deck except leakage, whose figure is a
+     current of a few nA, and vref. In the crossings run bypass moved the
+     TM shift from 43.8 to 48.3 mV at ff_passives_high and from 40.8 to
+     32.8 mV at ff_hot_low, because VREF moves about 1.5 mV a picosecond at
+     the sense instant there, so the vref deck keeps the full evaluation.
+   * The checkerboard keeps the checkerboard and its inverse on all 16 words,
+     read and written, the reads of zero and one words that hold DOUT, and the
+     write-then-read pairs, but drops the pass that wrote every word to 0
+     (76 cycles in place of 90). A read of zeros with the whole array at 0,
+     the rd_driver's worst load, stays in read_margin at every corner.
+   * The alternating pattern drives its inputs as registers on the same edge
+     do, so its supply current is that of a typical workload. The margin, VREF
+     and disturbance testbenches keep the inputs that change at both ends of
+     their windows, because that activity takes 17 to 36 mV off the 0 margins
+     at ss, and the margins must hold with it.
+   * Gear integration and a longer step limit were left out.

@@ -60,8 +60,14 @@ Runs
    against 70 s at sf).
 
 Fix
-   Not made yet. The bench needs a finer step around the two sense instants,
-   where the shift converges to within 1 mV between 0.1 and 0.05 ns. With it
-   the shift is 40.3 mV at ff, over the 40 mV limit, so vref_test_shift is not
-   met there either. VREF itself at ff still moved by 18 mV between 0.1 and
-   0.05 ns, so the level (vref_mv) needs the same care.
+   The vref and read_margin decks place a time point every 20 ps from 0.3 ns
+   before to 3.8 ns after each measured rising edge, with pulse sources that
+   drive nothing but their own load. On the schematic slice the shift was then
+   45.2 mV at ff, 27.1 mV at ss, 29.5 mV at sf and 39.0 mV at fs, still over
+   the limit at ff. With the drawn sense_slice and vref_replica extracted, the
+   shift lies inside the limit at every corner (29.97 mV at ff, ``signoff sim
+   signoff/sram16x16.toml vref --corner ff``, 2026-12-22; the other corners
+   are in the README's results table).
+
+   At three crossings outside the corners the shift is still over 40 mV (see
+   the crossings note), and that miss is listed in signoff/pending.
