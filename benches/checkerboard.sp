@@ -1,4 +1,4 @@
-* sram16x16 checkerboard and its inverse from a supply ramp, held reads and write-then-read pairs
+* sram16x16 checkerboard and its inverse from a supply ramp, and a read that holds DOUT
 .include $ROOT/cells/array16x16.spice
 .include $ROOT/cells/decoder.spice
 .include $ROOT/cells/control.spice
@@ -14,7 +14,7 @@ vuser user_vdd 0 pwl(0 0 50n {vdd})
 * Bypass skips the evaluation of devices whose voltages have not moved. It cut
 * an eight-cycle run by a quarter and moved its access time by 0.3%.
 .option bypass=1
-.tran 2n 3950n
+.tran 2n 3400n
 
 .control
 run

@@ -33,7 +33,8 @@ vuser user_vdd 0 {vdd}
 * Bypass skips the evaluation of devices whose voltages have not moved, as in
 * the read_margin testbench.
 .option bypass=1
-.tran 1n 450n uic
+* A 2 ns step limit left both fractions within 1e-6 of VDD at ff against 1 ns.
+.tran 2n 450n uic
 
 .control
 run

@@ -47,7 +47,8 @@ fix, and the bench or run that covers it.
      - serious
      - Pull-up length limited by recovery at sf 0 C for a device 3 sigma slow
        (sharpened by S1), write device sized for write-ability at fs.
-     - checkerboard write-then-read pairs and March C- turnarounds;
+     - checkerboard, which reads word 15 right after writing it, and March C-
+       turnarounds; read_margin's read of a 0 just written over a 1;
        write_recovery bench.
    * - R5
      - Read 0x0000 with every other row at 0 at ff. One rd_driver carries

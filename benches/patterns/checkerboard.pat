@@ -1,6 +1,5 @@
-# Checkerboard and its inverse on every word from a supply ramp, then reads of
-# zero and one words that return the value DOUT holds, and same-word
-# write-then-read pairs. Word r holds bit c as (r + c) mod 2.
+# Checkerboard and its inverse on every word from a supply ramp, then a read
+# that returns the value DOUT holds. Word r holds bit c as (r + c) mod 2.
 # write the checkerboard, rising
 write 0 aaaa ffff
 write 1 5555 ffff
@@ -68,18 +67,5 @@ read 3
 read 2
 read 1
 read 0
-# words of zeros, the second read holding DOUT
-write 0 0000 ffff
-write 1 0000 ffff
-read 0
-read 1
-# words of ones, the second read holding DOUT
-write 2 ffff ffff
-write 3 ffff ffff
+# inverse words 0 and 2 are equal, so this read holds every bit of DOUT
 read 2
-read 3
-# same-word write-then-read pairs
-write 5 ffff ffff
-read 5
-write 5 0000 ffff
-read 5

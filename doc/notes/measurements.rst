@@ -72,7 +72,8 @@ expected to hold that value afterwards, so one wrong read is one error.
 
 In the checkerboard of that revision 360 of the 928 read bits returned the
 value that DOUT already held (its whole all-0 and all-1 passes); in the
-present one, of 76 cycles, 56 of the 608 read bits do. Before, these were
+present one, of 65 cycles, 16 of the 528 read bits do, and so do 16 bits
+of read_margin at every corner and 66 of the alternating run at tt. Before, these were
 judged only by their level 0.5 ns before the next edge, so a dip, a late
 recovery or a read without a sense pulse passed.
 

@@ -90,10 +90,13 @@ Fix
      32.8 mV at ff_hot_low, because VREF moves about 1.5 mV a picosecond at
      the sense instant there, so the vref deck keeps the full evaluation.
    * The checkerboard keeps the checkerboard and its inverse on all 16 words,
-     read and written, the reads of zero and one words that hold DOUT, and the
-     write-then-read pairs, but drops the pass that wrote every word to 0
-     (76 cycles in place of 90). A read of zeros with the whole array at 0,
-     the rd_driver's worst load, stays in read_margin at every corner.
+     read and written, with word 15 read right after its write, and one read
+     that holds every bit of DOUT (65 cycles in place of 90). It drops the
+     pass that wrote every word to 0, the reads of zero and one words and the
+     write-then-read pairs on word 5. A read of zeros with the whole array at
+     0, the rd_driver's worst load, stays in read_margin at every corner, a
+     read of a 0 just written over a 1 in read_margin and write_recovery, and
+     reads that hold DOUT in read_margin and alternating.
    * The alternating pattern drives its inputs as registers on the same edge
      do, so its supply current is that of a typical workload. The margin, VREF
      and disturbance testbenches keep the inputs that change at both ends of
