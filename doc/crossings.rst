@@ -47,8 +47,9 @@ a time), outside CI, on 2026-12-22 and 2026-12-23. The drawn sense_slice and
 vref_replica are simulated extracted with capacitance in every whole-macro
 testbench, and the hd cells extracted from the kit's layouts; everything else
 is the schematic with its wire capacitors. The macro_short, read_margin and
-disturb runs were made with the decks that carry ``.option bypass=1``, the
-others with the committed decks as they stand.
+disturb runs were made with the decks that carry ``.option bypass=1`` (disturb
+still with a 1 ns step limit, which at ff gave the same fractions as the
+present 2 ns), the others with the decks as they stand.
 
 Results
 -------

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from sa_offset import Bisection, OffsetError, Step, decision, offset
+from sa_offset import Bisection, OffsetError, Step, decision, numbers, offset
 
 STEPS_FILE = "margin_steps.txt"
 FIELDS = {"fight": 2, "read0": 12, "read1": 12, "range": 3}
@@ -70,12 +70,7 @@ class Result:
 
 
 def _numbers(words, count, line_number):
-    if len(words) != count + 1:
-        raise MarginError(f"line {line_number}: expected {count} numbers after '{words[0]}', got {len(words) - 1}")
-    try:
-        return [float(word) for word in words[1:]]
-    except ValueError as error:
-        raise MarginError(f"line {line_number}: {error}") from None
+    return numbers(words, count, line_number, MarginError)
 
 
 def parse(text):

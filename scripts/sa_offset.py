@@ -41,13 +41,15 @@ class Bisection:
     steps: list
 
 
-def _numbers(words, count, line_number):
+def numbers(words, count, line_number, error=None):
+    """The count numbers after the line's first word, or the error (OffsetError unless given)."""
+    error = error or OffsetError
     if len(words) != count + 1:
-        raise OffsetError(f"line {line_number}: expected {count} numbers after '{words[0]}', got {len(words) - 1}")
+        raise error(f"line {line_number}: expected {count} numbers after '{words[0]}', got {len(words) - 1}")
     try:
         return [float(word) for word in words[1:]]
-    except ValueError as error:
-        raise OffsetError(f"line {line_number}: {error}") from None
+    except ValueError as failure:
+        raise error(f"line {line_number}: {failure}") from None
 
 
 def parse(text):
@@ -60,13 +62,13 @@ def parse(text):
             continue
         kind = words[0]
         if kind == "step":
-            steps.append(Step(*_numbers(words, 8, number)))
+            steps.append(Step(*numbers(words, 8, number)))
         elif kind in ("range", "fight", "vref"):
             if kind in found:
                 raise OffsetError(f"line {number}: a second '{kind}' line")
             if steps:
                 raise OffsetError(f"line {number}: '{kind}' after the first step")
-            found[kind] = _numbers(words, {"range": 3, "fight": 2, "vref": 4}[kind], number)
+            found[kind] = numbers(words, {"range": 3, "fight": 2, "vref": 4}[kind], number)
         else:
             raise OffsetError(f"line {number}: unknown line '{line.strip()}'")
     for kind in ("range", "fight", "vref"):

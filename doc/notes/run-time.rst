@@ -103,3 +103,14 @@ Fix
      their windows, because that activity takes 17 to 36 mV off the 0 margins
      at ss, and the margins must hold with it.
    * Gear integration and a longer step limit were left out.
+
+Result
+   ``.ci/run`` on a clean clone of the revision with a 65-cycle checkerboard
+   took 1903 s (2026-12-23): the sram16x16 spec check 1772 s, its faults
+   check 102 s, the rest 29 s. The whole-macro runs took 8,741 s of CPU,
+   the checkerboard 4,949 s of it. CI still misses its 30 minutes by about
+   two. The machine's speed moved between runs: read_margin, whose deck did
+   not change, took 1490 s in a ``make check`` shortly before and 1699 s in
+   this run. Six whole-macro runs side by side would hold 20 GB, and with the
+   sense core's runs beside them the machine's 23.5 GiB would be nearly full,
+   so we keep five.

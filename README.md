@@ -30,117 +30,172 @@ the 1 level so that a tester can screen weak read margin.
                                               +--> DOUT[15:0]
 ```
 
+The sense slice and the VREF replica are drawn (layout/sense_core.py) and
+pass DRC, LVS and extraction. Every whole-macro testbench simulates both
+extracted with capacitance, and the kit's hd cells extracted from the kit's
+own layouts. Every other block is a hand-written schematic with estimated
+wire capacitors.
+
 ## Results
 
-Every figure below comes from the schematic (every block as transistors, with
-estimated wire loads, nothing drawn or extracted yet) and was made by
-`signoff run signoff/sram16x16.toml -j 5`, the run that `make check` and CI
-make, on 2026-12-22. The worst corner is given, and the range over the corners
-where the row has more than one.
+The figures below come from `.ci/run` on a clean clone of revision be8797d
+(2026-12-23), which runs `make check`: `signoff run signoff/sram16x16.toml -j 5`
+beside `signoff run signoff/sense_core.toml -j 3`. Every whole-macro figure
+includes the drawn sense slice and VREF replica, extracted; the offset rows
+simulate the extracted slice, and the leakage row the array alone. signoff's own table calls the whole-macro
+figures "schematic", because the configuration is of kind models and most
+blocks are not drawn. The worst corner is given, and the range over the
+corners where the row has more than one.
 
-| Row | Limit | Worst | Corner | Over the corners | Status |
-|---|---|---|---|---|---|
-| checkerboard_errors | at most 0 bits | 0 | all five | 0 | met |
-| operation_errors_typical | at most 0 bits | 0 | tt | | met |
-| access_time | at most 10 ns | 4.91 ns | ss | | met |
-| rbl_margin_0 | at least 60 mV | 204 mV | fs | 204 to 444 mV | met |
-| rbl_margin_1 | at least 60 mV | 331 mV | fs | 331 to 541 mV | met |
-| sa_offset_sigma | at most 10 mV | 7.18 mV | tt, 40 samples | | met |
-| vref_test_shift | 20 to 40 mV | 28.0 mV | ss | 28.0 to 34.7 mV | met |
-| disturb_column | at most 0.35 VDD | 0.034 VDD | fs | 0.018 to 0.034 VDD | met |
-| disturb_row | at most 0.35 VDD | 0.0007 VDD | ff | 0.0003 to 0.0007 VDD | met |
-| supply_current | at most 150 uA | 67.7 uA | tt | | met |
-| standby_leakage (stretch) | at most 1 nA | 0.030 nA | ff | | met |
-| written_margin_0 (project row) | at least 60 mV | 205 mV | fs | 205 to 448 mV | met |
-| model_access_agreement | at most 15% | | | | pending: the real-number model is not built yet |
-| bist_failures, bist_reset_unknowns | 0 | | | | pending: the March C- controller is not built yet |
-| bist_setup_slack, bist_hold_slack, bist_route_violations | at least 0 ns, 0 | | | | pending: the controller's flow is not built yet |
+| Row | Limit | Worst | Corner | Over the corners | Netlist | Status |
+|---|---|---|---|---|---|---|
+| checkerboard_errors | at most 0 bits | 0 | all five | 0 | extracted core | met |
+| operation_errors_typical | at most 0 bits | 0 | tt | | extracted core | met |
+| access_time | at most 10 ns | 5.59 ns | ss | | extracted core | met |
+| rbl_margin_0 | at least 60 mV | 125.6 mV | fs | 125.6 to 458.0 mV | extracted core | met |
+| rbl_margin_1 | at least 60 mV | 330.8 mV | fs | 330.8 to 577.6 mV | extracted core | met |
+| sa_offset_sigma (sram16x16) | at most 10 mV | 6.85 mV | tt, 40 samples | | extracted slice | met |
+| sa_offset_sigma (sense_core) | at most 10 mV | 8.35 mV | ss, 40 samples | 6.56 to 8.35 mV | extracted slice | met |
+| vref_test_shift | 20 to 40 mV | 23.6 mV | fs | 23.6 to 35.4 mV | extracted core | met; missed at three crossings outside CI (pending) |
+| disturb_column | at most 0.35 VDD | 0.0271 VDD | fs | 0.0159 to 0.0271 VDD | extracted core | met |
+| disturb_row | at most 0.35 VDD | 0.00068 VDD | ff | 0.00016 to 0.00068 VDD | extracted core | met |
+| supply_current | at most 150 uA | 85.4 uA | tt | | extracted core | met |
+| standby_leakage (stretch) | at most 1 nA | 0.030 nA | ff | | schematic array | met |
+| written_margin_0 (project row) | at least 60 mV | 135.5 mV | fs | 135.5 to 449.7 mV | extracted core | met |
+| wwl_precharge_gap (project row) | at least 1 ns | 1.63 ns | ff | 1.63 to 4.26 ns | extracted core | met |
+| model_access_agreement | at most 15% | | | | | pending: the real-number model is not built yet |
+| bist_failures, bist_reset_unknowns | 0 | | | | | pending: the March C- controller is not built yet |
+| bist_setup_slack, bist_hold_slack, bist_route_violations | at least 0 ns, 0 | | | | | pending: the controller's flow is not built yet |
 
-The last line of that run is `SIGNOFF OPEN`: every failure is on
-signoff/pending, which also lists the parts not built yet (the drawn sense
-core, the model, the self-test controller, the planted faults, the 200-sample
-margin target and the datasheet).
+The sense_core configuration ends `SIGNOFF PASS` (DRC by KLayout and Magic,
+LVS and extraction of both cells, offset at five corners, the layout fault).
+The sram16x16 configuration ends `SIGNOFF OPEN`: every failure is on
+signoff/pending, which also lists the parts not built yet (the model, the
+self-test controller, two planted faults and the datasheet) and two misses
+found outside CI, below. The faults check catches both planted faults that
+are built: mask_on_wde, a write driver whose mask input is wired to WDE so
+that masked columns are written (disturb_row 1.01 to 1.03 VDD), and
+open_tail, a sense slice layout without the contact on its tail drain (LVS).
 
-Other figures of the same run, schematic:
+Other figures of the same run:
 
 | Bench | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| checkerboard, access time, ns | 2.52 | 4.91 | 1.71 | 4.13 | 3.72 |
-| checkerboard, least time from WWL falling to precharge, ns | 2.22 | 4.19 | 1.59 | 4.16 | 3.06 |
-| read_margin, CLK to SAE, ns | 1.35 | 2.87 | 0.87 | 2.13 | 2.14 |
-| vref, VREF at the sense instant, mV | 869 | 859 | 869 | 792 | 859 |
-| vref, VREF 100 mV fall after RVGR, ns | 0.17 | 0.49 | 0.10 | 0.36 | 0.37 |
+| checkerboard, access time, ns | 3.12 | 5.59 | 2.22 | 5.33 | 4.44 |
+| checkerboard, least time from WWL falling to precharge, ns | 2.29 | 4.26 | 1.63 | 4.20 | 3.15 |
+| read_margin, margin 0, mV | 410.7 | 191.1 | 372.3 | 458.0 | 125.6 |
+| read_margin, margin 1, mV | 463.5 | 360.2 | 577.6 | 427.3 | 330.8 |
+| read_margin, CLK to SAE, ns | 1.58 | 3.31 | 1.02 | 2.55 | 2.42 |
+| vref, TM shift, mV | 35.4 | 27.2 | 30.0 | 32.6 | 23.6 |
+| vref, VREF at the sense instant, mV | 928 | 914 | 932 | 818 | 916 |
+| vref, VREF 100 mV fall after RVGR, ns | 0.11 | 0.40 | 0.07 | 0.26 | 0.29 |
+| sa_offset (sense_core), sigma of 40 samples, mV | 6.85 | 8.35 | 6.85 | 6.56 | 8.10 |
+
+Runs outside CI, each with the extracted core:
+
+* `make margin200` (2026-12-22 and 23): 200 mismatch seeds of one column's read path
+  at tt, ss and fs. A read of 0 was wrong or undecided in 0, 12 and 17 seeds.
+  This is the macro's most serious open problem, listed in signoff/pending;
+  doc/margin200.rst gives the figures and what is known of the cause, and
+  doc/margin200.csv the per-seed table.
+* `make crossings` (2026-12-22 and 23): every block's shortest testbench at
+  five crossings of the operating range. Every row holds there except the TM
+  shift, 40.2 to 43.8 mV at three fast crossings (doc/crossings.rst, listed
+  in signoff/pending).
+* `make setup-hold` (2026-12-22, before the core was drawn): the setup and
+  hold of every input class at the five corners, in the port table below.
 
 ## Run time
 
-The whole macro has 4,486 MOSFETs. An eight-cycle run at ss
-(`signoff sim signoff/sram16x16.toml macro_short --corner ss`, 550 ns with a
-1 ns step limit) took 101.9 s of CPU and 3.4 GB of memory, about 9 s a cycle
-with the set-up included. The wall time of each run in the signoff run above,
-one thread a run and five runs at a time, from `scripts/bench_times.py`:
+Each whole-macro run holds 3.4 GB, so five run side by side, and an offset
+sample 0.65 GB. The wall time of each run in the CI run above, from
+`scripts/bench_times.py`:
 
 | Bench | Runs | Longest run, s | All runs, s |
 |---|---|---|---|
-| checkerboard | 5 | 1168 (sf) | 5410 |
-| alternating | 1 | 230 (tt) | 230 |
-| read_margin | 5 | 215 (tt) | 1015 |
-| disturb | 5 | 86 (tt) | 414 |
-| vref | 5 | 74 (sf) | 358 |
-| leakage | 1 | 18 (ff) | 18 |
-| sa_offset | 40 | 1 | 31 |
+| checkerboard | 5 | 1026 (tt) | 4949 |
+| read_margin | 5 | 363 (ff) | 1699 |
+| alternating | 1 | 291 (tt) | 291 |
+| vref | 5 | 122 (sf) | 574 |
+| disturb | 5 | 102 (tt) | 490 |
+| sa_offset | 40 | 23 (tt) | 722 |
+| leakage | 1 | 16 (ff) | 16 |
+| sa_offset (sense_core) | 200 | 44 (sf) | 4752 |
 
-The whole signoff run took 1523 s of wall time on eight cores. `.ci/run` on a
-clean clone (tables regenerated, tests, signoff run) of the revision before
-took 1645 s.
+The sram16x16 spec check took 1772 s and its faults check 102 s, and the
+whole `.ci/run` 1903 s, so CI misses the 30 minutes it aims at by about two
+minutes. Memory, not cores, sets the pace: the whole-macro runs go five at a
+time and ran 8,741 s between them, one thread each. The machine's own speed moves this
+figure too: read_margin, unchanged between this run and a `make check` of
+the revision before, took 1490 s there and 1699 s here. The run-time design
+note gives where the time goes and what was cut.
 
 ## Ports
 
-| Pin | Direction | Function |
-|---|---|---|
-| CLK | input | Clock. The high phase is the access and the low phase precharges. |
-| CEN | input | Chip enable, active low. A cycle with CEN high does nothing and DOUT holds. |
-| WE | input | 1 writes, 0 reads |
-| ADDR[3:0] | input | Word address |
-| DIN[15:0] | input | Write data |
-| WMASK[15:0] | input | Bit-write enable. A bit with 0 is not written. |
-| TM | input | Margin test mode, static, changed only while CEN is high. 1 moves VREF toward the 1 level. |
-| DOUT[15:0] | output | Read data. It changes only in read cycles. |
-| VDD, VSS | supply | 1.08 to 1.32 V |
+Timing figures are from the CLK crossing at VDD/2 to the pin's crossing, with
+0.2 ns edges. An input must hold its value from its setup time before CLK
+rises until its hold time after it, and may change freely outside that
+window, so registers clocked on the same rising edge can drive every input.
 
-CEN, WE, ADDR, DIN and WMASK pass through latches that are transparent while
-CLK is low, so they must be stable before CLK rises and held until it has
-risen.
+| Pin | Direction | Function | Setup, ns | Hold, ns |
+|---|---|---|---|---|
+| CLK | input | Clock. The high phase is the access and the low phase precharges. | | |
+| CEN | input | Chip enable, active low. A cycle with CEN high does nothing and DOUT holds. | 2.0 | 0.3 |
+| WE | input | 1 writes, 0 reads | 2.0 | 0.3 |
+| ADDR[3:0] | input | Word address | 8.0 | 0.3 |
+| DIN[15:0] | input | Write data | 1.0 | 0.3 |
+| WMASK[15:0] | input | Bit-write enable. A bit with 0 is not written. | 1.0 | 0.3 |
+| TM | input | Margin test mode, static, changed only while CEN is high. 1 moves VREF toward the 1 level. | | |
+| DOUT[15:0] | output | Read data. It changes only in read cycles, and holds the last word for at least 1.35 ns after CLK rises (setup_hold run, ff). | | |
+| VDD, VSS | supply | 1.08 to 1.32 V | | |
+
+The setup and hold figures were measured on the whole macro at the five
+corners by the setup_hold testbench (`make setup-hold`, outside CI, schematic
+with the extracted hd cells, 2026-12-22) and rounded up by at least 0.3 ns;
+the control design note gives every corner. The worst measured setups were
+1.5 ns (CEN, WE), 7.0 ns (ADDR, at ss and sf) and 0.5 ns (DIN, WMASK), and no
+hold above 0 ns. The checkerboard and the short pattern drive every input to
+the complement of its value outside exactly these windows, so the checkerboard
+checks them at every corner in CI. The access time is at most 10 ns, so DOUT
+can be captured on the falling CLK edge or on the next rising edge.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole macro at tt on the checkerboard pattern, printing its figures |
-| `make check` | the tests, then `signoff run` on each configuration in signoff/ |
+| `make sim` | the first command to run: eight whole-macro cycles at tt (writes to neighbouring rows with inverse data, a read after a write, a write after a read, every input changing at its stated hold), printing bit errors and access time, in about two minutes |
+| `make check` | the tests, the layout, and `signoff run` on both configurations in signoff/, with the sizing tables regenerated and compared beside them |
+| `make test` | the tests alone (`python3 -m pytest -q tests`) |
+| `make layout` | build/gds/ with the sense slice and the VREF replica |
+| `make pictures` | the PNGs of both cells in doc/ |
 | `make bench BENCH=read_margin CORNER=ss` | one bench at one corner |
+| `make setup-hold` | setup and hold of every input class on the whole macro, outside CI |
+| `make crossings` | each block's shortest bench at the crossings of benches/crossings.toml, outside CI |
+| `make margin200` | read margin of one column over 200 mismatch seeds at tt, ss and fs, and doc/margin200.csv, outside CI (about 75 minutes on five cores) |
 | `make tables` | the gm/ID, threshold and delay tables in tables/ |
 | `make stimulus` | the pin sources of the whole-macro patterns in benches/stimulus/ |
 
-CI (`.ci/run`) installs the Python packages in a virtual environment,
-regenerates the sizing tables and compares them with the committed ones, and
-runs `make check`.
+CI (`.ci/run`) installs the Python packages in a virtual environment and runs
+`make check`. The test command is `make check`.
 
 ## Tools
 
 - ngspice 45 with the kit's combined models (sky130A under `$PDK_ROOT`)
-- `signoff`, the sign-off command of this machine. Its last line is the
-  verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-  everything that failed is on signoff/pending.
-- Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk
+- `signoff`, the sign-off command of this machine, which also runs KLayout,
+  Magic and netgen for DRC, LVS and extraction of the drawn cells. Its last
+  line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+  means that everything that failed is on signoff/pending.
+- Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk, from PyPI
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file, leaf blocks and the levels above them |
-| benches/ | ngspice testbenches, the whole-macro patterns and their generated pin sources |
-| scripts/ | table generator, pattern generator and the measurements of the whole-macro runs |
+| layout/ | the gdstk script of the sense slice and the VREF replica, and its picture script |
+| benches/ | ngspice testbenches, the whole-macro patterns and their generated pin sources, the crossings and margin200 configurations |
+| scripts/ | table and pattern generators and the measurements of the testbenches |
 | tables/ | gm/ID, threshold and delay tables, generated by scripts/tables.py |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | block ports and wire loads, the design review, design notes |
-| tests/ | pytest for every measurement the project writes |
+| signoff/ | the locked limits, both configurations and the pending list |
+| doc/ | block ports and wire loads, the design review, the crossings, the 200-seed margin, design notes, pictures of the drawn cells |
+| tests/ | pytest for every measurement the project writes, its cases and the planted faults |
