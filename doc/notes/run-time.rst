@@ -37,11 +37,11 @@ What failed next
 
 Cause
    The whole-macro runs set the time. Each holds 3.4 GB (``ps`` during the
-   crossings runs), so five run side by side, and their CPU time in that run
-   was 9,163 s: checkerboard 5,643 s, read_margin 1,535 s, disturb 542 s,
-   vref 516 s, alternating 362 s, and 547 s for the 40 offset samples. The
-   sense core's 200 offset samples (3,594 s, about 1.1 GB each) run on the
-   other three cores and end first. The checkerboard's cost per cycle rose by
+   crossings runs), so five run side by side. The runs of sram16x16 took
+   9,163 s between them in that run: checkerboard 5,643 s, read_margin
+   1,535 s, disturb 542 s, vref 516 s, alternating 362 s, and 547 s for the 40
+   offset samples. The sense core's 200 offset samples (3,594 s, 0.65 GB
+   each) run on the other three cores and end first. The checkerboard's cost per cycle rose by
    about a third when every input began to change at both ends of its stated
    window.
 
@@ -105,12 +105,12 @@ Fix
    * Gear integration and a longer step limit were left out.
 
 Result
-   ``.ci/run`` on a clean clone of the revision with a 65-cycle checkerboard
-   took 1903 s (2026-12-23): the sram16x16 spec check 1772 s, its faults
-   check 102 s, the rest 29 s. The whole-macro runs took 8,741 s of CPU,
-   the checkerboard 4,949 s of it. CI still misses its 30 minutes by about
-   two. The machine's speed moved between runs: read_margin, whose deck did
-   not change, took 1490 s in a ``make check`` shortly before and 1699 s in
-   this run. Six whole-macro runs side by side would hold 20 GB, and with the
-   sense core's runs beside them the machine's 23.5 GiB would be nearly full,
-   so we keep five.
+   ``.ci/run`` on a clean clone took 1903 s for revision be8797d and 1677 s
+   for 4430f7a (2026-12-23), with the same testbenches and the same figures
+   in both: the sram16x16 spec check 1772 s and 1554 s, its faults check
+   102 s in both. The runs of sram16x16 took 8,741 s and 7,644 s. The machine's
+   speed moved between the runs: read_margin took 1699 s and 1390 s. The
+   first run missed the 30 minutes that CI aims at and the second met them,
+   so CI sits close to its aim. Six whole-macro runs side by side would hold
+   20 GB, and with the sense core's runs beside them the machine's 23.5 GiB
+   would be nearly full, so we keep five.

@@ -38,7 +38,7 @@ wire capacitors.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of revision be8797d
+The figures below come from `.ci/run` on a clean clone of revision 4430f7a
 (2026-12-23), which runs `make check`: `signoff run signoff/sram16x16.toml -j 5`
 beside `signoff run signoff/sense_core.toml -j 3`. Every whole-macro figure
 includes the drawn sense slice and VREF replica, extracted; the offset rows
@@ -113,22 +113,22 @@ sample 0.65 GB. The wall time of each run in the CI run above, from
 
 | Bench | Runs | Longest run, s | All runs, s |
 |---|---|---|---|
-| checkerboard | 5 | 1026 (tt) | 4949 |
-| read_margin | 5 | 363 (ff) | 1699 |
-| alternating | 1 | 291 (tt) | 291 |
-| vref | 5 | 122 (sf) | 574 |
-| disturb | 5 | 102 (tt) | 490 |
-| sa_offset | 40 | 23 (tt) | 722 |
-| leakage | 1 | 16 (ff) | 16 |
-| sa_offset (sense_core) | 200 | 44 (sf) | 4752 |
+| checkerboard | 5 | 910 (tt) | 4366 |
+| read_margin | 5 | 288 (sf) | 1390 |
+| alternating | 1 | 224 (tt) | 224 |
+| vref | 5 | 114 (sf) | 537 |
+| disturb | 5 | 104 (tt) | 502 |
+| sa_offset | 40 | 21 (tt) | 607 |
+| leakage | 1 | 18 (ff) | 18 |
+| sa_offset (sense_core) | 200 | 37 (ss) | 3870 |
 
-The sram16x16 spec check took 1772 s and its faults check 102 s, and the
-whole `.ci/run` 1903 s, so CI misses the 30 minutes it aims at by about two
-minutes. Memory, not cores, sets the pace: the whole-macro runs go five at a
-time and ran 8,741 s between them, one thread each. The machine's own speed moves this
-figure too: read_margin, unchanged between this run and a `make check` of
-the revision before, took 1490 s there and 1699 s here. The run-time design
-note gives where the time goes and what was cut.
+The sram16x16 spec check took 1554 s and its faults check 102 s, and the
+whole `.ci/run` 1677 s, inside the 30 minutes that CI aims at. Memory, not
+cores, sets the pace: the whole-macro runs go five at a time, and the runs of
+sram16x16 took 7,644 s between them, one thread each. The machine's own speed moves this figure by
+about 15%: the same checks on revision be8797d, with the same testbenches,
+gave the same figures in 1903 s. The run-time design note gives where the
+time goes and what was cut.
 
 ## Ports
 
