@@ -191,8 +191,8 @@ its passives and gave the figures of ss within a few percent: the path run at
 ss (``signoff sim signoff/sram16x16.toml path --corner ss``, 2026-12-23) gave
 1.88 ns from CLK to RVG and 5.48 ns from CLK to a falling DOUT, and the
 write_recovery run at ss gave the same 2.31 ns write and 11.1 ns recovery
-of a 0. ss_hot is faster than ss, because at 1.08 V the thresholds fall with
-temperature more than the mobility does. In sense_decision, a 0 with VREF held
+of a 0. ss_hot is faster than ss, as the temperature inversion of the kit's devices
+at 1.08 V would make it. In sense_decision, a 0 with VREF held
 at 0.70 V did not decide within the run at ss_passives_low, and did not at ss
 either. VREF at the sense instant lies at 0.80 V or above at every corner and
 crossing, so that case lies outside the operating range.

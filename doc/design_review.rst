@@ -124,9 +124,9 @@ by registers. The findings are T1 to T8; T9 was found while repairing T4.
        In an idle cycle CLK alone opens them, never while CLK is high.
      - macro_short, whose inputs change at their 0.3 ns hold after every
        rising edge (writes to neighbouring rows with inverse data, a read
-       after a write, a write after a read), at all five corners. Every
-       whole-macro pattern drives the inputs to their complement from the
-       hold on.
+       after a write, a write after a read), at all five corners. The
+       checkerboard, read_margin, vref and disturb patterns drive the inputs
+       to their complement from the hold on.
    * - T2
      - WE settled 10.7 ns after its change at sf, and the port table gave no
        setup or hold. Inputs changed 10 ns before the edge gave 48 bit errors
@@ -136,8 +136,8 @@ by registers. The findings are T1 to T8; T9 was found while repairing T4.
        hold of every input class measured on the whole macro at all five
        corners and stated in the port table.
      - setup_hold testbench (make setup-hold), recorded in the control notes.
-       Every whole-macro pattern in the signoff run holds each input only
-       from its stated setup to its stated hold.
+       The checkerboard holds each input only from its stated setup to its
+       stated hold, at every corner in the signoff run.
    * - T3
      - RWE (70 um, on the access path), WWE, CLK_BUF, the latched address and
        the DATA and MASK lines carried no wire capacitor, and the hd cells,

@@ -423,10 +423,11 @@ Each stated figure lies at least 0.3 ns above the worst corner, and the stated
 hold of 0.3 ns also lets registers on the same clock edge drive the inputs.
 The address setup is set by the hd decoder, and the earliest DOUT change
 (1.35 ns at ff) is the time for which DOUT holds the previous word after CLK
-rises. Every whole-macro pattern holds each input only inside its stated
-window (``SETUP_NS`` and ``HOLD_NS`` in scripts/pattern.py), so the
-checkerboard and every other whole-macro testbench of the signoff run checks
-the stated figures at each of its corners.
+rises. Every whole-macro pattern but alternating holds each input only
+inside its stated window (``SETUP_NS`` and ``HOLD_NS`` in scripts/pattern.py),
+so the checkerboard, read_margin, vref and disturb check the stated figures
+at each of their corners. The alternating pattern, which sets the supply
+current, changes each input once a cycle at its hold, as registers do.
 
 With the stated windows the checkerboard gave zero bit errors at ss and sf
 (``signoff sim signoff/sram16x16.toml checkerboard --corner ss`` and ``sf``,

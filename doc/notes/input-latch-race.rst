@@ -24,10 +24,10 @@ Fix
    never while CLK is high, so a CEN change in an idle cycle's high phase
    cannot start an access.
 
-   Every whole-macro pattern now drives each input to its complement from its
-   stated hold after each rising edge until its stated setup before the next,
-   so every whole-macro testbench closes each write with the inverse word at
-   the latches. The macro_short pattern writes neighbouring rows with inverse
+   Every whole-macro pattern but alternating now drives each input to its
+   complement from its stated hold after each rising edge until its stated
+   setup before the next, so those testbenches close each write with the
+   inverse word at the latches. The macro_short pattern writes neighbouring rows with inverse
    data, reads after a write and writes after a read.
 
    With the stated figures (every input changing 0.3 ns after each rising

@@ -26,6 +26,7 @@ Fix
      its setup time.
    * The setup_hold testbench measures setup and hold of every input class on
      the whole macro (see the control notes), and the port table states them.
-   * Every whole-macro pattern holds each input only inside its stated window,
-     so every whole-macro testbench in the signoff run checks the stated
-     figures.
+   * Every whole-macro pattern but alternating holds each input only inside
+     its stated window, so the checkerboard checks the stated figures at every
+     corner in the signoff run. The alternating pattern changes each input
+     once a cycle at its hold, as registers do.

@@ -100,7 +100,7 @@ Fix
    * The alternating pattern drives its inputs as registers on the same edge
      do, so its supply current is that of a typical workload. The margin, VREF
      and disturbance testbenches keep the inputs that change at both ends of
-     their windows, because that activity takes 17 to 36 mV off the 0 margins
+     their windows, because that activity takes 17 to 37 mV off the 0 margins
      at ss, and the margins must hold with it.
    * Gear integration and a longer step limit were left out.
 

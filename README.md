@@ -163,7 +163,7 @@ can be captured on the falling CLK edge or on the next rising edge.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the first command to run: eight whole-macro cycles at tt (writes to neighbouring rows with inverse data, a read after a write, a write after a read, every input changing at its stated hold), printing bit errors and access time, in about two minutes |
+| `make sim` | the first command to run: eight whole-macro cycles at tt (writes to neighbouring rows with inverse data, a read after a write, a write after a read, every input held only inside its stated setup and hold window), printing bit errors and access time, in about two minutes |
 | `make check` | the tests, the layout, and `signoff run` on both configurations in signoff/, with the sizing tables regenerated and compared beside them |
 | `make test` | the tests alone (`python3 -m pytest -q tests`) |
 | `make layout` | build/gds/ with the sense slice and the VREF replica |
