@@ -16,12 +16,13 @@ vuser user_vdd 0 {vdd}
 * VREF and RBL are still moving fast when SAE rises (about 1.5 mV/ps at ff),
 * so a 1 ns step limit misplaces them by 10 mV or more at the sense instant.
 * These sources only set a time point every 20 ps from 0.3 to 3.8 ns after
-* each measured rising edge. They drive nothing but their own load.
-vwindow0 window0 0 pulse(0 1 200.3n 20p 20p 0 40p 88)
+* each measured rising edge, the first one for the rerun. They drive nothing
+* but their own load.
+vwindow0 window0 0 pulse(0 1 150.3n 20p 20p 0 40p 88)
 rwindow0 window0 0 1k
 vwindow1 window1 0 pulse(0 1 250.3n 20p 20p 0 40p 88)
 rwindow1 window1 0 1k
-vwindow2 window2 0 pulse(0 1 1100.3n 20p 20p 0 40p 88)
+vwindow2 window2 0 pulse(0 1 300.3n 20p 20p 0 40p 88)
 rwindow2 window2 0 1k
 
 .save v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(DOUT4) v(DOUT5) v(DOUT6) v(DOUT7) v(DOUT8) v(DOUT9) v(DOUT10) v(DOUT11) v(DOUT12) v(DOUT13) v(DOUT14) v(DOUT15) v(VDD) v(xdut.SAE) v(xdut.VREF)
@@ -29,7 +30,7 @@ rwindow2 window2 0 1k
 * Bypass skips the evaluation of devices whose voltages have not moved. At ss
 * it cut this run by 6% and moved each margin by 2 mV at most.
 .option bypass=1
-.tran 1n 1150n uic
+.tran 1n 350n uic
 
 .control
 * SLOW PULL-UPS
@@ -53,6 +54,17 @@ set wr_singlescale
 set wr_vecnames
 wrdata pattern.dat v(clk) v(xdut.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 wrdata margin.dat v(clk) v(vdd) v(xdut.sae) v(xdut.vref)
++ v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15)
+
+* RERUN
+* Writing all sixteen words to 1 would take sixteen cycles, so the array starts
+* again from 1s and the first cycle reads a word of 1s with every other row at 1.
+* The slow pull-ups of word 0 are gone after the reset, and no read of word 0 follows.
+alterparam rerun=1
+reset
+tran 1n 200n uic
+wrdata pattern_rerun.dat v(clk) v(xdut.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+wrdata margin_rerun.dat v(clk) v(vdd) v(xdut.sae) v(xdut.vref)
 + v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15)
 .endc
 .end

@@ -18,17 +18,24 @@ def parse_words(text):
     return words
 
 
-def initial_conditions(words, prefix, vdd="{vdd}"):
-    """.ic lines that hold Q and QB of every cell at the given words."""
+def initial_conditions(words, prefix, vdd="{vdd}", rerun=None):
+    """.ic lines that hold Q and QB of every cell at the given words.
+
+    With rerun words, a cell that differs between the two takes its level from
+    the deck's parameter rerun (0 for the first words, 1 for the rerun's), so
+    that alterparam and reset start the array again from the second state."""
+    supply = vdd.strip("{}")
+    levels = {(1, 1): (vdd, "0"), (0, 0): ("0", vdd),
+              (0, 1): (f"{{{supply}*rerun}}", f"{{{supply}*(1-rerun)}}"),
+              (1, 0): (f"{{{supply}*(1-rerun)}}", f"{{{supply}*rerun}}")}
     lines = []
     for row, word in enumerate(words):
+        second = word if rerun is None else rerun[row]
         pairs = []
         for column in range(BITS):
-            high = (word >> column) & 1
+            q, qb = levels[(word >> column) & 1, (second >> column) & 1]
             cell = f"{prefix}.xr{row}c{column}"
-            q, qb = (vdd, "0") if high else ("0", vdd)
             pairs.append(f"v({cell}.q)={q} v({cell}.qb)={qb}")
         for start in range(0, BITS, 4):
             lines.append(".ic " + " ".join(pairs[start:start + 4]))
     return "\n".join(lines) + "\n"
-

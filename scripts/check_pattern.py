@@ -201,20 +201,41 @@ def figures(time, vectors, cycles, vdd, initial=None, with_interlock=False):
     return values, result.faults
 
 
+def rerun_figures(time, vectors, cycles, vdd, initial):
+    """Bit errors and SAE faults of a deck's rerun, under their own names. DOUT comes up high in
+    a uic run, so a rerun that only reads 1s never turns it over and has no access time."""
+    result = evaluate(time, vectors, cycles, vdd, initial)
+    values = [("rerun_bit_errors", result.errors), ("rerun_sae_faults", result.sae_faults)]
+    if result.worst is not None:
+        values.append(("rerun_access_ns", round(result.worst[0] * 1e9, 4)))
+    return values, result.faults
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("pattern", type=Path)
     parser.add_argument("--data", type=Path, help="wrdata file (default: pattern.dat in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--interlock", action="store_true")
+    parser.add_argument("--rerun", action="store_true",
+                        help="the deck's second run of the pattern's first cycles (default data: pattern_rerun.dat)")
     args = parser.parse_args(argv)
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        data = args.data or Path(os.environ["SIGNOFF_DIR"]) / "pattern.dat"
+        default = "pattern_rerun.dat" if args.rerun else "pattern.dat"
+        data = args.data or Path(os.environ["SIGNOFF_DIR"]) / default
         cycles = pattern.load(args.pattern)
         initial = pattern.load_state(args.pattern)
+        if args.rerun:
+            rerun = pattern.load_rerun(args.pattern)
+            if rerun is None:
+                raise ValueError(f"{args.pattern.name} has no rerun")
+            cycles, initial = cycles[:rerun[0]], rerun[1]
         time, vectors = read_table(data, vector_names(args.interlock))
-        values, faults = figures(time, vectors, cycles, vdd, initial, args.interlock)
+        if args.rerun:
+            values, faults = rerun_figures(time, vectors, cycles, vdd, initial)
+        else:
+            values, faults = figures(time, vectors, cycles, vdd, initial, args.interlock)
     except (KeyError, OSError, ValueError) as error:
         print(f"check_pattern: {error}", file=sys.stderr)
         return 1

@@ -28,31 +28,48 @@ def worst_column(time, vectors, at, stored):
     return margins[column], column
 
 
-def check_reads(cycles, initial, written, zero, one):
-    """The three reads must be those the figures are named after."""
+def check_reads(cycles, initial, rerun, written, zero, one):
+    """The three reads must be those the figures are named after; the read of 1s is in the rerun."""
     reads = dict(pattern.expected_reads(cycles, initial))
-    for name, index, word in (("written", written, 0), ("zero", zero, 0), ("one", one, ALL_ONES)):
+    for name, index, word in (("written", written, 0), ("zero", zero, 0)):
         if reads.get(index) != word:
             raise MeasurementError(f"cycle {index} ({name}) is not a read of {word:04x}")
+    if rerun is None:
+        raise MeasurementError("the pattern has no rerun for the read of 1s")
+    count, words = rerun
+    if one >= count or dict(pattern.expected_reads(cycles[:count], words)).get(one) != ALL_ONES:
+        raise MeasurementError(f"cycle {one} of the rerun is not a read of {ALL_ONES:04x}")
+    if any(word != ALL_ONES for word in words):
+        raise MeasurementError("the rerun does not start with every word at 1")
     before = cycles[written - 1] if written > 0 else None
     if (before is None or before.operation != "write" or before.address != cycles[written].address
             or before.mask != ALL_ONES or before.data != 0):
         raise MeasurementError(f"cycle {written} does not read the word that the cycle before wrote to 0")
-    if initial is None or initial[cycles[written].address] != ALL_ONES:
+    address = cycles[written].address
+    earlier = [cycle for cycle in cycles[:written - 1] if cycle.operation == "write" and cycle.address == address]
+    if initial is None or initial[address] != ALL_ONES or earlier:
         raise MeasurementError(f"the word read in cycle {written} did not hold 1s before its write")
 
 
-def figures(time, vectors, cycles, initial, written, zero, one):
-    check_reads(cycles, initial, written, zero, one)
+def instant(run, cycles, index):
+    """Sense instant of a cycle, its start, and the settled supply of the run."""
+    time, vectors = run
     vdd = settled_vdd(time, vectors["v(vdd)"])
     bounds = cycle_bounds(time, vectors, cycles, vdd)
-    instants = {index: sense_instant(time, vectors["v(xdut.sae)"], *bounds[index], vdd)
-                for index in (written, zero, one)}
-    margin0, column0 = worst_column(time, vectors, instants[zero], 0)
-    margin1, column1 = worst_column(time, vectors, instants[one], 1)
-    written0, column_written = worst_column(time, vectors, instants[written], 0)
+    return sense_instant(time, vectors["v(xdut.sae)"], *bounds[index], vdd), bounds[index][0], vdd
+
+
+def figures(first, second, cycles, initial, rerun, written, zero, one):
+    """Margins from the first run (written 0, 0) and the rerun (1), each a (time, vectors) pair."""
+    check_reads(cycles, initial, rerun, written, zero, one)
+    written_at, _, vdd = instant(first, cycles, written)
+    zero_at, zero_start, _ = instant(first, cycles, zero)
+    one_at, _, _ = instant(second, cycles[:rerun[0]], one)
+    margin0, column0 = worst_column(*first, zero_at, 0)
+    written0, column_written = worst_column(*first, written_at, 0)
+    margin1, column1 = worst_column(*second, one_at, 1)
     return [("vdd_v", round(vdd, 5)),
-            ("clk_to_sae_ns", round((instants[zero] - bounds[zero][0]) * 1e9, 4)),
+            ("clk_to_sae_ns", round((zero_at - zero_start) * 1e9, 4)),
             ("margin0_mv", round(margin0 * 1e3, 2)), ("margin0_column", column0),
             ("margin1_mv", round(margin1 * 1e3, 2)), ("margin1_column", column1),
             ("written0_mv", round(written0 * 1e3, 2)), ("written0_column", column_written)]
@@ -63,15 +80,19 @@ def main(argv=None):
     parser.add_argument("pattern", type=Path)
     parser.add_argument("--written", type=int, required=True, help="cycle that reads the word just written to 0")
     parser.add_argument("--zero", type=int, required=True, help="cycle that reads 0s, every other row at 0")
-    parser.add_argument("--one", type=int, required=True, help="cycle that reads 1s, every other row at 1")
-    parser.add_argument("--data", type=Path, help="wrdata file (default: margin.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--one", type=int, required=True, help="cycle of the rerun that reads 1s, every other row at 1")
+    parser.add_argument("--data", type=Path, help="wrdata file of the first run (default: margin.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--rerun-data", type=Path, help="wrdata file of the rerun (default: margin_rerun.dat)")
     args = parser.parse_args(argv)
     try:
         data = args.data or Path(os.environ["SIGNOFF_DIR"]) / "margin.dat"
+        rerun_data = args.rerun_data or Path(os.environ["SIGNOFF_DIR"]) / "margin_rerun.dat"
         cycles = pattern.load(args.pattern)
         initial = pattern.load_state(args.pattern)
-        time, vectors = read_table(data, vector_names())
-        values = figures(time, vectors, cycles, initial, args.written, args.zero, args.one)
+        rerun = pattern.load_rerun(args.pattern)
+        first = read_table(data, vector_names())
+        second = read_table(rerun_data, vector_names())
+        values = figures(first, second, cycles, initial, rerun, args.written, args.zero, args.one)
     except (KeyError, OSError, ValueError) as error:
         print(f"read_margin: {error}", file=sys.stderr)
         return 1

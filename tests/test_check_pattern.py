@@ -259,3 +259,39 @@ def test_main_fails_when_no_read_turns_dout_over(tmp_path, capsys):
     write_table(tmp_path / "pattern.dat", time, vectors, check_pattern.vector_names())
     assert check_pattern.main([str(tmp_path / "p.pat"), "--data", str(tmp_path / "pattern.dat"), "--vdd", str(VDD)]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_rerun_is_judged_on_its_own_cycles_and_state(tmp_path, capsys):
+    # the rerun reads word 1 as ffff from its own state, where the first run reads 0000
+    text = "state ffff 0000*15\nrerun 1 ffff*16\nread 1\nwrite 0 0000 ffff\nread 0\n"
+    (tmp_path / "p.pat").write_text(text)
+    cycles = pattern.parse(text)
+    time, vectors = macro_run(cycles[:1], [0xffff] * 16, delays={(0, 5): 2.5 * NS})
+    write_table(tmp_path / "pattern_rerun.dat", time, vectors, check_pattern.vector_names())
+    command = [str(tmp_path / "p.pat"), "--data", str(tmp_path / "pattern_rerun.dat"), "--vdd", str(VDD)]
+    assert check_pattern.main([*command, "--rerun"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["rerun_bit_errors"] == "0" and printed["rerun_sae_faults"] == "0"
+    assert float(printed["rerun_access_ns"]) == pytest.approx(2.5, abs=0.1)
+    # the same data is too short for the first run's three cycles
+    assert check_pattern.main(command) == 1
+    capsys.readouterr()
+    (tmp_path / "p.pat").write_text("state ffff 0000*15\nread 1\n")
+    assert check_pattern.main([*command, "--rerun"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_rerun_that_holds_dout_high_counts_a_wrong_bit(tmp_path, capsys):
+    # DOUT starts high and stays there through the rerun's read of 1s, except bit 7, read as 0
+    text = "state ffff 0000*15\nrerun 1 ffff*16\nread 1\n"
+    (tmp_path / "p.pat").write_text(text)
+    cycles = pattern.parse(text)
+    time, vectors = macro_run(cycles, [0xffff] * 16, flips=[(0, 7)])
+    for bit in range(pattern.BITS):
+        vectors[f"v(dout{bit})"] = np.full_like(time, VDD if bit != 7 else 0.0)
+    write_table(tmp_path / "pattern_rerun.dat", time, vectors, check_pattern.vector_names())
+    command = [str(tmp_path / "p.pat"), "--data", str(tmp_path / "pattern_rerun.dat"), "--vdd", str(VDD), "--rerun"]
+    assert check_pattern.main(command) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["rerun_bit_errors"] == "1"
+    assert "rerun_access_ns" not in printed

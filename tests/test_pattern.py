@@ -116,7 +116,8 @@ def test_committed_stimulus_is_generated_from_its_pattern():
         cycles = pattern.load(root / "patterns" / f"{name}.pat")
         initial = pattern.load_state(root / "patterns" / f"{name}.pat")
         timing = pattern.load_timing(root / "patterns" / f"{name}.pat")
-        assert (root / "stimulus" / f"{name}.inc").read_text() == pattern.stimulus(cycles, name, initial, timing)
+        rerun = pattern.load_rerun(root / "patterns" / f"{name}.pat")
+        assert (root / "stimulus" / f"{name}.inc").read_text() == pattern.stimulus(cycles, name, initial, timing, rerun)
 
 
 def test_test_mode_cycle_raises_tm_with_the_macro_idle():
@@ -192,3 +193,29 @@ def test_registered_timing_is_refused_when_garbled_or_late():
         pattern.level_changes({"WE": [0, 1]}, timing="late")
     with pytest.raises(pattern.PatternError):
         pattern.registered_levels([0, 1], -0.1, 0)
+
+
+def test_rerun_sets_the_differing_cells_from_its_parameter():
+    text = "state ffff 0000*15\nrerun 1 ffff*15 0000\nread 1\nread 0\n"
+    count, words = pattern.rerun_state(text)
+    assert count == 1 and words == [0xffff] * 15 + [0]
+    lines = pattern.stimulus(pattern.parse(text), "test", pattern.initial_state(text), rerun=(count, words))
+    assert ".param rerun=0\n" in lines
+    # word 0 holds 1 in both, word 1 turns from 0 to 1, word 15 from 0 to 0
+    assert "v(xdut.xarray.xr0c3.q)={vdd} v(xdut.xarray.xr0c3.qb)=0" in lines
+    assert "v(xdut.xarray.xr1c3.q)={vdd*rerun} v(xdut.xarray.xr1c3.qb)={vdd*(1-rerun)}" in lines
+    assert "v(xdut.xarray.xr15c3.q)=0 v(xdut.xarray.xr15c3.qb)={vdd}" in lines
+    flipped = pattern.initial_conditions([0xffff] * 16, "x", rerun=[0] * 16)
+    assert "v(x.xr4c9.q)={vdd*(1-rerun)} v(x.xr4c9.qb)={vdd*rerun}" in flipped
+
+
+def test_rerun_that_cannot_be_read_fails():
+    for text in ("rerun 0 ffff*16\nread 0\n", "rerun 1 ffff*15\nread 0\n", "rerun ffff*16\nread 0\n",
+                 "rerun\nread 0\n"):
+        with pytest.raises(pattern.PatternError):
+            pattern.rerun_state(text)
+    with pytest.raises(pattern.PatternError):
+        pattern.parse("read 0\nrerun 1 ffff*16\n")
+    with pytest.raises(pattern.PatternError):
+        pattern.stimulus(pattern.parse("read 0\n"), "test", None, rerun=(1, [0xffff] * 16))
+    assert pattern.rerun_state("state 0000*16\nread 0\n") is None
