@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 5
 CORE_JOBS ?= 3
 
-.PHONY: sim check test signoff stimulus tables tables-check bench setup-hold margin200 clean layout pictures crossings
+.PHONY: sim check test signoff stimulus tables tables-check bench setup-hold margin200 clean layout pictures crossings bist bist-flow
 
 # a short whole-macro run at tt: eight cycles of writes and reads
 sim: layout
@@ -47,6 +47,14 @@ pictures: layout
 # one bench at one corner: make bench BENCH=read_margin CORNER=ss
 bench:
 	$(SIGNOFF) sim signoff/sram16x16.toml $(BENCH) --corner $(CORNER)
+
+# the March C- controller against the macro model in Icarus
+bist:
+	$(SIGNOFF) sim signoff/sram16x16.toml bist
+
+# the controller through the OpenROAD flow at 50 MHz, about two minutes
+bist-flow:
+	$(SIGNOFF) sim signoff/sram16x16.toml bist_flow
 
 # setup and hold of every input class on the whole macro, outside CI:
 # make setup-hold CORNERS="ss sf" PASSES=1 CLASSES="ADDR WE"
