@@ -16,6 +16,10 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v28.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# The default port buffer is a delay cell, whose edge at the macro's pins
+# exceeds their transition limit at the slow corner.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
+
 # FLOORPLAN
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.55

@@ -47,6 +47,10 @@ set_output_delay -clock clk -max 8.0 [get_ports {mem_addr[*]}]
 set_output_delay -clock clk -max 1.0 [get_ports {mem_din[*]}]
 set_output_delay -clock clk -min [expr {-(0.3 + $macro_clock_late)}] $macro_pins
 
+# The macro's pin figures were measured with 0.2 ns edges. Its pins get no
+# slower edge than 0.5 ns, which the 40 ns windows above absorb.
+set_max_transition 0.5 [get_ports {mem_clk mem_cen mem_we mem_addr[*] mem_din[*]}]
+
 # mem_wmask and mem_tm are tied and carry no path.
 set_output_delay -clock clk 0.0 [get_ports {mem_wmask[*] mem_tm}]
 

@@ -106,6 +106,17 @@ def route_violations(drc_text, route_log):
     return listed
 
 
+def electrical_violations(text):
+    """Slew, capacitance and fanout violations counted in the flow's final report."""
+    found = {}
+    for kind in ("slew", "cap", "fanout"):
+        counts = re.findall(rf"^max {kind} violation count (\d+)$", text, re.MULTILINE)
+        if len(counts) != 1:
+            raise ReportError(f"no single max {kind} violation count in the final report")
+        found[kind] = int(counts[0])
+    return found
+
+
 def synthesised_cells(text):
     match = re.search(r"^\s*(\d+)\s+\S+\s+cells$", text, re.MULTILINE)
     if not match:
@@ -139,10 +150,12 @@ def run_flow(work, cores):
 def figures(work):
     reports = work.joinpath("reports", *DESIGN)
     logs = work.joinpath("logs", *DESIGN)
-    worst, slacks = worst_slacks(read(reports / "6_finish_corners.rpt"), read(reports / "6_finish.rpt"))
+    final = read(reports / "6_finish.rpt")
+    worst, slacks = worst_slacks(read(reports / "6_finish_corners.rpt"), final)
     violations = route_violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
+    electrical = electrical_violations(final)
     cells = synthesised_cells(read(reports / "synth_stat.txt"))
-    return worst, slacks, violations, cells
+    return worst, slacks, violations, electrical, cells
 
 
 def main(argv=None):
@@ -159,7 +172,7 @@ def main(argv=None):
     try:
         if not args.reports_only:
             run_flow(work, args.cores)
-        worst, slacks, violations, cells = figures(work)
+        worst, slacks, violations, electrical, cells = figures(work)
     except ReportError as error:
         print(f"bist_flow: {error}", file=sys.stderr)
         return 1
@@ -170,6 +183,8 @@ def main(argv=None):
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {slacks[(corner, 'setup')]:.4f}")
         print(f"hold_slack_{corner}_ns = {slacks[(corner, 'hold')]:.4f}")
+    for kind, count in electrical.items():
+        print(f"max_{kind}_violations = {count}")
     print(f"synthesised_cells = {cells}")
     if not args.reports_only:
         print(f"flow_s = {time.monotonic() - began:.0f}")
