@@ -310,15 +310,16 @@ module march_bist_tb;
         end
     endtask
 
-    function automatic int unknown_outputs();
+    function automatic logic [41:0] unknown_outputs();
         logic [41:0] outputs = {done, fail, mem_clk, mem_cen, mem_we, mem_addr, mem_din, mem_wmask, mem_tm};
-        int count = 0;
-        foreach (outputs[i]) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
-        return count;
+        logic [41:0] unknown;
+        foreach (outputs[i]) unknown[i] = (outputs[i] !== 1'b0 && outputs[i] !== 1'b1);
+        return unknown;
     endfunction
 
     initial begin
         int built;
+        logic [41:0] unknown;
         built = build_reference();
         if (built != OPERATIONS) failure($sformatf("reference has %0d operations", built));
 
@@ -330,13 +331,14 @@ module march_bist_tb;
         #25;
         rst_n = 1'b0;
         cycles(3);
-        #1 reset_unknowns += unknown_outputs();
+        #1 unknown = unknown_outputs();
         @(negedge clk) begin
             rst_n = 1'b1;
             start = 1'b0;
         end
         cycles(2);
-        #1 reset_unknowns += unknown_outputs();
+        #1 unknown |= unknown_outputs();
+        reset_unknowns = $countones(unknown);
         release dut.mem_dout;
 
         // GOOD MODEL
