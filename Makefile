@@ -52,7 +52,7 @@ bench:
 bist:
 	$(SIGNOFF) sim signoff/sram16x16.toml bist
 
-# the controller through the OpenROAD flow at 50 MHz, about two minutes
+# the controller through the OpenROAD flow at 50 MHz, under two minutes
 bist-flow:
 	$(SIGNOFF) sim signoff/sram16x16.toml bist_flow
 

@@ -363,10 +363,10 @@ From ``make bist-flow`` (``signoff sim signoff/sram16x16.toml bist_flow``) on
      -
      -
      - 209
-   * - run time (two cores)
+   * - run time (one core)
      -
      -
-     - 84 s
+     - 99 s
 
 The worst setup path runs from start through two hold buffers that the flow
 added for the fast corner, because start may change at the clk edge itself.
