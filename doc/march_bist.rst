@@ -338,7 +338,8 @@ macro's pin figures were measured with 0.2 ns edges and the 40 ns windows
 absorb the difference.
 
 From ``make bist-flow`` (``signoff sim signoff/sram16x16.toml bist_flow``) on
-2026-12-23:
+2026-12-23, timed by the flow's own final report on the routed controller with
+the parasitics that the flow extracts:
 
 .. list-table::
    :header-rows: 1

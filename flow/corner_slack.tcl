@@ -1,4 +1,3 @@
-# Worst setup and hold slack of each corner, beside the flow's own report.
 set report $::env(REPORTS_DIR)/6_finish_corners.rpt
 close [open $report w]
 
