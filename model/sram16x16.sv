@@ -87,8 +87,9 @@ module sram16x16 #(
         wmask_changed = $realtime;
         note_hold(MASK);
     end
+    // CEN is still X when TM is first driven at power-up.
     always @(TM) begin
-        if (CEN !== 1'b1) begin
+        if (CEN === 1'b0) begin
             hold_broken = 1'b1;
             dout_q = 'x;
             $display("sram16x16 model: %0.3f ns: TM changed while CEN was low", $realtime);
