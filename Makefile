@@ -7,7 +7,8 @@ CORNER ?= tt
 JOBS ?= 5
 CORE_JOBS ?= 3
 
-.PHONY: sim check test signoff stimulus tables tables-check bench setup-hold margin200 clean layout pictures crossings
+.PHONY: sim check test signoff stimulus tables tables-check bench setup-hold margin200 clean layout pictures crossings \
+	standby slice-noise datasheet-runs datasheet-plots
 
 # a short whole-macro run at tt: eight cycles of writes and reads
 sim: layout
@@ -67,6 +68,34 @@ MARGIN_JOBS ?= 4
 margin200: layout
 	-$(SIGNOFF) sim benches/margin200.toml margin200 -j $(MARGIN_JOBS) --out build/signoff/margin200
 	$(PYTHON) scripts/margin200_table.py build/signoff/margin200/spec doc/margin200.csv doc/margin200_summary.csv
+
+# whole-macro standby current at ff, CLK stopped low after a read of zeros and
+# after a read of ones, outside CI
+standby: layout
+	$(SIGNOFF) sim signoff/sram16x16.toml standby --corner ff --at dout_level=0 --out build/signoff/standby_ff_low
+	$(SIGNOFF) sim signoff/sram16x16.toml standby --corner ff --at dout_level=1 --out build/signoff/standby_ff_high
+
+# input-referred noise of the extracted sense slice at tt and ss, outside CI.
+# Each corner's VREF level is that of its sense instant in the vref bench of
+# CI run 4430f7a.
+NOISE_RUNS := build/signoff/slice_noise_tt/spec/slice_noise/tt_vref_level_0.928 \
+	build/signoff/slice_noise_ss/spec/slice_noise/ss_vref_level_0.914
+slice-noise: layout
+	$(SIGNOFF) sim signoff/sram16x16.toml slice_noise --corner tt --at vref_level=0.928 --out build/signoff/slice_noise_tt
+	$(SIGNOFF) sim signoff/sram16x16.toml slice_noise --corner ss --at vref_level=0.914 --out build/signoff/slice_noise_ss
+
+# whole-macro runs that the datasheet's waveform plots read, outside CI
+datasheet-runs: layout
+	$(SIGNOFF) sim signoff/sram16x16.toml read_margin --corner ss --out build/signoff/read_margin_ss
+	$(SIGNOFF) sim signoff/sram16x16.toml vref --corner ss --out build/signoff/vref_ss
+
+# the datasheet's plots in doc/, from the runs of datasheet-runs and slice-noise
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py --out doc \
+	    --read-margin build/signoff/read_margin_ss/spec/read_margin/ss \
+	    --vref build/signoff/vref_ss/spec/vref/ss \
+	    --access doc/datasheet_access.csv --margin200 doc/margin200.csv \
+	    --noise $(NOISE_RUNS)
 
 PATTERNS := $(wildcard benches/patterns/*.pat)
 

@@ -30,10 +30,11 @@ def read_wrdata(path, names):
     return sweep, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
-def read_table(path, names):
+def read_table(path, names, sweep="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns the sweep and the vectors asked for, by their names in the header."""
+    Returns the sweep (named in the header's first column) and the vectors asked
+    for, by their names in the header."""
     path = Path(path)
     try:
         with path.open() as handle:
@@ -41,24 +42,23 @@ def read_table(path, names):
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"{path}: {error}") from error
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path}: no header of vector names starting with time")
+    if not header or header[0] != sweep:
+        raise MeasurementError(f"{path}: no header of vector names starting with {sweep}")
     if data.shape[1] != len(header):
         raise MeasurementError(f"{path}: {data.shape[1]} columns under {len(header)} names")
     if data.shape[0] < 2:
         raise MeasurementError(f"{path}: fewer than two points")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: non-finite value")
-    sweep = data[:, 0]
-    if not np.all(np.diff(sweep) > 0):
-        raise MeasurementError(f"{path}: time does not rise through the file")
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise MeasurementError(f"{path}: {sweep} does not rise through the file")
     vectors = {}
     for name in names:
         columns = [index for index, label in enumerate(header) if label.lower() == name.lower()]
         if len(columns) != 1:
             raise MeasurementError(f"{path}: {len(columns)} columns named {name}")
         vectors[name] = data[:, columns[0]]
-    return sweep, vectors
+    return data[:, 0], vectors
 
 
 def _inside(time, at):

@@ -9,6 +9,7 @@ import check_pattern
 import disturb
 import pattern
 import read_margin
+import slice_noise
 import supply_current
 import vref_shift
 
@@ -28,6 +29,7 @@ def data_files(name):
         "disturb": {"pattern.dat": check_pattern.vector_names(),
                     "disturb.dat": disturb.vector_names(pattern.load(ROOT / "benches" / "patterns" / "disturb.pat"))},
         "leakage": {"supply.dat": [supply_current.SOURCE]},
+        "standby": {"supply.dat": [supply_current.SOURCE, "v(vdd)", *supply_current.OUTPUTS]},
     }
     return files[name]
 
@@ -52,7 +54,7 @@ def written(name):
     return found
 
 
-MEASURED = ["checkerboard", "macro_short", "alternating", "read_margin", "vref", "disturb", "leakage"]
+MEASURED = ["checkerboard", "macro_short", "alternating", "read_margin", "vref", "disturb", "leakage", "standby"]
 
 
 @pytest.mark.parametrize("name", MEASURED)
@@ -78,7 +80,7 @@ def test_deck_leaves_the_reductions_to_its_post_scripts(name):
         assert not re.match(r"\s*(meas|let|echo)\b", line) or name == "read_margin", line
 
 
-@pytest.mark.parametrize("name", [name for name in MEASURED if name != "leakage"])
+@pytest.mark.parametrize("name", [name for name in MEASURED if name not in ("leakage", "standby")])
 def test_post_runs_the_pattern_check_and_scripts_that_exist(name):
     for command in BENCHES[name]["post"].split("&&"):
         words = shlex.split(command)
@@ -95,3 +97,11 @@ def test_a_uic_run_starts_with_the_supply_up(name):
     conditions = " ".join(line for line in lines if line.startswith(".ic")).lower()
     for node in ("vdd", "supply"):
         assert f"v({node})={{vdd}}" in conditions
+
+
+def test_slice_noise_deck_writes_what_its_script_reads():
+    files = written("slice_noise")
+    for name in ("decision_one.dat", "decision_zero.dat"):
+        assert sorted(files[name]) == sorted(slice_noise.DECISION_VECTORS)
+    assert slice_noise.SPECTRUM in files["spectrum.dat"]
+    assert BENCHES["slice_noise"]["post"] == "python3 scripts/slice_noise.py"

@@ -69,3 +69,66 @@ def test_main_fails_and_prints_nothing_on_bad_input(tmp_path, capsys):
     for argv in cases:
         assert supply_current.main(argv) == 1
         assert capsys.readouterr().out == ""
+
+
+def standby_run(current_ua=35.5, low=(), drift=0.0, wander=None):
+    """i(vsupply), VDD and DOUT of a macro at rest, sampled every 1 ns over 300 ns.
+
+    The current falls linearly by drift (a share of it) over the run, and the DOUT
+    bits in low sit at 0 V, the others at VDD. wander moves DOUT0 to VDD/2 at 200 ns."""
+    time = np.arange(0, 301) * NS
+    current = current_ua * 1e-6 * (1 + drift * (0.5 - time / time[-1]))
+    vectors = {"i(vsupply)": -current, "v(vdd)": np.full_like(time, 1.32)}
+    for bit in range(16):
+        vectors[f"v(dout{bit})"] = np.full_like(time, 0.0 if bit in low else 1.32)
+    if wander is not None:
+        vectors["v(dout0)"] = np.where(time >= 200 * NS, 0.66, vectors["v(dout0)"])
+    return time, vectors
+
+
+def test_idle_current_and_the_outputs_held_low():
+    time, vectors = standby_run(35.5, low=range(16))
+    current, low = supply_current.idle(time, vectors, 100 * NS, 300 * NS)
+    assert current * 1e6 == pytest.approx(35.5, rel=1e-6)
+    assert low == 16
+    time, vectors = standby_run(2.0, low=(3, 9))
+    current, low = supply_current.idle(time, vectors, 100 * NS, 300 * NS)
+    assert current * 1e6 == pytest.approx(2.0, rel=1e-6)
+    assert low == 2
+
+
+def test_idle_refuses_a_current_still_moving_and_an_output_between_rails():
+    # 6% over the run is 2% between the halves of the window, 0.5% is 0.17%
+    time, vectors = standby_run(35.5, drift=0.06)
+    with pytest.raises(MeasurementError):
+        supply_current.idle(time, vectors, 100 * NS, 300 * NS)
+    time, vectors = standby_run(35.5, drift=0.005)
+    assert supply_current.idle(time, vectors, 100 * NS, 300 * NS)[0] * 1e6 == pytest.approx(35.5, rel=0.01)
+    time, vectors = standby_run(35.5, wander=True)
+    with pytest.raises(MeasurementError):
+        supply_current.idle(time, vectors, 100 * NS, 300 * NS)
+
+
+def test_main_idle(tmp_path, capsys):
+    time, vectors = standby_run(35.5, low=range(8))
+    write_table(tmp_path / "supply.dat", time, vectors)
+    options = ["idle", "--from-ns", "100", "--to-ns", "300"]
+    assert supply_current.main(["--data", str(tmp_path / "supply.dat"), *options]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["standby_ua"]) == pytest.approx(35.5, abs=1e-4)
+    assert printed["dout_low"] == "8"
+
+    # a file without the DOUT vectors, a window past the run, and a supply that takes in current
+    del vectors["v(dout15)"]
+    write_table(tmp_path / "short.dat", time, vectors)
+    time, vectors = standby_run(-35.5)
+    write_table(tmp_path / "backwards.dat", time, vectors)
+    cases = [
+        ["--data", str(tmp_path / "short.dat"), *options],
+        ["--data", str(tmp_path / "supply.dat"), "idle", "--from-ns", "100", "--to-ns", "400"],
+        ["--data", str(tmp_path / "backwards.dat"), *options],
+        ["--data", str(tmp_path / "missing.dat"), *options],
+    ]
+    for argv in cases:
+        assert supply_current.main(argv) == 1
+        assert capsys.readouterr().out == ""

@@ -159,6 +159,16 @@ def test_read_table_by_name_in_any_order():
     assert values["i(vsupply)"][1] == pytest.approx(-2.5e-5)
 
 
+def test_read_table_of_a_frequency_sweep():
+    sweep, values = read_table(CASES / "wrdata_spectrum.dat", ["inoise_spectrum"], sweep="frequency")
+    assert list(sweep) == pytest.approx([1e3, 1e6, 1e9])
+    assert list(values["inoise_spectrum"]) == pytest.approx([2e-8, 1e-8, 1e-8])
+    with pytest.raises(MeasurementError):
+        read_table(CASES / "wrdata_spectrum.dat", ["inoise_spectrum"])
+    with pytest.raises(MeasurementError):
+        read_table(CASES / "wrdata_named.dat", ["v(clk)"], sweep="frequency")
+
+
 def test_read_table_refuses_garbled_files(tmp_path):
     with pytest.raises(MeasurementError):
         read_table(CASES / "wrdata_named.dat", ["v(dout0)"])
