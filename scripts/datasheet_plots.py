@@ -33,7 +33,7 @@ BIN_MV = 20.0
 BEFORE_NS, AFTER_NS = 2.0, 1.5
 TITLE = re.compile(r"^\*\s*run at (?P<corner>[^,]+), (?P<vdd>[\d.]+) V, (?P<temp>-?[\d.]+) C")
 
-WHOLE_MACRO = "whole macro, sense slice and VREF replica extracted, other blocks schematic"
+WHOLE_MACRO = "Whole macro, sense slice and VREF replica extracted, other blocks schematic"
 
 
 class PlotError(ValueError):
@@ -168,12 +168,12 @@ def spread(values):
 
 def _figure(plt, caption):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    figure.text(0.01, 0.01, caption, fontsize=6.5, va="bottom", ha="left", wrap=True)
+    figure.text(0.01, 0.01, caption, fontsize=6.5, va="bottom", ha="left")
     return figure, axes
 
 
 def _save(figure, out, name):
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.tight_layout(rect=(0, 0.11, 1, 1))
     path = Path(out) / f"datasheet_{name}.png"
     figure.savefig(path)
     return path
@@ -182,18 +182,22 @@ def _save(figure, out, name):
 def plot_read_margin(plt, folder, out):
     time, vectors, reads = read_margin_run(folder)
     corner, stamp = run_label(folder)
-    figure, axes = _figure(plt, f"Run: {folder}, {stamp} (read_margin bench). {WHOLE_MACRO}.")
+    figure, axes = _figure(plt, f"Run: {folder}, {stamp} (read_margin bench).\n{WHOLE_MACRO}.\n"
+                           "Dots are the time points that the run saved.")
     colours = {0: "tab:blue", 1: "tab:red"}
     for stored, read in reads.items():
         window = (time > read["instant"] - BEFORE_NS * 1e-9) & (time < read["instant"] + AFTER_NS * 1e-9)
         shifted = (time[window] - read["instant"]) * 1e9
         rbl = vectors[f"v(xdut.rbl{read['column']})"][window]
-        axes.plot(shifted, rbl, color=colours[stored], label=f"RBL{read['column']}, reading {stored}")
-        axes.plot(shifted, vectors["v(xdut.vref)"][window], color=colours[stored], linestyle="--",
-                  label=f"VREF, reading {stored}")
+        axes.plot(shifted, rbl, color=colours[stored], marker=".", markersize=3,
+                  label=f"RBL{read['column']}, reading {stored}")
+        axes.plot(shifted, vectors["v(xdut.vref)"][window], color=colours[stored], linestyle="--", marker=".",
+                  markersize=3, label=f"VREF, reading {stored}")
         axes.annotate(f"margin {read['margin'] * 1e3:.0f} mV", (0, read["rbl"]), xytext=(6, -12 if stored == 0 else 6),
                       textcoords="offset points", fontsize=8, color=colours[stored])
     axes.axvline(0, color="grey", linewidth=0.8)
+    low, high = axes.get_ylim()
+    axes.set_ylim(low, high + 0.1)
     axes.set_xlabel("time from the sense instant (SAE through VDD/2), ns")
     axes.set_ylabel("V")
     axes.set_title(f"RBL and VREF around the sense instant, worst column, {corner}", fontsize=10)
@@ -204,13 +208,15 @@ def plot_read_margin(plt, folder, out):
 def plot_vref(plt, folder, out):
     time, vectors, reads, shift = vref_run(folder)
     corner, stamp = run_label(folder)
-    figure, axes = _figure(plt, f"Run: {folder}, {stamp} (vref bench). {WHOLE_MACRO}.")
+    figure, axes = _figure(plt, f"Run: {folder}, {stamp} (vref bench).\n{WHOLE_MACRO}.\n"
+                           "Dots are the time points that the run saved, circles the sense instants.")
     for mode, colour in ((0, "tab:blue"), (1, "tab:orange")):
         read = reads[mode]
         window = (time > read["edge"]) & (time < read["edge"] + 8e-9)
         axes.plot((time[window] - read["edge"]) * 1e9, vectors["v(xdut.vref)"][window], color=colour,
-                  label=f"TM {mode}")
-        axes.plot((read["instant"] - read["edge"]) * 1e9, read["vref"], "o", color=colour, markersize=4)
+                  marker=".", markersize=3, label=f"TM {mode}")
+        axes.plot((read["instant"] - read["edge"]) * 1e9, read["vref"], "o", color=colour, markersize=6,
+                  fillstyle="none")
     axes.set_xlabel("time from CLK rising, ns")
     axes.set_ylabel("VREF, V")
     axes.set_title(f"VREF with TM 0 and 1, {corner}: shift {shift * 1e3:.1f} mV at the sense instant", fontsize=10)
@@ -220,7 +226,7 @@ def plot_vref(plt, folder, out):
 
 def plot_access(plt, path, out):
     access, source = read_access(path)
-    figure, axes = _figure(plt, f"Figures: {path}, {source}. {WHOLE_MACRO}.")
+    figure, axes = _figure(plt, f"Figures: {path}, {source}.\n{WHOLE_MACRO}.")
     values = [access[corner] for corner in CORNERS]
     axes.bar(CORNERS, values, color="tab:blue", width=0.5)
     for index, value in enumerate(values):
@@ -236,8 +242,9 @@ def plot_access(plt, path, out):
 def plot_margin200(plt, path, out):
     table = read_margins(path)
     figure, (zero_axes, one_axes) = plt.subplots(1, 2, figsize=(6.4, 3.6), dpi=100, sharey=True)
-    figure.text(0.01, 0.01, f"Table: {path} (make margin200, 200 seeds a corner). One column's read path with "
-                "mismatch on every device, sense slice and VREF replica extracted.", fontsize=6.5)
+    figure.text(0.01, 0.01, f"Table: {path} (make margin200, 200 seeds a corner).\nOne column's read path "
+                "with mismatch on every device, sense slice and VREF replica extracted, other blocks schematic.",
+                fontsize=6.5)
     colours = {"tt": "tab:green", "ss": "tab:blue", "fs": "tab:orange"}
     for axes, name, label in ((zero_axes, "margin0_mv", "0"), (one_axes, "margin1_mv", "1")):
         for corner in MARGIN_CORNERS:
@@ -246,22 +253,25 @@ def plot_margin200(plt, path, out):
             mean, sigma = spread(values)
             axes.stairs(counts, edges, color=colours[corner],
                         label=f"{corner}: mean {mean:.0f}, sigma {sigma:.0f}")
-        failing = [value for corner in MARGIN_CORNERS
-                   for value, right in zip(table[corner][name], table[corner]["dout_right"]) if not right]
-        if failing:
-            axes.plot(failing, [0.5] * len(failing), "x", color="black", markersize=4,
-                      label=f"DOUT wrong or undecided ({len(failing)})")
         axes.axvline(0, color="grey", linewidth=0.8)
         axes.set_xlabel(f"margin {label} less offset, mV")
         axes.legend(fontsize=6)
+    failing = {corner: [value for value, right in zip(table[corner]["margin0_mv"], table[corner]["dout_right"])
+                        if not right] for corner in MARGIN_CORNERS}
+    counts = ", ".join(f"{corner} {len(values)}" for corner, values in failing.items())
+    for corner, values in failing.items():
+        zero_axes.plot(values, [1.5] * len(values), "x", color=colours[corner], markersize=4)
+    zero_axes.plot([], [], "x", color="black", markersize=4, label=f"read of 0 wrong or undecided: {counts}")
+    zero_axes.legend(fontsize=6)
     zero_axes.set_ylabel(f"seeds in {BIN_MV:.0f} mV bins")
     figure.suptitle("Read margins less the slice's own offset over 200 mismatch seeds", fontsize=10)
     return _save(figure, out, "margin200")
 
 
 def plot_noise(plt, folders, out):
-    figure, axes = _figure(plt, "Runs: " + "; ".join(f"{folder}, {run_label(folder)[1]}" for folder in folders)
-                           + " (slice_noise bench). Extracted sense slice, latch outputs held at VDD.")
+    runs = "\n".join(f"Run: {folder}, {run_label(folder)[1]} (slice_noise bench)." for folder in folders)
+    figure, axes = _figure(plt, f"{runs}\nExtracted sense slice, SAE high, latch outputs held near VDD. "
+                           "Dotted lines are the band edges.")
     for folder in folders:
         corner, _ = run_label(folder)
         frequency, vectors = read_table(Path(folder) / "spectrum.dat", [slice_noise.SPECTRUM], sweep="frequency")
