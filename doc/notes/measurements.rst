@@ -7,9 +7,11 @@ of a data file carries its vector's name, and the post scripts read the
 vectors by name. The figures are reduced in Python by the scripts below, which
 have their own tests. A script that cannot find its file, a vector, a line it
 can parse, or an edge it needs exits with 1 and prints no figure, so the bench
-fails. The only measurement left in a deck is the slow pull-up set-up of
+fails. The only measurements left in a deck are the slow pull-up set-up of
 read_margin, which alters the devices before the run and prints the shift that
-it reads back from each of them (``pullup_shift_mv``).
+it reads back from each of them (``pullup_shift_mv``), and the operating point
+that slice_noise prints before its noise analysis (``hold_outn_v`` and the
+like).
 
 .. list-table::
    :header-rows: 1
@@ -44,6 +46,14 @@ it reads back from each of them (``pullup_shift_mv``).
      - supply.dat
      - supply_current.py
      - leak_na_per_bit
+   * - standby
+     - supply.dat
+     - supply_current.py idle
+     - standby_ua, dout_low
+   * - slice_noise
+     - decision_one.dat, decision_zero.dat, spectrum.dat
+     - slice_noise.py
+     - decide1_ns, decide0_ns, band_ghz, density_nv, noise_uv
 
 A deck saves exactly the vectors that it writes (a test holds the two lists
 together), and the disturb deck saves the 255 cells that its writes
@@ -111,6 +121,13 @@ Reductions
   a current that the supply delivers is positive. A negative result fails.
   The alternating bench averages whole cycles, from the first CLK edge to the
   end, and the leakage bench 150 to 300 ns, divided by 256 bits.
+* standby: the same average from 250 to 450 ns. Its means over the two halves
+  of that window must agree within 1%, and every DOUT must stay within
+  0.1 VDD of a rail, the number held low being printed.
+* slice_noise: each decision time runs from SAE rising through VDD/2 to the
+  losing latch output falling through VDD/2, and the winning output must stay
+  above VDD/2. The input-referred density is squared and integrated, by the
+  trapezoidal rule, from 1 kHz to 1/(2T) of the shorter decision.
 
 Precharge interlock bound
 -------------------------

@@ -74,6 +74,6 @@ Result
         - 426
 
    The VREF levels are those of the sense instant in the vref testbench of CI
-   run 4430f7a. The noise is about a twentieth of the offset sigma of the same
-   slice (6.85 mV at tt and 8.35 mV at ss over 40 samples), so it adds
-   nothing that the offset does not already dominate.
+   run 4430f7a. The noise is a sixteenth (tt) to a twentieth (ss) of the
+   offset sigma of the same slice (6.85 mV and 8.35 mV over 40 samples), so it
+   adds nothing that the offset does not already dominate.

@@ -1,0 +1,671 @@
+sram16x16 datasheet
+===================
+
+sram16x16 is a 16-word by 16-bit SRAM macro for SKY130 (sky130A, 1.8 V core
+devices), for 1.08 to 1.32 V, 0 to 70 C and a 20 MHz clock. Each bit is a 7T
+cell whose read port is a single transistor with no access device. A read pulls
+the selected row's read virtual ground low, and each read bitline (RBL) settles
+at a level set by the fight between the selected cell and the 15 unselected
+ones. A StrongARM latch in every column compares RBL with VREF, the joined node
+of 16 replica bitlines, and an SR latch holds the result on DOUT. A static test
+mode pin (TM) moves VREF toward the 1 level, so that a tester can screen bits
+whose read of 1 has lost margin.
+
+The figures below come from the runs listed under `Runs behind the figures`_,
+each named where it is used. Every whole-macro figure simulates the drawn sense
+slice and VREF replica extracted with capacitance, the kit's hd cells extracted
+from the kit's layouts, and every other block as a schematic with estimated
+wire capacitors.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+     CLK CEN WE ADDR[3:0]              DIN[15:0] WMASK[15:0]
+      |   |  |    |                        |        |
+    +-v---v--v----v-----+   WDE      +-----v--------v----+
+    | control           |----------->| write_driver x16  |== WBL, WBLB ==+
+    | latches, clock,   |            +-------------------+               |
+    | pulses, SAE timer |  A, RWE, WWE   +-----------+                   v
+    +--+-----+-----+----+--------------->| decoder   |-- WWL[15:0] -->+--------------+
+       |     |     |                     | (hd cells)|-- RSEL_B --+   | array16x16   |
+       |     |     |                     +-----------+            |   | bitcell and  |
+       |     |     |                       +-----------+          |   | wvg_switch   |
+       |     |     |                       | rd_driver |<---------+   | a bit        |
+       |     |     |                       | x16       |== RVG[15:0] =>|              |
+       |     |     |                       +-----------+              +------+-------+
+       |     |     +-- PCH_B --> rbl_precharge x16 ======= RBL[15:0] ========+
+       |     +-- RVGR --> vref_replica x16 == VREF ==+                       |
+       +-- SAE --------------------------> sense_slice x16 <=================+
+                                                 |
+                                                 +--> DOUT[15:0]
+
+The inputs pass latches that are open while CLK is low and precharge is on, so
+the address is decoded before CLK rises. The rising edge starts the access. In
+a read the selected RVG falls, the replica row pulls VREF down with it, and SAE
+comes from a dummy bitline of the same kind, so the sense instant tracks the
+bitlines over process, supply and temperature. In a write the selected row's
+write line and then the write bitlines rise, and precharge restarts only once
+every write line has fallen.
+
+Pins
+----
+
+Setup and hold are taken from the crossing of CLK at VDD/2 to the pin's
+crossing. An input must hold its value from its setup time before CLK rises
+until its hold time after it, and may change freely outside that window, so
+registers clocked on the same rising edge can drive every input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+     - Setup, ns
+     - Hold, ns
+   * - CLK
+     - input
+     - Clock. The high phase is the access and the low phase precharges.
+     -
+     -
+   * - CEN
+     - input
+     - Chip enable, active low. A cycle with CEN high does nothing and DOUT
+       holds.
+     - 2.0
+     - 0.3
+   * - WE
+     - input
+     - 1 writes, 0 reads
+     - 2.0
+     - 0.3
+   * - ADDR[3:0]
+     - input
+     - Word address
+     - 8.0
+     - 0.3
+   * - DIN[15:0]
+     - input
+     - Write data
+     - 1.0
+     - 0.3
+   * - WMASK[15:0]
+     - input
+     - Bit-write enable. A bit with 0 is not written.
+     - 1.0
+     - 0.3
+   * - TM
+     - input
+     - Margin test mode, static. It may change only while CEN is high. 1 moves
+       VREF toward the 1 level.
+     -
+     -
+   * - DOUT[15:0]
+     - output
+     - Read data. It changes only in read cycles and holds the last word read
+       through writes and idle cycles.
+     -
+     -
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+     -
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply VDD
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 70 C
+   * - Clock
+     - 20 MHz, CLK high for at least 25 ns and low for at least 25 ns
+   * - Input edges
+     - 0.2 ns, from 500 ohm (CLK from 100 ohm)
+   * - DOUT load
+     - 20 fF of routing and the input of one sky130_fd_sc_hd__buf_2
+   * - TM
+     - static, changed only while CEN is high
+
+Every testbench runs the 20 MHz clock with 25 ns phases. Shorter phases, and so
+a faster clock, are not characterised. The write sequence and the precharge
+interlock must fit in the high phase at ss and sf, and the low phase carries
+the precharge and the opening of the input latches.
+
+Timing
+------
+
+The corners are those of the specification: tt (1.2 V, 27 C), ss (1.08 V,
+0 C), ff (1.32 V, 70 C), sf (1.08 V, 0 C) and fs (1.08 V, 70 C). The stated
+setup and hold lie at least 0.3 ns above the worst corner, and the checkerboard
+testbench drives every input to its complement outside exactly the stated
+windows, at every corner.
+
+.. list-table:: Timing, ns
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Stated
+   * - Access, CLK to DOUT, worst bit (CI)
+     - 3.12
+     - 5.59
+     - 2.22
+     - 5.33
+     - 4.44
+     - at most 10
+   * - DOUT hold, CLK to the first DOUT change (setup-hold)
+     - 2.06
+     - 4.17
+     - 1.35
+     - 3.14
+     - 3.25
+     - at least 1.35
+   * - Cycle
+     - 50
+     - 50
+     - 50
+     - 50
+     - 50
+     - 50
+   * - CLK high and CLK low, each
+     - 25
+     - 25
+     - 25
+     - 25
+     - 25
+     - at least 25
+   * - CEN setup (setup-hold)
+     - 0.75
+     - 1.5
+     - 0.5
+     - 1.0
+     - 1.5
+     - 2.0
+   * - WE setup (setup-hold)
+     - 0.75
+     - 1.0
+     - 0.5
+     - 1.0
+     - 1.5
+     - 2.0
+   * - ADDR setup (setup-hold)
+     - at most 2.0
+     - 7.0
+     - at most 2.0
+     - 7.0
+     - at most 2.0
+     - 8.0
+   * - DIN and WMASK setup (setup-hold)
+     - 0.3
+     - 0.3
+     - 0.1
+     - 0.3
+     - 0.5
+     - 1.0
+   * - Hold of every input (setup-hold)
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.3
+
+The access limit of the specification (10 ns) holds at ss, 1.08 V, 0 C, and
+the access time is below it at every corner, so DOUT can be captured on the
+falling CLK edge or on the next rising one. DOUT holds the previous word for at
+least 1.35 ns after CLK rises. The setup and hold figures were measured before
+the sense core was drawn, on its schematic, and the hold column gives the
+largest of the five input classes (some measured holds are negative). The
+control design note gives each class and the grid each was measured on.
+
+.. figure:: datasheet_access.png
+
+   Access time of the checkerboard at each corner (CI run 4430f7a, whole macro
+   with the extracted sense core).
+
+Supply current
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Corner
+     - Current
+     - Limit
+     - Run
+   * - Alternating reads and bit-masked writes at 20 MHz, inputs driven as
+       registers drive them
+     - tt
+     - 85.4 uA
+     - at most 150 uA
+     - CI
+   * - Standby: CEN high, CLK stopped low after a read of 0x0000 (every DOUT
+       low)
+     - ff
+     - 49.0 uA
+     -
+     - standby
+   * - Standby: the same after a read of 0xFFFF (every DOUT high)
+     - ff
+     - 35.6 uA
+     -
+     - standby
+   * - Array leakage a bit in standby, the array alone
+     - ff
+     - 0.030 nA
+     - at most 1 nA (stretch)
+     - CI
+
+The standby figures are the whole macro's, with the row drivers, write
+drivers, slices, replicas, control and decoder included. The array itself
+leaks 7.6 nA of them. The rest is subthreshold leakage of the low-Vt pMOS
+pull-ups that the control and the slices use on their timed edges, and a DOUT
+held low adds about 0.84 uA a slice through the low-Vt pMOS of its driver and
+SR latch. The standby design note gives the breakdown. Standby was run at ff
+only, with CLK stopped low. CLK stopped high was not run.
+
+Read margins and sense offset
+-----------------------------
+
+The margins are taken at the latch input gates at the sense instant, SAE
+rising through VDD/2. The 0 margin is VREF less RBL reading a word of zeros
+with every unselected row at 0, and the 1 margin RBL less VREF reading ones
+with every unselected row at 1. The written margin reads a 0 in the cycle after
+it was written over a 1, with the pull-up of the rising node 3 sigma slow.
+None of these include mismatch.
+
+.. list-table:: Read path at the sense instant, CI run 4430f7a
+   :header-rows: 1
+
+   * - Figure, mV
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Limit
+   * - Margin 0, worst column
+     - 410.7
+     - 191.1
+     - 372.3
+     - 458.0
+     - 125.6
+     - at least 60
+   * - Margin 1, worst column
+     - 463.5
+     - 360.2
+     - 577.6
+     - 427.3
+     - 330.8
+     - at least 60
+   * - Margin 0 in the cycle after its write
+     - 409.2
+     - 174.8
+     - 372.6
+     - 449.7
+     - 135.5
+     - at least 60
+   * - VREF at the sense instant, TM 0
+     - 928
+     - 914
+     - 932
+     - 818
+     - 916
+     -
+   * - VREF shift with TM 1
+     - 35.4
+     - 27.2
+     - 30.0
+     - 32.6
+     - 23.6
+     - 20 to 40
+   * - CLK to SAE, ns
+     - 1.58
+     - 3.31
+     - 1.02
+     - 2.55
+     - 2.42
+     -
+
+.. figure:: datasheet_read_margin.png
+
+   RBL of the worst column and VREF around the sense instant, reading 0 and
+   reading 1 at ss (``signoff sim signoff/sram16x16.toml read_margin --corner
+   ss``, 2026-12-23, whole macro with the extracted sense core). The margins
+   are those of the CI run.
+
+The sense slice has no trim. Its input offset is the RBL less VREF split, taken
+as SAE starts to rise, at which the decision turns over. It is measured with the
+slice inside its own read path: VREF from the 16 replicas and the SAE timer,
+all 16 slices on VREF, and RBL through the fight resistance of a real column.
+
+.. list-table:: Sense offset over 40 fixed-seed mismatch samples, extracted slice, CI run 4430f7a
+   :header-rows: 1
+
+   * - Figure, mV
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Limit
+   * - Sigma
+     - 6.85
+     - 8.35
+     - 6.85
+     - 6.56
+     - 8.10
+     - at most 10
+   * - Mean
+     - -68.7
+     - -14.5
+     - -136.9
+     - -89.3
+     - -32.7
+     -
+   * - Least and greatest
+     - -80.1, -50.0
+     - -29.6, +6.7
+     - -148.3, -119.3
+     - -99.1, -70.7
+     - -47.1, -12.5
+     -
+
+The sigma row is the specification's, from the sense_core configuration at five
+corners (the sram16x16 configuration runs the same 40 samples at tt and gives
+the same 6.85 mV). The means were computed from the 40 per-sample figures of the
+same run. They lie below zero because VREF is still falling when SAE fires and
+every slice's VREF-side input pulls it further down while it integrates, so a
+read of 0 needs RBL that far below VREF as SAE starts. A read of 1 gains the
+same amount.
+
+Read margin over 200 mismatch seeds
+-----------------------------------
+
+``make margin200`` reads one column with mismatch on every device of its read
+path and takes each margin less the offset of that seed's own slice. It ran on
+2026-12-22 and 23 with the extracted sense core (doc/margin200.csv, and the
+design note on the 200-seed read margin).
+
+.. list-table:: 200 seeds a corner, mV
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - fs
+   * - Margin 0 less offset, worst, mean, sigma
+     - -127.8, 262.3, 130.2
+     - -275.2, 154.6, 187.2
+     - -279.3, 80.9, 159.5
+   * - Margin 1 less offset, worst, mean, sigma
+     - 524.5, 565.0, 10.5
+     - 349.6, 398.0, 19.9
+     - 337.0, 376.9, 18.4
+   * - Slice offset, mean, sigma
+     - -101.2, 9.8
+     - -45.4, 19.7
+     - -47.8, 18.2
+   * - Seeds whose read of 0 was wrong or undecided
+     - 0
+     - 12
+     - 17
+
+The macro does not hold its reads of 0 under mismatch at ss and fs. In 12 of
+200 seeds at ss and 17 at fs the read of 0 returned 1 or left the slice
+undecided, and every seed that failed at ss failed at fs too. Every failure is
+a read of 0, and none occurred at tt. The spread comes from the column's own
+cells: the 0 level of RBL has a sigma of 129 to 185 mV over the seeds, against
+3 to 6 mV for VREF, because the selected cell's minimum read device sets the
+point at which it balances the 15 unselected ones. This is the macro's most
+serious open problem. It stands in the pending list of the signoff
+configuration, and the read device has not yet been resized for it. The read of
+1 holds with at least 337 mV less offset in every seed.
+
+.. figure:: datasheet_margin200.png
+
+   Margins less the slice's own offset over 200 seeds at tt, ss and fs, with
+   the seeds whose read of 0 failed (doc/margin200.csv, ``make margin200``,
+   2026-12-22 and 23, one column's read path with the extracted sense core).
+
+Sense noise
+-----------
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient, so the slice's noise is an estimate from ``.noise`` about one DC
+operating point. The slice_noise testbench holds one extracted sense slice with
+SAE high and both inputs at the VREF level of the sense instant, and keeps the
+latch outputs near VDD through two noiseless 100 ohm resistors, as they are
+while the input pair integrates its current. Left free, the latch settles at
+its balanced point, where the input pair is in triode and no decision passes.
+The noise is referred to RBL and integrated from 1 kHz to 1/(2T), where T is
+the shorter of the times from SAE to a decided latch output for a 1 and a 0
+with 100 mV at the inputs. A weaker input decides later, so the band and the
+figure are upper bounds.
+
+.. list-table:: Input-referred noise of the sense slice, ``make slice-noise``, 2026-12-23, extracted slice
+   :header-rows: 1
+
+   * - Corner
+     - VREF level, mV
+     - Decision time, ns
+     - Band, GHz
+     - Density at 100 MHz, nV/rtHz
+     - Noise, uV rms
+   * - tt
+     - 928
+     - 0.317
+     - 1.58
+     - 9.9
+     - 422
+   * - ss
+     - 914
+     - 0.471
+     - 1.06
+     - 12.5
+     - 426
+
+The noise is a sixteenth (tt) to a twentieth (ss) of the offset sigma, so it
+moves no decision that the offset leaves clear. In the held state the input pair is still close
+to triode, so we expect the estimate to be high rather than low. The design
+note on the slice's noise gives the operating point.
+
+.. figure:: datasheet_noise.png
+
+   Input-referred noise density of the sense slice at tt and ss, with the band
+   edges dotted (``make slice-noise``, 2026-12-23, extracted slice).
+
+Margin test mode
+----------------
+
+With TM high the lowest device of each replica's diode stack is no longer
+bypassed, so VREF settles higher and lies closer to the level of a read 1. A
+read of 1 then has less margin by the shift, and a read of 0 gains as much. The
+mode therefore screens the read of 1 only. The specification holds the shift to
+20 to 40 mV at every corner, and CI run 4430f7a gave 23.6 mV (fs) to 35.4 mV
+(tt). TM is static and may change only while CEN is high.
+
+.. figure:: datasheet_vref_tm.png
+
+   VREF in a read of zeros with TM 0 and with TM 1 at ss, from the CLK edge of
+   each read, with the sense instants circled (``signoff sim
+   signoff/sram16x16.toml vref --corner ss``, 2026-12-23, whole macro with the
+   extracted sense core). The shift at the sense instant is 27.2 mV, as in CI.
+
+Tester procedure
+~~~~~~~~~~~~~~~~
+
+Run the pattern below at VDD = 1.08 V, the lowest supply, where the 1 margin
+is least (330.8 mV at fs and 360.2 mV at ss against 577.6 mV at ff), with the
+20 MHz clock of the operating conditions and every input inside its stated
+setup and hold. Sample DOUT at CLK plus 10 ns or later in each read. Every
+word holds ones, because a read of 1 is weakest with every read device on its
+bitline off. A 0 in another row would pull RBL up and hide a weak 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - CEN, WE
+     - TM
+     - Expected
+   * - Idle
+     - 1
+     - 1, x
+     - 0
+     -
+   * - Write 0xFFFF to words 0 to 15, WMASK 0xFFFF
+     - 16
+     - 0, 1
+     - 0
+     -
+   * - Read words 0 to 15
+     - 16
+     - 0, 0
+     - 0
+     - 0xFFFF
+   * - Idle, idle with TM raised 2 ns after CLK falls, idle
+     - 3
+     - 1, x
+     - 0 to 1
+     -
+   * - Read words 0 to 15
+     - 16
+     - 0, 0
+     - 1
+     - 0xFFFF
+   * - Idle, idle with TM lowered 2 ns after CLK falls, idle
+     - 3
+     - 1, x
+     - 1 to 0
+     -
+
+The pattern takes 55 cycles, 2.75 us at 20 MHz. The TM change follows the vref
+testbench, which raises TM 2 ns after CLK falls in an idle cycle and reads one
+idle cycle later.
+
+A bit that fails the reads with TM 0 has failed a functional read. A bit that
+passes them and reads 0 with TM 1 fails the screen. Its 1 margin less its own
+slice's offset, the figure of the 200-seed table, is below the VREF shift at
+the part's process and temperature:
+
+.. list-table:: What a bit that fails only with TM 1 means, mV
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - VREF shift with TM 1 (CI)
+     - 35.4
+     - 27.2
+     - 30.0
+     - 32.6
+     - 23.6
+   * - Slice offset, mean and sigma (CI, 40 samples)
+     - -68.7, 6.85
+     - -14.5, 8.35
+     - -136.9, 6.85
+     - -89.3, 6.56
+     - -32.7, 8.10
+   * - 1 margin below which the bit fails, mean offset and 3 sigma
+     - -33 +- 21
+     - 13 +- 25
+     - -107 +- 21
+     - -57 +- 20
+     - -9 +- 24
+
+The last row gives the screen's threshold on the 1 margin as the read_margin
+testbench measures it (RBL less VREF at the sense instant), which is the shift
+plus the column's own offset. The offset varies from slice to slice with the
+sigma above, so a bit fails within about 3 sigma (20 to 25 mV) of the shift
+plus the mean offset. The offset is taken as SAE starts and the margins at SAE
+through VDD/2, so the two are not exactly on the same footing, and the
+200-seed note finds the margin less offset pessimistic. The slice's noise
+(0.42 mV rms) adds less than 1.3 mV at 3 sigma.
+
+The shift depends on where the part sits in process and temperature. At 1.08 V
+it ran from 23.6 mV (fs) to 40.8 mV (ff_hot_low, fast process at 70 C) over the
+corners and the crossings of the operating range (``make crossings``,
+2026-12-22 and 23). ff_hot_low is one of three fast crossings that went over
+the specification's 40 mV, a miss on the pending list. A tester that does not
+know the part's corner should read a failure as a 1 margin less offset below
+24 to 41 mV.
+
+In the 200-seed run the 1 margin less offset was at least 337 mV in every seed,
+more than eight times the largest shift, so mismatch alone does not fail the
+screen. A failure points to a defect that costs a read of 1 some hundreds of
+millivolts, for instance leakage onto the bitline or a weak precharge.
+
+The mode cannot screen the read of 0, whose margin it raises. The 0 reads that
+failed under mismatch in the 200-seed run (12 of 200 seeds at ss, 17 at fs)
+would show only as functional failures of a read of 0, and then only at a
+process and temperature at which the bit fails. No screen for them exists yet.
+
+Runs behind the figures
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tag
+     - Command
+     - Date
+     - Netlist
+   * - CI
+     - ``.ci/run`` on a clean clone of revision 4430f7a, which runs ``make
+       check`` with ``signoff run`` on signoff/sram16x16.toml and
+       signoff/sense_core.toml
+     - 2026-12-23
+     - whole macro with the sense slice and VREF replica extracted; offset
+       rows on the extracted slice; leakage on the schematic array
+   * - setup-hold
+     - ``make setup-hold PASSES=1`` (the setup_hold testbench, one corner a
+       run)
+     - 2026-12-22
+     - whole macro, schematic with the extracted hd cells, before the sense
+       core was drawn
+   * - margin200
+     - ``make margin200 MARGIN_JOBS=5``
+     - 2026-12-22 and 23
+     - one column's read path, extracted sense core
+   * - crossings
+     - ``make crossings``
+     - 2026-12-22 and 23
+     - whole macro, extracted sense core
+   * - standby
+     - ``make standby`` (``signoff sim signoff/sram16x16.toml standby --corner
+       ff --at dout_level=0``, and ``=1``)
+     - 2026-12-23
+     - whole macro, extracted sense core
+   * - slice-noise
+     - ``make slice-noise`` (``signoff sim signoff/sram16x16.toml slice_noise
+       --corner tt --at vref_level=0.928``, and ``--corner ss --at
+       vref_level=0.914``)
+     - 2026-12-23
+     - extracted sense slice
+   * - plots
+     - ``make datasheet-runs`` (read_margin and vref at ss), then ``make
+       datasheet-plots``
+     - 2026-12-23
+     - whole macro, extracted sense core
+
+The plots are drawn by scripts/datasheet_plots.py, and each names its run in
+its own caption.
