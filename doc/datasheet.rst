@@ -341,6 +341,14 @@ None of these include mismatch.
      - 2.42
      -
 
+The read_margin and vref testbenches save their time points 0.25 to 0.3 ns
+apart around the sense instant at ss, and 60 to 120 ps apart at ff (the vref
+runs of CI run 4430f7a). Their sense-window sources were meant to force a
+point every 20 ps there, but ngspice sets breakpoints only at the first period
+of such a pulse, so the levels at the sense instant are interpolated across
+the step that SAE couples onto both inputs. The dots in the plots below are
+the saved points.
+
 .. figure:: datasheet_read_margin.png
 
    RBL of the worst column and VREF around the sense instant, reading 0 and

@@ -179,8 +179,8 @@ def _save(figure, out, name):
     return path
 
 
-def plot_read_margin(plt, folder, out):
-    time, vectors, reads = read_margin_run(folder)
+def plot_read_margin(plt, folder, run, out):
+    time, vectors, reads = run
     corner, stamp = run_label(folder)
     figure, axes = _figure(plt, f"Run: {folder}, {stamp} (read_margin bench).\n{WHOLE_MACRO}.\n"
                            "Dots are the time points that the run saved.")
@@ -205,8 +205,8 @@ def plot_read_margin(plt, folder, out):
     return _save(figure, out, "read_margin")
 
 
-def plot_vref(plt, folder, out):
-    time, vectors, reads, shift = vref_run(folder)
+def plot_vref(plt, folder, run, out):
+    time, vectors, reads, shift = run
     corner, stamp = run_label(folder)
     figure, axes = _figure(plt, f"Run: {folder}, {stamp} (vref bench).\n{WHOLE_MACRO}.\n"
                            "Dots are the time points that the run saved, circles the sense instants.")
@@ -224,8 +224,8 @@ def plot_vref(plt, folder, out):
     return _save(figure, out, "vref_tm")
 
 
-def plot_access(plt, path, out):
-    access, source = read_access(path)
+def plot_access(plt, path, table, out):
+    access, source = table
     figure, axes = _figure(plt, f"Figures: {path}, {source}.\n{WHOLE_MACRO}.")
     values = [access[corner] for corner in CORNERS]
     axes.bar(CORNERS, values, color="tab:blue", width=0.5)
@@ -239,8 +239,7 @@ def plot_access(plt, path, out):
     return _save(figure, out, "access")
 
 
-def plot_margin200(plt, path, out):
-    table = read_margins(path)
+def plot_margin200(plt, path, table, out):
     figure, (zero_axes, one_axes) = plt.subplots(1, 2, figsize=(6.4, 3.6), dpi=100, sharey=True)
     figure.text(0.01, 0.01, f"Table: {path} (make margin200, 200 seeds a corner).\nOne column's read path "
                 "with mismatch on every device, sense slice and VREF replica extracted, other blocks schematic.",
@@ -268,15 +267,19 @@ def plot_margin200(plt, path, out):
     return _save(figure, out, "margin200")
 
 
-def plot_noise(plt, folders, out):
-    runs = "\n".join(f"Run: {folder}, {run_label(folder)[1]} (slice_noise bench)." for folder in folders)
-    figure, axes = _figure(plt, f"{runs}\nExtracted sense slice, SAE high, latch outputs held near VDD. "
+def noise_run(folder):
+    """Input-referred spectrum of a slice_noise run and the figures of its band."""
+    frequency, vectors = read_table(Path(folder) / "spectrum.dat", [slice_noise.SPECTRUM], sweep="frequency")
+    return frequency, vectors[slice_noise.SPECTRUM], dict(slice_noise.figures(Path(folder), slice_noise.LOW_HZ))
+
+
+def plot_noise(plt, folders, runs, out):
+    names = "\n".join(f"Run: {folder}, {run_label(folder)[1]} (slice_noise bench)." for folder in folders)
+    figure, axes = _figure(plt, f"{names}\nExtracted sense slice, SAE high, latch outputs held near VDD. "
                            "Dotted lines are the band edges.")
-    for folder in folders:
+    for folder, (frequency, density, figures) in zip(folders, runs):
         corner, _ = run_label(folder)
-        frequency, vectors = read_table(Path(folder) / "spectrum.dat", [slice_noise.SPECTRUM], sweep="frequency")
-        figures = dict(slice_noise.figures(Path(folder), slice_noise.LOW_HZ))
-        line, = axes.loglog(frequency, vectors[slice_noise.SPECTRUM] * 1e9,
+        line, = axes.loglog(frequency, density * 1e9,
                             label=f"{corner}: {figures['noise_uv']:.0f} uV rms to {figures['band_ghz']:.2f} GHz")
         axes.axvline(figures["band_ghz"] * 1e9, color=line.get_color(), linestyle=":", linewidth=1)
     axes.set_xlabel("frequency, Hz")
@@ -296,16 +299,26 @@ def main(argv=None):
     parser.add_argument("--noise", type=Path, nargs="+", required=True, help="run folders of slice_noise")
     args = parser.parse_args(argv)
 
+    # every input is read before any plot is written
+    try:
+        for folder in [args.read_margin, args.vref, *args.noise]:
+            run_label(folder)
+        margin_run, tm_run = read_margin_run(args.read_margin), vref_run(args.vref)
+        access, margins = read_access(args.access), read_margins(args.margin200)
+        noise_runs = [noise_run(folder) for folder in args.noise]
+    except (KeyError, OSError, ValueError) as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     try:
-        written = [plot_read_margin(plt, args.read_margin, args.out), plot_vref(plt, args.vref, args.out),
-                   plot_access(plt, args.access, args.out), plot_margin200(plt, args.margin200, args.out),
-                   plot_noise(plt, args.noise, args.out)]
-    except (KeyError, OSError, ValueError) as error:
-        print(f"datasheet_plots: {error}", file=sys.stderr)
-        return 1
+        written = [plot_read_margin(plt, args.read_margin, margin_run, args.out),
+                   plot_vref(plt, args.vref, tm_run, args.out),
+                   plot_access(plt, args.access, access, args.out),
+                   plot_margin200(plt, args.margin200, margins, args.out),
+                   plot_noise(plt, args.noise, noise_runs, args.out)]
     finally:
         plt.close("all")
     for path in written:

@@ -8,6 +8,7 @@ import pattern
 from datasheet_plots import PlotError
 from synthetic import NS, VDD, write_table
 from test_read_margin import ONE, ZERO, bench_run
+from test_slice_noise import write_run
 from test_vref_shift import bench_run as vref_bench_run
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
@@ -97,6 +98,46 @@ def test_run_label_from_the_deck_title(tmp_path):
         datasheet_plots.run_label(tmp_path)
     with pytest.raises(PlotError):
         datasheet_plots.run_label(tmp_path / "nowhere")
+
+
+def synthetic_runs(folder):
+    """Run folders of read_margin, vref and slice_noise as signoff leaves them, with known waveforms."""
+    runs = {name: folder / name for name in ("read_margin", "vref", "noise")}
+    for name, path in runs.items():
+        path.mkdir()
+        corner = "tt, 1.2 V, 27 C" if name == "noise" else "ss, 1.08 V, 0 C"
+        (path / "run.sp").write_text(f"* run at {corner}, res high, cap high\n.end\n")
+    _, time, vectors = bench_run(zero={7: 0.65})
+    names = ["v(clk)", "v(vdd)", "v(xdut.sae)", "v(xdut.vref)"] + [f"v(xdut.rbl{column})" for column in range(16)]
+    write_table(runs["read_margin"] / "margin.dat", time, vectors, names)
+    _, time, vectors = vref_bench_run()
+    write_table(runs["vref"] / "vref.dat", time, vectors, ["v(clk)", "v(vdd)", "v(xdut.sae)", "v(xdut.vref)",
+                                                            "v(xdut.rvgr)"])
+    write_run(runs["noise"], 0.3, 0.4)
+    return runs
+
+
+def arguments(out, runs, access="access.csv", margins="margins.csv"):
+    return ["--out", str(out), "--read-margin", str(runs["read_margin"]), "--vref", str(runs["vref"]),
+            "--access", str(CASES / access), "--margin200", str(CASES / margins), "--noise", str(runs["noise"])]
+
+
+def test_main_draws_five_small_plots_and_refuses_a_garbled_input(tmp_path, capsys):
+    runs = synthetic_runs(tmp_path)
+    out = tmp_path / "plots"
+    out.mkdir()
+    assert datasheet_plots.main(arguments(out, runs)) == 0
+    plots = sorted(path.name for path in out.glob("*.png"))
+    assert plots == ["datasheet_access.png", "datasheet_margin200.png", "datasheet_noise.png",
+                     "datasheet_read_margin.png", "datasheet_vref_tm.png"]
+    assert all((out / name).stat().st_size < 100_000 for name in plots)
+    capsys.readouterr()
+    for access, margins in (("access_garbled.csv", "margins.csv"), ("access.csv", "margins_garbled.csv")):
+        empty = tmp_path / f"empty_{access}_{margins}"
+        empty.mkdir()
+        assert datasheet_plots.main(arguments(empty, runs, access, margins)) == 1
+        assert capsys.readouterr().out == ""
+        assert not list(empty.glob("*.png"))
 
 
 def test_main_fails_on_a_missing_run(tmp_path, capsys):
