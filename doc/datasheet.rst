@@ -12,10 +12,11 @@ mode pin (TM) moves VREF toward the 1 level, so that a tester can screen bits
 whose read of 1 has lost margin.
 
 The figures below come from the runs listed under `Runs behind the figures`_,
-each named where it is used. Every whole-macro figure simulates the drawn sense
-slice and VREF replica extracted with capacitance, the kit's hd cells extracted
-from the kit's layouts, and every other block as a schematic with estimated
-wire capacitors.
+each named where it is used. Every whole-macro figure but the setup and hold
+times simulates the drawn sense slice and VREF replica extracted with
+capacitance, the kit's hd cells extracted from the kit's layouts, and every
+other block as a schematic with estimated wire capacitors. The setup and hold
+times were measured before the sense core was drawn, on its schematic.
 
 Block diagram
 -------------
@@ -226,10 +227,9 @@ windows, at every corner.
 The access limit of the specification (10 ns) holds at ss, 1.08 V, 0 C, and
 the access time is below it at every corner, so DOUT can be captured on the
 falling CLK edge or on the next rising one. DOUT holds the previous word for at
-least 1.35 ns after CLK rises. The setup and hold figures were measured before
-the sense core was drawn, on its schematic, and the hold column gives the
-largest of the five input classes (some measured holds are negative). The
-control design note gives each class and the grid each was measured on.
+least 1.35 ns after CLK rises. The hold row gives the largest of the five
+input classes (some measured holds are negative). The control design note
+gives each class and the grid each was measured on.
 
 .. figure:: datasheet_access.png
 
@@ -253,13 +253,13 @@ Supply current
      - 85.4 uA
      - at most 150 uA
      - CI
-   * - Standby: CEN high, CLK stopped low after a read of 0x0000 (every DOUT
+   * - Standby, CEN high, CLK stopped low after a read of 0x0000 (every DOUT
        low)
      - ff
      - 49.0 uA
      -
      - standby
-   * - Standby: the same after a read of 0xFFFF (every DOUT high)
+   * - Standby, the same after a read of 0xFFFF (every DOUT high)
      - ff
      - 35.6 uA
      -
