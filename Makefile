@@ -107,11 +107,19 @@ datasheet-plots:
 
 PATTERNS := $(wildcard benches/patterns/*.pat)
 
-# pin sources of the whole-macro patterns
-stimulus: $(PATTERNS:benches/patterns/%.pat=benches/stimulus/%.inc)
+# pin sources of the whole-macro patterns, and the sense windows of the
+# cycles that read_margin (0 of the rerun, 2, 3) and vref (0, 5) measure
+WINDOWS := benches/stimulus/read_margin_window.inc benches/stimulus/vref_window.inc
+stimulus: $(PATTERNS:benches/patterns/%.pat=benches/stimulus/%.inc) $(WINDOWS)
 
 benches/stimulus/%.inc: benches/patterns/%.pat scripts/pattern.py
 	$(PYTHON) scripts/pattern.py $< $@
+
+benches/stimulus/read_margin_window.inc: scripts/sense_window.py
+	$(PYTHON) scripts/sense_window.py $@ 150 250 300
+
+benches/stimulus/vref_window.inc: scripts/sense_window.py
+	$(PYTHON) scripts/sense_window.py $@ 150 400
 
 tables:
 	$(PYTHON) scripts/tables.py --jobs 5

@@ -15,15 +15,11 @@ vuser user_vdd 0 {vdd}
 * SENSE WINDOWS
 * VREF and RBL are still moving fast when SAE rises (about 1.5 mV/ps at ff),
 * so a 1 ns step limit misplaces them by 10 mV or more at the sense instant.
-* These sources only set a time point every 20 ps from 0.3 to 3.8 ns after
-* each measured rising edge, the first one for the rerun. They drive nothing
-* but their own load.
-vwindow0 window0 0 pulse(0 1 150.3n 20p 20p 0 40p 88)
-rwindow0 window0 0 1k
-vwindow1 window1 0 pulse(0 1 250.3n 20p 20p 0 40p 88)
-rwindow1 window1 0 1k
-vwindow2 window2 0 pulse(0 1 300.3n 20p 20p 0 40p 88)
-rwindow2 window2 0 1k
+* These sources set a time point every 20 ps from 0.3 to 3.8 ns after each
+* measured rising edge, the first one for the rerun. A pulse train does not,
+* because ngspice breaks only at its first pulse. They drive nothing but their
+* own load.
+.include $ROOT/benches/stimulus/read_margin_window.inc
 
 .save v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(DOUT4) v(DOUT5) v(DOUT6) v(DOUT7) v(DOUT8) v(DOUT9) v(DOUT10) v(DOUT11) v(DOUT12) v(DOUT13) v(DOUT14) v(DOUT15) v(VDD) v(xdut.SAE) v(xdut.VREF)
 + v(xdut.RBL0) v(xdut.RBL1) v(xdut.RBL2) v(xdut.RBL3) v(xdut.RBL4) v(xdut.RBL5) v(xdut.RBL6) v(xdut.RBL7) v(xdut.RBL8) v(xdut.RBL9) v(xdut.RBL10) v(xdut.RBL11) v(xdut.RBL12) v(xdut.RBL13) v(xdut.RBL14) v(xdut.RBL15)

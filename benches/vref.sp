@@ -15,12 +15,10 @@ vuser user_vdd 0 {vdd}
 * SENSE WINDOWS
 * VREF and RBL are still moving fast when SAE rises (about 1.5 mV/ps at ff),
 * so a 1 ns step limit misplaces them by 10 mV or more at the sense instant.
-* These sources only set a time point every 20 ps from 0.3 to 3.8 ns after
-* each measured rising edge. They drive nothing but their own load.
-vwindow0 window0 0 pulse(0 1 150.3n 20p 20p 0 40p 88)
-rwindow0 window0 0 1k
-vwindow1 window1 0 pulse(0 1 400.3n 20p 20p 0 40p 88)
-rwindow1 window1 0 1k
+* These sources set a time point every 20 ps from 0.3 to 3.8 ns after each
+* measured rising edge. A pulse train does not, because ngspice breaks
+* only at its first pulse. They drive nothing but their own load.
+.include $ROOT/benches/stimulus/vref_window.inc
 
 .save v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(DOUT4) v(DOUT5) v(DOUT6) v(DOUT7) v(DOUT8) v(DOUT9) v(DOUT10) v(DOUT11) v(DOUT12) v(DOUT13) v(DOUT14) v(DOUT15) v(VDD) v(xdut.SAE) v(xdut.VREF) v(xdut.RVGR)
 .tran 1n 450n uic

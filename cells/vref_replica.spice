@@ -19,7 +19,11 @@ xdummy VREF VSS VDD VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.948
 xd1 VREF VREF d1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xd2 d1 VREF d2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xd3 d2 VREF RVGR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xbypass d2 tm_b RVGR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The bypass is longer than the stack so that it shorts the third device less
+* well. At 0.15 the whole macro's shift reached 42 mV at ff once VREF was
+* sampled every 20 ps; 0.25 takes about an eighth off at every corner
+* (vref_replicas, schematic: 37.3 to 32.6 mV at ff, 27.5 to 24.4 mV at ss).
+xbypass d2 tm_b RVGR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * TM INVERTER
 xtip tm_b TM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

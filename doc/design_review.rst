@@ -102,7 +102,8 @@ Second review of the first cut
 
 The landed netlists were reviewed again as an integrator would use the macro,
 with inputs launched from registers on the same clock edge and DOUT captured
-by registers. The findings are T1 to T8; T9 was found while repairing T4.
+by registers. The findings are T1 to T8; T9 was found while repairing T4,
+and T10 while plotting the sense instant for the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -221,9 +222,22 @@ by registers. The findings are T1 to T8; T9 was found while repairing T4.
        of the initial state moved the TM shift by 10 mV (40.85 mV at sf after
        the supply fix of T4, 30.76 mV before it).
      - serious
-     - Both decks place a time point every 20 ps from 0.3 ns before to 3.8 ns
-       after each measured edge. The TM shift on the schematic slice was
-       then over its 40 mV limit at ff (45.2 mV); with the drawn slice and
-       replica extracted it lies inside the limit at every corner.
+     - Both decks place a time point every 20 ps from 0.3 to 3.8 ns after
+       each measured edge. The pulse trains first used for this did not do
+       it (T10); generated PWL sources do.
      - vref at every corner (shift_mv, vref_test_shift); the design note on
+       the VREF shift and the step limit.
+   * - T10
+     - The pulse trains of T9 set a time point only at their first pulse,
+       so the points around the sense instant stayed 150 to 300 ps apart.
+       With a point every 20 ps the TM shift of the extracted core was
+       42.1 mV at ff, over its 40 mV limit, where the coarse points had
+       given 30.0 mV, and the 0 margin at fs fell from 125.6 to 116.0 mV.
+     - serious
+     - The windows are PWL sources with a corner every 20 ps
+       (scripts/sense_window.py). The replica's TM bypass is 1.5/0.25 in
+       place of 1.5/0.15, which shorts the third diode less well and takes
+       about an eighth off the shift at every corner.
+     - vref and read_margin at every corner; test_sense_window (a corner
+       every 20 ps, windows on the measured cycles); the design note on
        the VREF shift and the step limit.

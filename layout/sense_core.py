@@ -571,6 +571,7 @@ def sense_slice():
 PRECHARGE_W, PRECHARGE_L = 2.0, 0.15
 DUMMY_W, DUMMY_L = 6.72, 0.15      # four fingers
 DIODE_W, DIODE_L = 1.5, 0.15
+BYPASS_L = 0.25
 INVERTER_W, INVERTER_L = 0.42, 0.15
 
 
@@ -587,7 +588,7 @@ def vref_replica():
     dummy = cell.mos(0.4, y, DUMMY_W / 4, DUMMY_L, ["VDD", "VREF", "VDD", "VREF", "VDD"], ["VSS"] * 4, bottom=0.4)
     stack = cell.mos(2.9, y, DIODE_W, DIODE_L, ["VREF", "d1", "d2", "RVGR"], ["VREF"] * 3, top=0.4)
     stack_end = 2.9 + 4 * SD + 3 * DIODE_L
-    bypass = cell.mos(stack_end + 0.5, y, DIODE_W, DIODE_L, ["d2", "RVGR"], ["tm_b"], top=0.4)
+    bypass = cell.mos(stack_end + 0.4, y, DIODE_W, BYPASS_L, ["d2", "RVGR"], ["tm_b"], top=0.4)
     inverter_n = cell.mos(6.1, y, INVERTER_W, INVERTER_L, ["VSS", "tm_b"], ["TM"])
     top = y + DIODE_W
     cell.rect(NSDM, 0.4 - IMPLANT, y - IMPLANT, 6.1 + 2 * SD + INVERTER_L + IMPLANT, y + DIODE_W + IMPLANT)

@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PATTERNS = ROOT / "benches" / "patterns"
 
 # reads that the read_margin and vref benches measure, as their post lines name them
-READ_MARGIN = {"written": 1, "zero": 2, "one": 19}
+READ_MARGIN = {"written": 2, "zero": 3, "one": 0}  # the read of 1s is in the rerun
 VREF_READS = {"off": 0, "on": 5}
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -70,13 +70,16 @@ def sense_levels(time, vectors, cycles, initial, index, stored):
 
 
 def read_margin_run(folder):
+    """The read of 0s from the first run and the read of 1s from the rerun, each with its waveforms."""
     path = PATTERNS / "read_margin.pat"
-    cycles, initial = pattern.load(path), pattern.load_state(path)
-    read_margin.check_reads(cycles, initial, READ_MARGIN["written"], READ_MARGIN["zero"], READ_MARGIN["one"])
-    time, vectors = read_table(Path(folder) / "margin.dat", read_margin.vector_names())
-    reads = {stored: sense_levels(time, vectors, cycles, initial, READ_MARGIN[name], stored)
-             for name, stored in (("zero", 0), ("one", 1))}
-    return time, vectors, reads
+    cycles, initial, rerun = pattern.load(path), pattern.load_state(path), pattern.load_rerun(path)
+    read_margin.check_reads(cycles, initial, rerun, READ_MARGIN["written"], READ_MARGIN["zero"], READ_MARGIN["one"])
+    first = read_table(Path(folder) / "margin.dat", read_margin.vector_names())
+    second = read_table(Path(folder) / "margin_rerun.dat", read_margin.vector_names())
+    reads = {0: sense_levels(*first, cycles, initial, READ_MARGIN["zero"], 0),
+             1: sense_levels(*second, cycles[:rerun[0]], rerun[1], READ_MARGIN["one"], 1)}
+    reads[0]["run"], reads[1]["run"] = first, second
+    return reads
 
 
 def tm_levels(time, vectors, cycles):
@@ -179,13 +182,13 @@ def _save(figure, out, name):
     return path
 
 
-def plot_read_margin(plt, folder, run, out):
-    time, vectors, reads = run
+def plot_read_margin(plt, folder, reads, out):
     corner, stamp = run_label(folder)
     figure, axes = _figure(plt, f"Run: {folder}, {stamp} (read_margin bench).\n{WHOLE_MACRO}.\n"
                            "Dots are the time points that the run saved.")
     colours = {0: "tab:blue", 1: "tab:red"}
     for stored, read in reads.items():
+        time, vectors = read["run"]
         window = (time > read["instant"] - BEFORE_NS * 1e-9) & (time < read["instant"] + AFTER_NS * 1e-9)
         shifted = (time[window] - read["instant"]) * 1e9
         rbl = vectors[f"v(xdut.rbl{read['column']})"][window]

@@ -15,35 +15,44 @@ CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 
 
 def test_levels_at_the_sense_instant_of_the_worst_column():
-    cycles, time, vectors = bench_run(zero={3: 0.62, 12: 0.70}, one={5: 1.10, 9: 1.05})
+    cycles, first, second = bench_run(zero={3: 0.62, 12: 0.70}, one={5: 1.10, 9: 1.05})
     initial = pattern.load_state(datasheet_plots.PATTERNS / "read_margin.pat")
-    zero = datasheet_plots.sense_levels(time, vectors, cycles, initial, ZERO, 0)
+    count, words = pattern.load_rerun(datasheet_plots.PATTERNS / "read_margin.pat")
+    zero = datasheet_plots.sense_levels(*first, cycles, initial, ZERO, 0)
     assert zero["column"] == 12
     assert zero["vref"] == pytest.approx(0.80, abs=1e-6)
     assert zero["rbl"] == pytest.approx(0.70, abs=1e-6)
     assert zero["margin"] == pytest.approx(0.10, abs=1e-6)
     # the sense instant is SAE through VDD/2, 1.5 ns after CLK
     assert zero["instant"] == pytest.approx((pattern.rising_edge_ns(ZERO) + 1.5) * NS, abs=0.05 * NS)
-    one = datasheet_plots.sense_levels(time, vectors, cycles, initial, ONE, 1)
+    one = datasheet_plots.sense_levels(*second, cycles[:count], words, ONE, 1)
     assert (one["column"], one["rbl"]) == (9, pytest.approx(1.05, abs=1e-6))
     assert one["margin"] == pytest.approx(0.25, abs=1e-6)
 
 
 def test_worst_column_in_the_other_order():
-    cycles, time, vectors = bench_run(zero={3: 0.70, 12: 0.62})
+    cycles, first, _ = bench_run(zero={3: 0.70, 12: 0.62})
     initial = pattern.load_state(datasheet_plots.PATTERNS / "read_margin.pat")
-    assert datasheet_plots.sense_levels(time, vectors, cycles, initial, ZERO, 0)["column"] == 3
+    assert datasheet_plots.sense_levels(*first, cycles, initial, ZERO, 0)["column"] == 3
+
+
+def write_margin_run(folder, first, second):
+    names = ["v(clk)", "v(vdd)", "v(xdut.sae)", "v(xdut.vref)"] + [f"v(xdut.rbl{column})" for column in range(16)]
+    write_table(folder / "margin.dat", *first, names)
+    write_table(folder / "margin_rerun.dat", *second, names)
 
 
 def test_read_margin_run_reads_its_folder(tmp_path):
-    cycles, time, vectors = bench_run(zero={7: 0.65})
-    write_table(tmp_path / "margin.dat", time, vectors, [name for name in vectors if name.startswith(
-        ("v(clk)", "v(vdd)", "v(xdut"))])
-    _, _, reads = datasheet_plots.read_margin_run(tmp_path)
+    _, first, second = bench_run(zero={7: 0.65}, one={2: 0.90})
+    write_margin_run(tmp_path, first, second)
+    reads = datasheet_plots.read_margin_run(tmp_path)
     assert reads[0]["column"] == 7 and reads[0]["margin"] == pytest.approx(0.15, abs=1e-6)
-    (tmp_path / "margin.dat").write_text(" time v(clk)\n 0 0\n 1e-9 1.2\n")
-    with pytest.raises(ValueError):
-        datasheet_plots.read_margin_run(tmp_path)
+    assert reads[1]["column"] == 2 and reads[1]["margin"] == pytest.approx(0.10, abs=1e-6)
+    for name in ("margin.dat", "margin_rerun.dat"):
+        write_margin_run(tmp_path, first, second)
+        (tmp_path / name).write_text(" time v(clk)\n 0 0\n 1e-9 1.2\n")
+        with pytest.raises(ValueError):
+            datasheet_plots.read_margin_run(tmp_path)
 
 
 def test_tm_shift_and_its_sign():
@@ -107,9 +116,8 @@ def synthetic_runs(folder):
         path.mkdir()
         corner = "tt, 1.2 V, 27 C" if name == "noise" else "ss, 1.08 V, 0 C"
         (path / "run.sp").write_text(f"* run at {corner}, res high, cap high\n.end\n")
-    _, time, vectors = bench_run(zero={7: 0.65})
-    names = ["v(clk)", "v(vdd)", "v(xdut.sae)", "v(xdut.vref)"] + [f"v(xdut.rbl{column})" for column in range(16)]
-    write_table(runs["read_margin"] / "margin.dat", time, vectors, names)
+    _, first, second = bench_run(zero={7: 0.65})
+    write_margin_run(runs["read_margin"], first, second)
     _, time, vectors = vref_bench_run()
     write_table(runs["vref"] / "vref.dat", time, vectors, ["v(clk)", "v(vdd)", "v(xdut.sae)", "v(xdut.vref)",
                                                             "v(xdut.rvgr)"])

@@ -71,3 +71,68 @@ Fix
 
    At three crossings outside the corners the shift is still over 40 mV (see
    the crossings note), and that miss is listed in signoff/pending.
+
+What failed next
+   The pulse trains did not place the points. ngspice sets a breakpoint only
+   at the first pulse of a train, so after 0.3 ns the saved points around the
+   sense instant were again 150 to 300 ps apart (read_margin at sf), and the
+   figures above still came from interpolation across the SAE step. With PWL
+   windows that have a corner every 20 ps (scripts/sense_window.py), the TM
+   shift of the extracted core was 42.06 mV at ff, over the limit, and 34.99
+   (tt), 27.58 (ss), 28.38 (sf) and 29.20 mV (fs). The 0 margin at fs fell
+   from 125.6 to 116.0 mV and the written 0 margin from 132.5 to 115.9 mV.
+
+Fix
+   The TM bypass in the replica is 1.5/0.25 in place of 1.5/0.15, in the
+   schematic and the drawn cell (DRC and LVS clean). It shorts the third
+   diode less well, which raises VREF with TM at 0 and shrinks the step. On
+   the schematic replica set alone (vref_replicas) it took the shift from
+   37.3 to 32.6 mV at ff and from 27.5 to 24.4 mV at ss, and 0.30 took off
+   about a sixth.
+
+Result
+   ``signoff sim signoff/sram16x16.toml vref --corner C`` and the same for
+   read_margin, extracted core, PWL windows, bypass 1.5/0.25 (2026-12-23):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - TM shift, mV
+        - VREF at the sense instant, mV
+        - margin 0, mV
+        - margin 1, mV
+        - written 0, mV
+      * - tt
+        - 28.45
+        - 938.7
+        - 391.5
+        - 451.0
+        - 387.4
+      * - ss
+        - 23.66
+        - 926.2
+        - 163.7
+        - 343.0
+        - 151.6
+      * - ff
+        - 32.70
+        - 947.8
+        - 394.4
+        - 564.9
+        - 393.4
+      * - sf
+        - 22.15
+        - 832.2
+        - 466.7
+        - 415.0
+        - 459.0
+      * - fs
+        - 24.44
+        - 937.8
+        - 121.4
+        - 319.0
+        - 121.3
+
+   The shift now spans 22.1 to 32.7 mV. The low side, sf, is 2.1 mV above
+   its limit.

@@ -1,0 +1,48 @@
+import re
+import shlex
+import tomllib
+from pathlib import Path
+
+import pytest
+
+import pattern
+import sense_window
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = {bench["name"]: bench for bench in tomllib.loads((ROOT / "signoff" / "sram16x16.toml").read_text())["bench"]}
+
+
+def test_a_corner_every_20_ps_through_the_window():
+    points = sense_window.corners(250.0)
+    assert points[0] == (0, 0)
+    times = [time for time, _ in points[1:]]
+    assert times[0] == 250_300 and times[-1] == 253_800
+    assert {later - earlier for earlier, later in zip(times, times[1:])} == {20}
+    assert [level for _, level in points[1:5]] == [0, 1, 0, 1]
+
+
+def test_edges_out_of_order_or_missing_fail(tmp_path):
+    for edges in ([], [300.0, 250.0], [250.0, 252.0]):
+        with pytest.raises(ValueError):
+            sense_window.include(edges, "test")
+    assert sense_window.main([str(tmp_path / "x.inc"), "300", "250"]) == 1
+    assert not (tmp_path / "x.inc").exists()
+
+
+def windows(path):
+    """Start of each window source in an include, ns."""
+    text = path.read_text()
+    return [int(match) / 1000 for match in re.findall(r"pwl\(\n\+ 0p 0 (\d+)p 0", text)]
+
+
+@pytest.mark.parametrize("name, options", [("read_margin", ("--written", "--zero")), ("vref", ("--off", "--on"))])
+def test_committed_windows_open_on_the_measured_cycles(name, options):
+    words = shlex.split(BENCHES[name]["post"].split("&&")[-1])
+    cycles = [int(words[words.index(option) + 1]) for option in options]
+    if name == "read_margin":
+        cycles.append(int(words[words.index("--one") + 1]))
+    edges = sorted(pattern.rising_edge_ns(index) for index in set(cycles))
+    include = ROOT / "benches" / "stimulus" / f"{name}_window.inc"
+    assert windows(include) == [edge + sense_window.START_NS for edge in edges]
+    assert include.read_text() == sense_window.include(edges, include.stem)
+    assert f".include $ROOT/benches/stimulus/{name}_window.inc" in (ROOT / BENCHES[name]["deck"]).read_text()
