@@ -56,7 +56,9 @@ Results
 
 Every whole-macro run read and wrote without a bit error or an SAE fault.
 Every row of the configuration that these testbenches measure is met at every
-crossing, except the TM shift at the three fast crossings.
+crossing. The TM shift was first over its limit at the three fast crossings,
+and is inside it since the sense windows and the replica's bypass were
+repaired (below).
 
 .. list-table:: Whole macro
    :header-rows: 1
@@ -200,15 +202,39 @@ crossing, so that case lies outside the operating range.
 TM shift at the fast crossings
 ------------------------------
 
-The shift of VREF at the sense instant was 40.8 mV at ff_hot_low, 40.2 mV at
-ff_cold_high and 43.8 mV at ff_passives_high, over the 40 mV limit, while the
-five corners hold it inside. Over the corners and crossings it runs from
-24.2 mV (ss_hot) to 43.8 mV, a spread as wide as the 20 mV window, so no
-centring of the present diode stack holds every case. The shift follows how
-far VREF has fallen when SAE fires, and at ff VREF falls about 1.5 mV a
-picosecond there, which also makes the figure sensitive to the solver: with
-``.option bypass=1`` the same runs gave 32.8, 40.1 and 48.3 mV. The miss is
-listed in signoff/pending, and the vref deck keeps the full device evaluation.
-The vref_replicas testbench, in which the 16 replicas are driven by a
-stand-in control whose SAE follows the dummy row's RVGR through a fixed RC
-delay, gave 26.6 to 39.0 mV over the crossings.
+The table above gave the shift as 40.8 mV at ff_hot_low, 40.2 mV at
+ff_cold_high and 43.8 mV at ff_passives_high, over the 40 mV limit. Those
+runs read VREF between saved points 150 to 300 ps apart, because the pulse
+trains meant to place a point every 20 ps set one only at their first pulse
+(the design note on the VREF shift and the step limit). With PWL windows that
+do place the points, the shift at ff itself was 42.1 mV, and the replica's TM
+bypass was lengthened from 0.15 to 0.25 um to take about an eighth off it.
+
+``make crossings CROSSING_BENCHES=vref`` with both changes, extracted core
+(2026-12-23), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ff_cold_high
+     - ss_hot
+     - ss_passives_low
+     - ff_passives_high
+   * - vref TM shift, mV (limit 20 to 40)
+     - 24.9
+     - 31.2
+     - 25.5
+     - 23.0
+     - 34.1
+   * - vref VREF at the sense instant, mV
+     - 863.6
+     - 959.4
+     - 909.0
+     - 899.2
+     - 977.7
+
+The shift now lies inside its limit at every crossing, from 23.0 to 34.1 mV,
+and at the five corners from 22.1 (sf) to 32.7 mV (ff). The other benches of
+the table above were not run again after the two changes.
