@@ -31,11 +31,11 @@ REAL_ROWS = 2  # rows simulated as cells in the read path run; the others are lu
 
 # SENSE WINDOWS
 # VREF and RBL move by up to 2 mV/ps as SAE rises, so each read gets a PWL
-# source whose corners, every 80 ps from 0.6 to 4.0 ns after the edge, are
+# source whose corners, every 80 ps from 0.6 to 4.2 ns after the edge, are
 # breakpoints. That span holds the sense instant at every corner. ngspice
 # takes four or five points between two breakpoints.
 WINDOW_START_NS = 0.6
-WINDOW_STOP_NS = 4.0
+WINDOW_STOP_NS = 4.2
 WINDOW_STEP_NS = 0.08
 
 # OFFSET RAMP
@@ -120,7 +120,7 @@ def path_stimulus(cycles, initial):
 
 def window_source(name, edge_ns):
     """A source that drives only its own resistor, with a corner every WINDOW_STEP_NS."""
-    count = int(round((WINDOW_STOP_NS - WINDOW_START_NS) / WINDOW_STEP_NS)) + 1
+    count = int((WINDOW_STOP_NS - WINDOW_START_NS) / WINDOW_STEP_NS + 1e-6) + 1
     points = " ".join(f"{edge_ns + WINDOW_START_NS + k * WINDOW_STEP_NS:.3f}n {k % 2}" for k in range(count))
     return f"v{name} {name} 0 pwl({points})\nr{name} {name} 0 1k\n"
 
@@ -154,9 +154,10 @@ def row_fall(time, rvg, start, stop, vdd):
 def path_figures(time, vectors, cycles, initial):
     """Model parameters from the read path run, in volts and seconds, and its DOUT check.
 
-    Every read with TM 0 gives its CLK to RVG and RVG to SAE delays, its DOUT
-    crossings after SAE, and its RBL levels at the sense instant; the slowest
-    and the worst bit are taken over them. VREF with TM 1 is taken in the last
+    Every read with TM 0 gives its CLK to RVG and RVG to SAE delays, the last
+    DOUT crossing of each bit after SAE, and its RBL levels at the sense
+    instant; the slowest and the worst bit are taken over them. A bit that
+    reads wrong is counted by the pattern check, not timed apart. VREF with TM 1 is taken in the last
     read with TM 1, and VREF with TM 0 in the last read of the same row before it."""
     vdd = check_pattern.settled_vdd(time, vectors["v(vdd)"])
     bounds = check_pattern.cycle_bounds(time, vectors, cycles, vdd)
@@ -164,7 +165,6 @@ def path_figures(time, vectors, cycles, initial):
     modes = test_modes(cycles)
     found = {"t_clk_rvg": [], "t_rvg_sense": [], "t_sae_dout": [], "rbl0": [], "rbl1": []}
     instants = {}
-    previous = None
     for index in sorted(reads):
         start, stop = bounds[index]
         address = cycles[index].address
@@ -180,12 +180,8 @@ def path_figures(time, vectors, cycles, initial):
                 found["rbl1" if (word >> bit) & 1 else "rbl0"].append(level)
                 at, _ = crossings(time, vectors[f"v(dout{bit})"], vdd / 2)
                 moved = at[(at > sense) & (at <= stop)]
-                turned = previous is not None and ((previous ^ word) >> bit) & 1
-                if moved.size > 1 or (turned and moved.size != 1):
-                    raise MeasurementError(f"cycle {index}: DOUT{bit} crosses {moved.size} times after SAE")
                 if moved.size:
-                    found["t_sae_dout"].append(float(moved[0]) - sense)
-        previous = word
+                    found["t_sae_dout"].append(float(moved[-1]) - sense)
     for name, values in found.items():
         if not values:
             raise MeasurementError(f"no read with TM 0 gives {name}")
@@ -410,44 +406,56 @@ def report(values, path, offsets, model_ns, model_errors, macro, signed, error, 
     return [f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}" for name, value in lines]
 
 
+def path_result(folder, cycles, initial):
+    time, vectors = read_table(Path(folder) / "path.dat", path_vectors())
+    return path_figures(time, vectors, cycles, initial)
+
+
+def offset_result(folder):
+    time, vectors = read_table(Path(folder) / "offset.dat", offset_vectors())
+    return offset_figures(time, vectors)
+
+
+def macro_result(folder, vdd):
+    cycles = pattern.load(MACRO_PATTERN)
+    initial = pattern.load_state(MACRO_PATTERN)
+    time, vectors = read_table(Path(folder) / "pattern.dat", check_pattern.vector_names())
+    figures, _ = check_pattern.figures(time, vectors, cycles, vdd, initial)
+    return dict(figures)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
         times = {}
 
-        # read path
+        # READ PATH
         cycles, initial = path_plan()
         (folder / "read_path.inc").write_text(path_stimulus(cycles, initial))
         _, times["path"] = run_ngspice(folder, "read_path", deck(PATH_DECK, header, netlist))
-        time, vectors = read_table(folder / "path.dat", path_vectors())
-        path = path_figures(time, vectors, cycles, initial)
+        path = path_result(folder, cycles, initial)
 
-        # offsets
+        # OFFSETS
         (folder / "header_mismatch.spice").write_text(mismatch_header(header.read_text()))
         (folder / "offset.inc").write_text(offset_include(path["vref_tm0"]))
         _, times["offset"] = run_ngspice(folder, "offset",
                                          deck(OFFSET_DECK, folder / "header_mismatch.spice", netlist))
-        time, vectors = read_table(folder / "offset.dat", offset_vectors())
-        offsets = offset_figures(time, vectors)
+        offsets = offset_result(folder)
         values = model_values(path, sigma(offsets))
 
-        # model
+        # MODEL
         model_ns, model_errors = run_icarus(folder, values)
 
-        # whole macro
-        macro_cycles = pattern.load(MACRO_PATTERN)
-        macro_initial = pattern.load_state(MACRO_PATTERN)
+        # WHOLE MACRO
         _, times["macro"] = run_ngspice(folder, "macro_read", deck(MACRO_DECK, header, netlist))
-        time, vectors = read_table(folder / "pattern.dat", check_pattern.vector_names())
-        figures, _ = check_pattern.figures(time, vectors, macro_cycles, float(os.environ["SIGNOFF_VDD"]),
-                                           macro_initial)
-        macro = dict(figures)
+        macro = macro_result(folder, vdd)
         signed, error = access_error(model_ns, macro["access_ns"])
-    except (KeyError, OSError, ValueError) as error:
-        print(f"model_bench: {error}", file=sys.stderr)
+    except (KeyError, OSError, ValueError) as failure:
+        print(f"model_bench: {failure}", file=sys.stderr)
         return 1
     for line in report(values, path, offsets, model_ns, model_errors, macro, signed, error, times):
         print(line)
