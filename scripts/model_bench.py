@@ -48,6 +48,7 @@ RAMP_CYCLES = 40        # SAE cycles from one end of the ramp to the other, 2 mV
 SPLIT_SAE_SHARE = 0.1   # the split is taken as SAE starts to rise, before the MIM step
 DOUT_RAIL_SHARE = 0.1   # a decided DOUT lies this close to a rail before the next SAE rise
 DECISION_BEFORE_NS = 0.3
+MIXED_SPAN_V = 0.010    # widest span of splits with mixed decisions that still counts as one turnover
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 LOG_FAILURES = re.compile(r"error|aborted|timestep too small|singular matrix|no such vector", re.IGNORECASE)
@@ -235,27 +236,32 @@ def offset_vectors(count=SLICES):
 
 
 def turnover(splits, decisions):
-    """Offset of one slice from its decisions along a rising split, in volts.
+    """Offset of one slice from its decisions along a rising split, and the span of mixed decisions, in volts.
 
-    The slice reads 1 when RBL - VREF + offset > 0, so the offset is minus the
-    split halfway between the last 0 and the first 1. The decisions must go from
-    0 to 1 once; a slice that never turns over, or turns back, has no offset."""
+    The slice reads 1 when RBL - VREF + offset > 0. The decisions must start at
+    0 and end at 1. Between the first 1 and the last 0 they may mix, because a
+    slice that has just read 1 can need a little more split to read 1 again;
+    the offset is minus the middle of the splits from the last one before the
+    first 1 to the first one after the last 0. A mix wider than MIXED_SPAN_V
+    is no single turnover."""
     if len(splits) != len(decisions) or len(splits) < 2:
         raise MeasurementError("one decision is needed for each split, and two or more of them")
     if any(b <= a for a, b in zip(splits, splits[1:])):
         raise MeasurementError("the split does not rise from cycle to cycle")
-    ones = [k for k, value in enumerate(decisions) if value]
-    if not ones or len(ones) == len(decisions):
+    if decisions[0] or not decisions[-1]:
         raise MeasurementError(f"the decision never turns over between {splits[0] * 1e3:.1f} and "
                                f"{splits[-1] * 1e3:.1f} mV")
-    first = ones[0]
-    if first == 0 or ones != list(range(first, len(decisions))):
-        raise MeasurementError("the decision turns over more than once")
-    return -0.5 * (splits[first - 1] + splits[first])
+    first_one = decisions.index(1)
+    last_zero = len(decisions) - 1 - decisions[::-1].index(0)
+    span = max(0.0, splits[last_zero] - splits[first_one])
+    if span > MIXED_SPAN_V:
+        raise MeasurementError(f"the decision turns over more than once, over {span * 1e3:.1f} mV")
+    return -0.5 * (splits[first_one - 1] + splits[last_zero + 1]), span
 
 
 def offset_figures(time, vectors, count=SLICES):
-    """Offsets of the slices in volts, from the split at each SAE rise and the DOUT that it left."""
+    """Offsets of the slices and their spans of mixed decisions in volts, from the split at each SAE
+    rise and the DOUT that it left."""
     vdd = float(np.median(vectors["v(vdd)"]))
     at, direction = crossings(time, vectors["v(sae)"], SPLIT_SAE_SHARE * vdd)
     rises = at[direction > 0]
@@ -263,7 +269,7 @@ def offset_figures(time, vectors, count=SLICES):
     if rises.size != nominal.size or np.max(np.abs(rises - nominal)) > 1e-9:
         raise MeasurementError(f"SAE rises {rises.size} times, {nominal.size} expected near their nominal times")
     samples = list(rises[1:] - DECISION_BEFORE_NS * 1e-9) + [time[-1]]
-    offsets = []
+    offsets, spans = [], []
     for slice_ in range(count):
         splits = [value_at(time, vectors[f"v(rbl{slice_})"], rise) - value_at(time, vectors[f"v(vref{slice_})"], rise)
                   for rise in rises]
@@ -277,10 +283,12 @@ def offset_figures(time, vectors, count=SLICES):
             else:
                 raise MeasurementError(f"slice {slice_}, cycle {cycle}: DOUT at {level:.3f} V has not decided")
         try:
-            offsets.append(turnover(splits, decisions))
+            offset, span = turnover(splits, decisions)
         except MeasurementError as error:
             raise MeasurementError(f"slice {slice_}: {error}") from None
-    return offsets
+        offsets.append(offset)
+        spans.append(span)
+    return offsets, spans
 
 
 def sigma(offsets):
@@ -388,7 +396,7 @@ def model_values(path, offset_sigma):
             "VREF_TM1_MV": path["vref_tm1"] * 1e3, "OFFSET_SIGMA_MV": offset_sigma * 1e3}
 
 
-def report(values, path, offsets, model_ns, model_errors, macro, signed, error, times):
+def report(values, path, offsets, spans, model_ns, model_errors, macro, signed, error, times):
     lines = [("model_access_ns", model_ns), ("transistor_access_ns", macro["access_ns"]),
              ("access_error_pct", error), ("access_error_signed_pct", signed),
              ("model_t_clk_rvg_ns", values["T_CLK_RVG_NS"]), ("model_t_rvg_sense_ns", values["T_RVG_SENSE_NS"]),
@@ -400,6 +408,7 @@ def report(values, path, offsets, model_ns, model_errors, macro, signed, error, 
              ("model_margin0_mv", values["VREF_TM0_MV"] - values["RBL0_MV"]),
              ("model_margin1_mv", values["RBL1_MV"] - values["VREF_TM0_MV"]),
              ("model_offset_mean_mv", statistics.mean(offsets) * 1e3),
+             ("model_offset_mixed_span_mv", max(spans) * 1e3),
              ("model_bit_errors", model_errors), ("path_bit_errors", path["bit_errors"]),
              ("transistor_bit_errors", macro["bit_errors"])]
     lines += [(f"{name}_cpu_s", seconds) for name, seconds in times.items()]
@@ -444,7 +453,7 @@ def main(argv=None):
         (folder / "offset.inc").write_text(offset_include(path["vref_tm0"]))
         _, times["offset"] = run_ngspice(folder, "offset",
                                          deck(OFFSET_DECK, folder / "header_mismatch.spice", netlist))
-        offsets = offset_result(folder)
+        offsets, spans = offset_result(folder)
         values = model_values(path, sigma(offsets))
 
         # MODEL
@@ -457,7 +466,7 @@ def main(argv=None):
     except (KeyError, OSError, ValueError) as failure:
         print(f"model_bench: {failure}", file=sys.stderr)
         return 1
-    for line in report(values, path, offsets, model_ns, model_errors, macro, signed, error, times):
+    for line in report(values, path, offsets, spans, model_ns, model_errors, macro, signed, error, times):
         print(line)
     return 0
 

@@ -213,18 +213,31 @@ def test_stimulus_sets_rows_0_and_1_and_a_window_for_every_read():
 
 def test_turnover_gives_minus_the_middle_split():
     splits = [-0.004, -0.002, 0.0, 0.002, 0.004]
-    assert model_bench.turnover(splits, [0, 0, 0, 1, 1]) == pytest.approx(-0.001)
-    assert model_bench.turnover(splits, [0, 1, 1, 1, 1]) == pytest.approx(0.003)
+    assert model_bench.turnover(splits, [0, 0, 0, 1, 1]) == pytest.approx((-0.001, 0.0))
+    assert model_bench.turnover(splits, [0, 1, 1, 1, 1]) == pytest.approx((0.003, 0.0))
+
+
+def test_mixed_decisions_give_the_middle_of_their_span():
+    # a 1 at 0 mV, a 0 at 2 mV, then 1s: the turnover lies between -2 and 4 mV
+    splits = [-0.004, -0.002, 0.0, 0.002, 0.004, 0.006]
+    assert model_bench.turnover(splits, [0, 0, 1, 0, 1, 1]) == pytest.approx((-0.001, 0.002))
 
 
 @pytest.mark.parametrize("decisions, reason", [
     ([0, 0, 0, 0, 0], "never turns over"),
     ([1, 1, 1, 1, 1], "never turns over"),
-    ([0, 1, 0, 1, 1], "more than once"),
+    ([1, 0, 0, 1, 1], "never turns over"),
+    ([0, 0, 1, 1, 0], "never turns over"),
 ])
-def test_a_slice_without_one_turnover_fails(decisions, reason):
+def test_a_slice_without_a_turnover_inside_the_ramp_fails(decisions, reason):
     with pytest.raises(MeasurementError, match=reason):
         model_bench.turnover([-0.004, -0.002, 0.0, 0.002, 0.004], decisions)
+
+
+def test_decisions_mixed_over_more_than_10_mv_fail():
+    splits = [0.002 * k for k in range(10)]
+    with pytest.raises(MeasurementError, match="more than once, over 12.0 mV"):
+        model_bench.turnover(splits, [0, 1, 1, 1, 1, 1, 1, 0, 1, 1])
 
 
 def offset_run(offsets, undecided=None, count=3):
@@ -257,7 +270,8 @@ def offset_run(offsets, undecided=None, count=3):
 def test_offsets_from_a_ramp_within_half_a_step():
     offsets = [0.0071, -0.0124, 0.0003]
     time, vectors, count = offset_run(offsets)
-    found = model_bench.offset_figures(time, vectors, count)
+    found, spans = model_bench.offset_figures(time, vectors, count)
+    assert spans == [0.0] * count
     step = (model_bench.SPLIT_HIGH_V - model_bench.SPLIT_LOW_V) / (model_bench.RAMP_CYCLES - 1)
     for want, got in zip(offsets, found):
         assert got == pytest.approx(want, abs=step / 2 + 1e-6)

@@ -1,0 +1,298 @@
+Real-number model and its agreement
+===================================
+
+The macro's real-number model (model/sram16x16.sv) stands in for the
+transistors in the self-test benches. It reads, writes and checks the port
+timing of every cycle, and takes its read path from eight parameters that
+block runs set at each corner. The ``model`` testbench makes those runs, times
+the model in Icarus and holds its access time to a short whole-macro read at
+the same corner.
+
+Model
+-----
+
+A read cycle starts at CLK rising. DOUT holds the old word until
+``T_DOUT_HOLD_NS`` (1.35 ns), is unknown until the access time and then shows
+the word read:
+
+.. math::
+
+   t_\mathrm{access} = T_\mathrm{CLK\,RVG} + T_\mathrm{RVG\,SENSE} + T_\mathrm{SAE\,DOUT}
+
+Each column decides as its slice does at the sense instant. Bit b reads 1 when
+
+.. math::
+
+   V_\mathrm{RBL} - V_\mathrm{REF} + \mathit{offset}_b > 0
+
+with RBL at ``RBL1_MV`` for a stored 1 and ``RBL0_MV`` for a 0, and VREF at
+``VREF_TM0_MV`` or ``VREF_TM1_MV`` by TM. Each slice's offset is drawn once,
+normal with sigma ``OFFSET_SIGMA_MV``, from ``OFFSET_SEED``. The margins that
+the model carries are therefore VREF less RBL0 for a 0 and RBL1 less VREF for
+a 1. Writes, CEN-high cycles and the port windows follow the port table.
+
+.. list-table:: Parameters taken from the block runs
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Run and reduction
+   * - ``T_CLK_RVG_NS``
+     - CLK at VDD/2 to the selected RVG falling through VDD/2
+     - read path, the later of the two reads with TM 0
+   * - ``T_RVG_SENSE_NS``
+     - that RVG crossing to SAE rising through VDD/2, the sense instant
+     - read path, the later of the two reads with TM 0
+   * - ``T_SAE_DOUT_NS``
+     - SAE at VDD/2 to the last DOUT crossing of VDD/2
+     - read path, slowest bit and either edge over both reads with TM 0
+   * - ``RBL0_MV``
+     - RBL of a stored 0 at the sense instant
+     - read path, highest over the 0 bits of both reads with TM 0
+   * - ``RBL1_MV``
+     - RBL of a stored 1 at the sense instant
+     - read path, lowest over the 1 bits of both reads with TM 0
+   * - ``VREF_TM0_MV``, ``VREF_TM1_MV``
+     - VREF at the sense instant with TM 0 and TM 1
+     - read path, the reads of word 0 before and after TM rises
+   * - ``OFFSET_SIGMA_MV``
+     - input offset sigma of a slice
+     - offset run, sample deviation of 40 offsets
+
+Block runs
+----------
+
+Both block runs use the corner's header and netlists, so the sense slice and
+the VREF replica are the extracted layouts and the hd cells the kit's layouts
+extracted with capacitance.
+
+Read path (benches/model/read_path.sp)
+   The control, the decoder, 16 rd_drivers, 16 rbl_precharge, the 16
+   vref_replica cells joined at VREF and 16 sense slices, each DOUT with the
+   harness's 20 fF and buf_2, with the top level's wire loads. Rows 0 and 1
+   are real cells holding 5555 and aaaa. The read ports of the other 14 rows
+   are one MR device a column with m=14, gate on VDD as for a stored 0, on the
+   joined outputs of those rows' own rd_drivers. The write drivers are left
+   out and WBL, WBLB are held at VSS. The pins are driven by the whole-macro
+   harness and sources (benches/model/read_path.pat): a read of word 0 and of
+   word 1 with TM 0, a CEN-high cycle in which TM rises, and a read of word 0
+   with TM 1. Each read has breakpoints every 80 ps from 0.6 to 4.2 ns after
+   its edge, because VREF and RBL move by up to 2 mV/ps as SAE rises.
+
+   Note that a read of 0 here has 14 pull-up rows, not 15: the other real row
+   holds the inverse word, so it holds a 1 wherever the read row holds a 0.
+
+Offsets (benches/model/offset.sp)
+   Forty sense slices, each its own instance, with the kit's mismatch switched
+   on (a copy of the header with ``MC_MM_SWITCH=1`` and its fixed seed). Each
+   input has its own 2 kOhm and 9 fF from one VREF source at ``VREF_TM0_MV``
+   and one RBL ramp from 40 mV below it to 40 mV above, 2 mV a SAE cycle. SAE
+   comes from an inverter of twelve lvt pMOS 6/0.35 and five nMOS 4/0.15 at a
+   10 ns period, whose rise (0.59 ns 10 to 90% at tt) is that of the macro's
+   SAE (0.62 ns). The split RBL - VREF is taken at each slice's inputs as SAE
+   passes 0.1 VDD, and the decision from DOUT 0.3 ns before the next rise,
+   which must lie within 0.1 VDD of a rail. A slice's offset is minus the
+   split where its decision turns over, and a slice that does not turn over
+   inside the ramp fails the run.
+
+   With the switch off, a run at tt gave -4.26 mV for all 40 slices. With it
+   on, the same run gave 40 different offsets, sigma 3.87 mV.
+
+Model run and whole macro
+-------------------------
+
+The parameters go into an include file, and Icarus (``iverilog -g2012``)
+compiles the model with benches/model/tb_access.sv. The testbench deposits
+5555 and aaaa in words 0 and 1, reads words 0, 1 and 0 at 20 MHz with every
+input changed 25 ns from each edge, and prints, for each read, DOUT and the
+time from CLK rising to the last DOUT change. The access time is the longest
+over the reads that turn DOUT over. An unknown DOUT bit or a line that cannot
+be read fails the command, and a wrong known bit is counted.
+
+The whole-macro read (benches/model/macro_read.sp,
+benches/patterns/model_read.pat) starts the array from the same two words
+with the supply up and reads word 0 and then word 1, with every input held
+only inside its stated window. The second read turns every DOUT over, eight
+bits rising and eight falling. Its access time is the pattern check's, from
+CLK at VDD/2 to the latest DOUT crossing. The error is the model's access
+time less the transistors', in percent of the transistors'.
+
+Results
+-------
+
+``signoff sim signoff/sram16x16.toml model --corner C``, 2026-12-23. The
+parameters come from the read path and offset runs (schematic blocks with the
+extracted sense core), the model's access time from the model in Icarus, and
+the transistors' access time from the whole macro with the extracted sense
+core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Access, model, ns
+     - 3.043
+     - 5.495
+     - 2.223
+     - 5.259
+     - 4.298
+   * - Access, transistors, ns
+     - 3.066
+     - 5.543
+     - 2.229
+     - 5.247
+     - 4.345
+   * - Error, %
+     - -0.74
+     - -0.87
+     - -0.27
+     - +0.22
+     - -1.08
+   * - T_CLK_RVG_NS
+     - 0.845
+     - 1.949
+     - 0.520
+     - 1.484
+     - 1.395
+   * - T_RVG_SENSE_NS
+     - 0.683
+     - 1.256
+     - 0.466
+     - 1.011
+     - 0.954
+   * - T_SAE_DOUT_NS
+     - 1.515
+     - 2.290
+     - 1.237
+     - 2.764
+     - 1.948
+   * - RBL0_MV
+     - 534.9
+     - 744.8
+     - 550.8
+     - 368.4
+     - 799.8
+   * - RBL1_MV
+     - 1402.0
+     - 1276.1
+     - 1522.8
+     - 1261.4
+     - 1259.2
+   * - VREF_TM0_MV
+     - 939.1
+     - 926.2
+     - 944.4
+     - 832.9
+     - 934.5
+   * - VREF_TM1_MV
+     - 974.5
+     - 953.8
+     - 987.3
+     - 861.6
+     - 963.8
+   * - TM shift, mV
+     - 35.3
+     - 27.7
+     - 42.9
+     - 28.7
+     - 29.3
+   * - Margin 0, mV
+     - 404.2
+     - 181.4
+     - 393.6
+     - 464.5
+     - 134.7
+   * - Margin 1, mV
+     - 462.9
+     - 349.9
+     - 578.4
+     - 428.5
+     - 324.7
+   * - OFFSET_SIGMA_MV
+     - 3.87
+     - 3.93
+     - 4.29
+     - 3.99
+     - 4.54
+   * - Offset mean, mV
+     - -4.87
+     - -5.97
+     - -5.27
+     - -7.07
+     - -4.08
+
+RBL1 lies above VDD at the sense instant because SAE steps both inputs up
+through the slices' MIM capacitors while a read-1 RBL floats.
+
+The TM shift of 42.9 mV at ff is over the specification's 40 mV, and the
+project row ``model_tm_shift`` is listed as unmet. Around the sense instant
+the shift stays at 40 to 43 mV at ff whether VREF is taken as SAE passes 0.1,
+0.3 or 0.5 VDD, and both reads with TM 0 agree within 1 mV. The vref
+testbench gives 30.0 mV at ff on the whole macro with its own pattern, and
+its levels come from the solver's own steps (see the note on time points at
+the sense instant).
+
+Comparison with other testbenches
+---------------------------------
+
+* The model's access time lies within 1.1% of the whole-macro read at every
+  corner. The checkerboard gives 3.12, 5.59, 2.22, 5.33 and 4.44 ns at tt,
+  ss, ff, sf and fs (README), from 0.1% below to 3.3% above the model.
+* The margins and levels are close to those of read_margin, which reads 0s
+  with 15 pull-up rows: 410.7 and 191.1 mV margin 0 at tt and ss there,
+  404.2 and 181.4 mV here.
+* The offset sigma of 3.9 to 4.5 mV is that of a slice at fixed input levels
+  through equal source impedances. The sa_offset testbench, which senses
+  against a falling VREF with the whole replica and SAE timer, gives 6.56 to
+  8.35 mV over the corners. Its slice also sees the tail's threshold through
+  the moving VREF, which the static run does not. The model's margins are far
+  above either sigma, so no read of the model depends on the difference.
+
+Run time
+--------
+
+CPU seconds of the command's three ngspice runs, one thread each, as the
+command prints them. The machine was running other whole-macro simulations
+beside them, so the figures vary by about 30% from run to run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read path
+     - Offsets
+     - Whole macro
+     - Total
+   * - tt
+     - 47 to 57
+     - 42 to 63
+     - 58 to 60
+     - 147 to 180
+   * - ss
+     - 51 to 66
+     - 54 to 64
+     - 53 to 58
+     - 159 to 188
+   * - ff
+     - 86
+     - 96
+     - 73
+     - 255
+   * - sf
+     - 65
+     - 51
+     - 63
+     - 179
+   * - fs
+     - 68
+     - 82
+     - 68
+     - 218
+
+The Icarus run takes under a second. The whole-macro run holds about 3.4 GB
+and the read path run about 1.6 GB.
