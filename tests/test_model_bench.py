@@ -1,4 +1,5 @@
 import math
+import os
 import statistics
 from pathlib import Path
 
@@ -394,3 +395,89 @@ def test_missing_tools_make_the_command_exit_non_zero(tmp_path, monkeypatch, cap
     monkeypatch.setenv("PATH", str(tmp_path))
     assert model_bench.main([]) == 1
     assert "model_bench:" in capsys.readouterr().err
+
+
+# THE WHOLE COMMAND
+# ngspice is replaced by a stub that writes known waveforms, and the offsets by
+# a known list, so that the command runs its reductions, the real model in
+# Icarus and the comparison.
+
+def stub_runs(monkeypatch):
+    from synthetic import ACCESS_NS, macro_run
+
+    def run(folder, name, text):
+        folder = Path(folder)
+        if name == "read_path":
+            time, vectors = path_run()
+            write_table(folder / "path.dat", time, vectors, model_bench.path_vectors())
+        elif name == "macro_read":
+            cycles = pattern.load(model_bench.MACRO_PATTERN)
+            time, vectors = macro_run(cycles, pattern.load_state(model_bench.MACRO_PATTERN))
+            write_table(folder / "pattern.dat", time, vectors)
+        return "", 1.0
+
+    monkeypatch.setattr(model_bench, "run_ngspice", run)
+    monkeypatch.setattr(model_bench, "offset_result",
+                        lambda folder: ([0.002 * (k % 5 - 2) for k in range(40)], [0.0] * 40))
+    return ACCESS_NS
+
+
+def command_env(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
+def test_the_command_prints_the_model_and_transistor_figures(tmp_path, monkeypatch, capsys):
+    command_env(tmp_path, monkeypatch)
+    transistor_ns = stub_runs(monkeypatch)
+    assert model_bench.main([]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # 1.0 + 1.5 + 1.2 ns in the read path waveforms
+    assert float(figures["model_access_ns"]) == pytest.approx(3.7, abs=1e-3)
+    assert float(figures["transistor_access_ns"]) == pytest.approx(transistor_ns, abs=0.06)
+    signed = 100 * (3.7 - float(figures["transistor_access_ns"])) / float(figures["transistor_access_ns"])
+    assert float(figures["access_error_signed_pct"]) == pytest.approx(signed, abs=1e-3)
+    assert float(figures["access_error_pct"]) == pytest.approx(abs(signed), abs=1e-3)
+    assert float(figures["model_tm_shift_mv"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(figures["model_margin0_mv"]) == pytest.approx(450.0, abs=1e-3)
+    assert float(figures["model_margin1_mv"]) == pytest.approx(300.0, abs=1e-3)
+    assert float(figures["model_offset_sigma_mv"]) == pytest.approx(
+        1e3 * statistics.stdev([0.002 * (k % 5 - 2) for k in range(40)]), abs=1e-3)
+    assert int(figures["model_bit_errors"]) == 0
+    assert "model_offset_mixed_span_mv" in figures
+
+
+def test_a_garbled_icarus_log_makes_the_command_exit_non_zero(tmp_path, monkeypatch, capsys):
+    command_env(tmp_path, monkeypatch)
+    stub_runs(monkeypatch)
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    vvp = tools / "vvp"
+    vvp.write_text("#!/bin/sh\necho 'read 0 word 0 dout 5555 expected 5555 turned 0'\necho done\n")
+    vvp.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    assert model_bench.main([]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_a_model_that_does_not_compile_makes_the_command_exit_non_zero(tmp_path, monkeypatch, capsys):
+    command_env(tmp_path, monkeypatch)
+    stub_runs(monkeypatch)
+    broken = tmp_path / "sram16x16.sv"
+    broken.write_text(model_bench.MODEL.read_text().replace("endmodule", ""))
+    monkeypatch.setattr(model_bench, "MODEL", broken)
+    assert model_bench.main([]) == 1
+    assert "iverilog exited" in capsys.readouterr().err
+
+
+def test_a_garbled_path_file_makes_the_command_exit_non_zero(tmp_path, monkeypatch, capsys):
+    command_env(tmp_path, monkeypatch)
+    stub_runs(monkeypatch)
+    monkeypatch.setattr(model_bench, "run_ngspice", lambda folder, name, text: (
+        (Path(folder) / "path.dat").write_text((CASES / "garbled.dat").read_text()), 1.0))
+    assert model_bench.main([]) == 1
+    assert "path.dat" in capsys.readouterr().err
