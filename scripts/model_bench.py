@@ -59,13 +59,13 @@ PARAMETERS = ("T_CLK_RVG_NS", "T_RVG_SENSE_NS", "T_SAE_DOUT_NS", "RBL0_MV", "RBL
 
 # NGSPICE
 
-def deck(template, header, netlist, extra=""):
+def deck(template, header, netlist):
     """A runnable deck: the template's title line, the corner's header and netlist, then the template."""
     lines = Path(template).read_text().splitlines(keepends=True)
     if not lines or not lines[0].startswith("*"):
         raise MeasurementError(f"{template}: no title line")
     body = "".join(lines[1:]).replace("$ROOT", str(ROOT))
-    return lines[0] + f".include {header}\n.include {netlist}\n" + extra + body
+    return lines[0] + f".include {header}\n.include {netlist}\n" + body
 
 
 def run_ngspice(folder, name, text):
@@ -133,7 +133,7 @@ def path_vectors():
             + [f"v(dout{bit})" for bit in range(pattern.BITS)])
 
 
-def test_modes(cycles):
+def tm_levels(cycles):
     """TM in every cycle, as the pattern sets it in its tm cycles."""
     modes, mode = [], 0
     for cycle in cycles:
@@ -158,12 +158,13 @@ def path_figures(time, vectors, cycles, initial):
     Every read with TM 0 gives its CLK to RVG and RVG to SAE delays, the last
     DOUT crossing of each bit after SAE, and its RBL levels at the sense
     instant; the slowest and the worst bit are taken over them. A bit that
-    reads wrong is counted by the pattern check, not timed apart. VREF with TM 1 is taken in the last
-    read with TM 1, and VREF with TM 0 in the last read of the same row before it."""
+    reads wrong is counted by the pattern check, not timed apart. VREF with
+    TM 1 is taken in the last read with TM 1, and VREF with TM 0 in the last
+    read of the same row before it."""
     vdd = check_pattern.settled_vdd(time, vectors["v(vdd)"])
     bounds = check_pattern.cycle_bounds(time, vectors, cycles, vdd)
     reads = dict(pattern.expected_reads(cycles, initial))
-    modes = test_modes(cycles)
+    modes = tm_levels(cycles)
     found = {"t_clk_rvg": [], "t_rvg_sense": [], "t_sae_dout": [], "rbl0": [], "rbl1": []}
     instants = {}
     for index in sorted(reads):

@@ -92,7 +92,7 @@ def path(**changes):
 # READ PATH PARAMETERS
 
 def test_the_pattern_reads_rows_0_and_1_with_tm_0_then_row_0_with_tm_1():
-    reads = [(index, PATH_CYCLES[index].address, model_bench.test_modes(PATH_CYCLES)[index]) for index in READS]
+    reads = [(index, PATH_CYCLES[index].address, model_bench.tm_levels(PATH_CYCLES)[index]) for index in READS]
     assert reads == [(0, 0, 0), (1, 1, 0), (3, 0, 1)]
     assert READS[0] ^ READS[1] == 0xffff
 
