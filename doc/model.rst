@@ -237,6 +237,62 @@ testbench gives 30.0 mV at ff on the whole macro with its own pattern, and
 its levels come from the solver's own steps (see the note on time points at
 the sense instant).
 
+Planted fault
+-------------
+
+The fault early_sae (tests/faults/early_sae.patch) wires the SAE timer's
+detector to RVGR in place of the dummy bitline, so SAE fires once the replica
+row's ground has fallen. It is aimed at the project row ``model_margin0``
+(VREF less RBL0 of the read path run, at least the specification's 60 mV).
+``signoff sim signoff/sram16x16.toml model --corner C`` on a scratch copy
+with the patch applied, 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Margin 0, without the fault, mV
+     - 404.2
+     - 181.4
+     - 393.6
+     - 464.5
+     - 134.7
+   * - Margin 0, with the fault, mV
+     - 244.8
+     - 23.2
+     - 369.2
+     - 435.3
+     - -1.8
+   * - T_RVG_SENSE_NS, with the fault
+     - 0.531
+     - 0.855
+     - 0.382
+     - 0.877
+     - 0.594
+   * - TM shift, with the fault, mV
+     - 34.6
+     - 26.3
+     - 42.9
+     - 28.3
+     - 26.3
+   * - Model bit errors, with the fault
+     - 0
+     - 0
+     - 0
+     - 0
+     - 15
+
+The row misses at ss and fs. The whole macro and the read path still read
+every bit right at both corners, while the model, with a margin of -1.8 mV
+at fs, reads 15 of the 48 bits of its three reads wrong. Note that this close
+to VREF the levels at the sense instant no longer decide what the transistor
+slice reads.
+
 Comparison with other testbenches
 ---------------------------------
 
