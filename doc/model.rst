@@ -39,10 +39,10 @@ a 1. Writes, CEN-high cycles and the port windows follow the port table.
      - Run and reduction
    * - ``T_CLK_RVG_NS``
      - CLK at VDD/2 to the selected RVG falling through VDD/2
-     - read path, the later of the two reads with TM 0
+     - read path, the longer of the two reads with TM 0
    * - ``T_RVG_SENSE_NS``
      - that RVG crossing to SAE rising through VDD/2, the sense instant
-     - read path, the later of the two reads with TM 0
+     - read path, the longer of the two reads with TM 0
    * - ``T_SAE_DOUT_NS``
      - SAE at VDD/2 to the last DOUT crossing of VDD/2
      - read path, slowest bit and either edge over both reads with TM 0
@@ -93,10 +93,12 @@ Offsets (benches/model/offset.sp)
    passes 0.1 VDD, and the decision from DOUT 0.3 ns before the next rise,
    which must lie within 0.1 VDD of a rail. A slice's offset is minus the
    split where its decision turns over, and a slice that does not turn over
-   inside the ramp fails the run.
+   inside the ramp fails the run. Decisions may mix over a span of up to
+   10 mV around the turnover (note on the offset ramp of the model), and the
+   widest span is printed.
 
    With the switch off, a run at tt gave -4.26 mV for all 40 slices. With it
-   on, the same run gave 40 different offsets, sigma 3.87 mV.
+   on, the same run gave offsets from -14.6 to +6.0 mV, sigma 3.87 mV.
 
 Model run and whole macro
 -------------------------
