@@ -119,9 +119,9 @@ xrd13 RSEL_B13 rvg_rest VDD VSS rd_driver
 xrd14 RSEL_B14 rvg_rest VDD VSS rd_driver
 xrd15 RSEL_B15 rvg_rest VDD VSS rd_driver
 rrvg_rest_a rvg_rest rvg_rest_a 0.52
-crvg_rest_a rvg_rest_a VSS 98f
+crvg_rest_a rvg_rest_a VSS 98f ; 14 near halves of 64 um rows
 rrvg_rest_b rvg_rest_a rvg_rest_b 0.52
-crvg_rest_b rvg_rest_b VSS 98f
+crvg_rest_b rvg_rest_b VSS 98f ; 14 far halves
 cwwl2 WWL2 VSS 10.5f ; 64 um of row and 6 um to the decoder
 cwwl3 WWL3 VSS 10.5f ; 64 um of row and 6 um to the decoder
 cwwl4 WWL4 VSS 10.5f ; 64 um of row and 6 um to the decoder
