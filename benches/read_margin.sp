@@ -15,7 +15,7 @@ vuser user_vdd 0 {vdd}
 * SENSE WINDOWS
 * VREF and RBL are still moving fast when SAE rises (about 1.5 mV/ps at ff),
 * so a 1 ns step limit misplaces them by 10 mV or more at the sense instant.
-* These sources set a time point every 20 ps from 0.3 to 3.8 ns after each
+* These sources set a time point every 40 ps from 0.3 to 3.8 ns after each
 * measured rising edge, the first one for the rerun. A pulse train does not,
 * because ngspice breaks only at its first pulse. They drive nothing but their
 * own load.

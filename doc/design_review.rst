@@ -222,7 +222,7 @@ and T10 while plotting the sense instant for the datasheet.
        of the initial state moved the TM shift by 10 mV (40.85 mV at sf after
        the supply fix of T4, 30.76 mV before it).
      - serious
-     - Both decks place a time point every 20 ps from 0.3 to 3.8 ns after
+     - Both decks place a time point every 40 ps from 0.3 to 3.8 ns after
        each measured edge. The pulse trains first used for this did not do
        it (T10); generated PWL sources do.
      - vref at every corner (shift_mv, vref_test_shift); the design note on
@@ -234,10 +234,11 @@ and T10 while plotting the sense instant for the datasheet.
        42.1 mV at ff, over its 40 mV limit, where the coarse points had
        given 30.0 mV, and the 0 margin at fs fell from 125.6 to 116.0 mV.
      - serious
-     - The windows are PWL sources with a corner every 20 ps
-       (scripts/sense_window.py). The replica's TM bypass is 1.5/0.25 in
+     - The windows are PWL sources with a corner every 40 ps
+       (scripts/sense_window.py), which gave the shift at ff within 0.1 mV
+       of 20 ps in four fifths of the time. The replica's TM bypass is 1.5/0.25 in
        place of 1.5/0.15, which shorts the third diode less well and takes
        about an eighth off the shift at every corner.
      - vref and read_margin at every corner; test_sense_window (a corner
-       every 20 ps, windows on the measured cycles); the design note on
+       every 40 ps, windows on the measured cycles); the design note on
        the VREF shift and the step limit.

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Sources that set a time point every 20 ps around the sense instant of the measured cycles."""
+"""Sources that set a time point every 40 ps around the sense instant of the measured cycles."""
 
 import argparse
 import sys
 from pathlib import Path
 
-STEP_PS = 20
+STEP_PS = 40
 START_NS = 0.3   # after the rising CLK edge
 LENGTH_NS = 3.5
 

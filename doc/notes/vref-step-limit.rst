@@ -83,7 +83,10 @@ What failed next
    from 125.6 to 116.0 mV and the written 0 margin from 132.5 to 115.9 mV.
 
 Fix
-   The TM bypass in the replica is 1.5/0.25 in place of 1.5/0.15, in the
+   The windows are PWL sources with a corner every 40 ps. At ff, 40 ps gave
+   a shift of 32.64 mV against 32.70 mV at 20 ps, and the run took 158 s
+   against 200 s (both with the longer bypass below, side by side on the
+   same machine). The TM bypass in the replica is 1.5/0.25 in place of 1.5/0.15, in the
    schematic and the drawn cell (DRC and LVS clean). It shorts the third
    diode less well, which raises VREF with TM at 0 and shrinks the step. On
    the schematic replica set alone (vref_replicas) it took the shift from
@@ -92,7 +95,8 @@ Fix
 
 Result
    ``signoff sim signoff/sram16x16.toml vref --corner C`` and the same for
-   read_margin, extracted core, PWL windows, bypass 1.5/0.25 (2026-12-23):
+   read_margin, extracted core, PWL windows at 20 ps, bypass 1.5/0.25
+   (2026-12-23):
 
    .. list-table::
       :header-rows: 1
