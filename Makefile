@@ -2,10 +2,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-# Each whole-macro run holds about 3.5 GB, so five at a time fit the machine.
-# The sense core's runs are small and take the remaining cores beside them.
-JOBS ?= 5
-CORE_JOBS ?= 3
+# Each whole-macro run holds about 3.4 GB, so six at a time fit the machine
+# beside the sense core's two small offset runs. signoff shares the jobs out
+# among the planted faults, so six give each of the three faults two.
+JOBS ?= 6
+CORE_JOBS ?= 2
 
 .PHONY: sim check test signoff stimulus tables tables-check bench setup-hold margin200 clean layout pictures crossings \
 	bist bist-flow standby slice-noise datasheet-runs datasheet-plots
@@ -20,16 +21,15 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run side by side. A configuration added to signoff/ must
-# be added here too, or the check stops. The sense core ends well before the
-# whole macro, so the sizing tables are regenerated and compared on its cores
-# after it.
+# be added here too, or the check stops. The sizing tables are regenerated
+# and compared after the sense core, on three jobs because their runs are small.
 signoff: layout
 	cat signoff/pending
 	test "$(CONFIGS)" = "signoff/sense_core.toml signoff/sram16x16.toml"
 	mkdir -p build
 	core=0; macro=0; \
 	( $(SIGNOFF) run signoff/sense_core.toml -j $(CORE_JOBS) > build/sense_core.log 2>&1 || exit 1; \
-	  $(MAKE) --no-print-directory tables-check TABLE_JOBS=$(CORE_JOBS) > build/tables_check.log 2>&1 ) & pid=$$!; \
+	  $(MAKE) --no-print-directory tables-check TABLE_JOBS=3 > build/tables_check.log 2>&1 ) & pid=$$!; \
 	$(SIGNOFF) run signoff/sram16x16.toml -j $(JOBS) || macro=$$?; \
 	wait $$pid || core=$$?; \
 	cat build/sense_core.log build/tables_check.log; \

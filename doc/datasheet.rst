@@ -161,11 +161,11 @@ windows, at every corner.
      - fs
      - Stated
    * - Access, CLK to DOUT, worst bit (CI)
-     - 3.12
-     - 5.59
-     - 2.22
-     - 5.33
-     - 4.44
+     - 3.05
+     - 5.55
+     - 2.19
+     - 5.20
+     - 4.41
      - at most 10
    * - DOUT hold, CLK to the first DOUT change (setup-hold)
      - 2.06
@@ -233,7 +233,7 @@ gives each class and the grid each was measured on.
 
 .. figure:: datasheet_access.png
 
-   Access time of the checkerboard at each corner (CI run 4430f7a, whole macro
+   Access time of the checkerboard at each corner (CI run d030573, whole macro
    with the extracted sense core).
 
 Supply current
@@ -250,7 +250,7 @@ Supply current
    * - Alternating reads and bit-masked writes at 20 MHz, inputs driven as
        registers drive them
      - tt
-     - 85.4 uA
+     - 85.0 uA
      - at most 150 uA
      - CI
    * - Standby, CEN high, CLK stopped low after a read of 0x0000 (every DOUT
@@ -288,7 +288,7 @@ with every unselected row at 1. The written margin reads a 0 in the cycle after
 it was written over a 1, with the pull-up of the rising node 3 sigma slow.
 None of these include mismatch.
 
-.. list-table:: Read path at the sense instant, CI run 4430f7a
+.. list-table:: Read path at the sense instant, CI run d030573
    :header-rows: 1
 
    * - Figure, mV
@@ -299,55 +299,54 @@ None of these include mismatch.
      - fs
      - Limit
    * - Margin 0, worst column
-     - 410.7
-     - 191.1
-     - 372.3
-     - 458.0
-     - 125.6
+     - 393.6
+     - 167.3
+     - 394.6
+     - 468.3
+     - 122.5
      - at least 60
    * - Margin 1, worst column
-     - 463.5
-     - 360.2
-     - 577.6
-     - 427.3
-     - 330.8
+     - 451.1
+     - 343.4
+     - 564.6
+     - 415.2
+     - 319.6
      - at least 60
    * - Margin 0 in the cycle after its write
-     - 409.2
-     - 174.8
-     - 372.6
-     - 449.7
-     - 135.5
+     - 389.4
+     - 156.1
+     - 393.6
+     - 461.4
+     - 122.3
      - at least 60
    * - VREF at the sense instant, TM 0
-     - 928
-     - 914
-     - 932
-     - 818
-     - 916
+     - 939
+     - 926
+     - 948
+     - 832
+     - 938
      -
    * - VREF shift with TM 1
-     - 35.4
-     - 27.2
-     - 30.0
+     - 28.4
+     - 23.7
      - 32.6
-     - 23.6
+     - 22.1
+     - 24.4
      - 20 to 40
    * - CLK to SAE, ns
-     - 1.58
-     - 3.31
-     - 1.02
-     - 2.55
-     - 2.42
+     - 1.55
+     - 3.23
+     - 1.00
+     - 2.54
+     - 2.36
      -
 
-The read_margin and vref testbenches save their time points 0.25 to 0.3 ns
-apart around the sense instant at ss, and 60 to 120 ps apart at ff (the vref
-runs of CI run 4430f7a). Their sense-window sources were meant to force a
-point every 20 ps there, but ngspice sets breakpoints only at the first period
-of such a pulse, so the levels at the sense instant are interpolated across
-the step that SAE couples onto both inputs. The dots in the plots below are
-the saved points.
+The read_margin and vref testbenches place a time point every 40 ps from 0.3
+to 3.8 ns after each measured CLK edge, because VREF and RBL move by up to
+2 mV/ps as SAE rises. Before revision d030573 their window sources set points
+only at their first pulse, and the levels at the sense instant were
+interpolated between points up to 0.3 ns apart. The dots in the plots below
+are the saved points.
 
 .. figure:: datasheet_read_margin.png
 
@@ -361,7 +360,7 @@ as SAE starts to rise, at which the decision turns over. It is measured with the
 slice inside its own read path: VREF from the 16 replicas and the SAE timer,
 all 16 slices on VREF, and RBL through the fight resistance of a real column.
 
-.. list-table:: Sense offset over 40 fixed-seed mismatch samples, extracted slice, CI run 4430f7a
+.. list-table:: Sense offset over 40 fixed-seed mismatch samples, extracted slice, CI run d030573
    :header-rows: 1
 
    * - Figure, mV
@@ -372,30 +371,30 @@ all 16 slices on VREF, and RBL through the fight resistance of a real column.
      - fs
      - Limit
    * - Sigma
-     - 6.85
-     - 8.35
-     - 6.85
-     - 6.56
-     - 8.10
+     - 7.27
+     - 8.61
+     - 7.69
+     - 7.13
+     - 8.50
      - at most 10
    * - Mean
-     - -68.7
-     - -14.5
-     - -136.9
-     - -89.3
-     - -32.7
+     - -69.9
+     - -15.0
+     - -138.4
+     - -91.4
+     - -32.6
      -
    * - Least and greatest
-     - -80.1, -50.0
-     - -29.6, +6.7
-     - -148.3, -119.3
-     - -99.1, -70.7
-     - -47.1, -12.5
+     - -81.0, -48.9
+     - -30.7, +7.7
+     - -151.9, -117.1
+     - -104.8, -69.7
+     - -47.0, -9.6
      -
 
 The sigma row is the specification's, from the sense_core configuration at five
 corners (the sram16x16 configuration runs the same 40 samples at tt and gives
-the same 6.85 mV). The means were computed from the 40 per-sample figures of the
+the same 7.27 mV). The means were computed from the 40 per-sample figures of the
 same run. They lie below zero because VREF is still falling when SAE fires and
 every slice's VREF-side input pulls it further down while it integrates, so a
 read of 0 needs RBL that far below VREF as SAE starts. A read of 1 gains the
@@ -504,21 +503,21 @@ With TM high the lowest device of each replica's diode stack is no longer
 bypassed, so VREF settles higher and lies closer to the level of a read 1. A
 read of 1 then has less margin by the shift, and a read of 0 gains as much. The
 mode therefore screens the read of 1 only. The specification holds the shift to
-20 to 40 mV at every corner, and CI run 4430f7a gave 23.6 mV (fs) to 35.4 mV
-(tt). TM is static and may change only while CEN is high.
+20 to 40 mV at every corner, and CI run d030573 gave 22.1 mV (sf) to 32.6 mV
+(ff). TM is static and may change only while CEN is high.
 
 .. figure:: datasheet_vref_tm.png
 
    VREF in a read of zeros with TM 0 and with TM 1 at ss, from the CLK edge of
    each read, with the sense instants circled (``signoff sim
    signoff/sram16x16.toml vref --corner ss``, 2026-12-23, whole macro with the
-   extracted sense core). The shift at the sense instant is 27.2 mV, as in CI.
+   extracted sense core). The shift at the sense instant is 23.7 mV, as in CI.
 
 Tester procedure
 ~~~~~~~~~~~~~~~~
 
 Run the pattern below at VDD = 1.08 V, the lowest supply, where the 1 margin
-is least (330.8 mV at fs and 360.2 mV at ss against 577.6 mV at ff), with the
+is least (319.6 mV at fs and 343.4 mV at ss against 564.6 mV at ff), with the
 20 MHz clock of the operating conditions and every input inside its stated
 setup and hold. Sample DOUT at CLK plus 10 ns or later in each read. Every
 word holds ones, because a read of 1 is weakest with every read device on its
@@ -582,50 +581,114 @@ the part's process and temperature:
      - sf
      - fs
    * - VREF shift with TM 1 (CI)
-     - 35.4
-     - 27.2
-     - 30.0
+     - 28.4
+     - 23.7
      - 32.6
-     - 23.6
+     - 22.1
+     - 24.4
    * - Slice offset, mean and sigma (CI, 40 samples)
-     - -68.7, 6.85
-     - -14.5, 8.35
-     - -136.9, 6.85
-     - -89.3, 6.56
-     - -32.7, 8.10
+     - -69.9, 7.27
+     - -15.0, 8.61
+     - -138.4, 7.69
+     - -91.4, 7.13
+     - -32.6, 8.50
    * - 1 margin below which the bit fails, mean offset and 3 sigma
-     - -33 +- 21
-     - 13 +- 25
-     - -107 +- 21
-     - -57 +- 20
-     - -9 +- 24
+     - -41 +- 22
+     - 9 +- 26
+     - -106 +- 23
+     - -69 +- 21
+     - -8 +- 26
 
 The last row gives the screen's threshold on the 1 margin as the read_margin
 testbench measures it (RBL less VREF at the sense instant), which is the shift
 plus the column's own offset. The offset varies from slice to slice with the
-sigma above, so a bit fails within about 3 sigma (20 to 25 mV) of the shift
+sigma above, so a bit fails within about 3 sigma (21 to 26 mV) of the shift
 plus the mean offset. The offset is taken as SAE starts and the margins at SAE
 through VDD/2, so the two are not exactly on the same footing, and the
 200-seed note finds the margin less offset pessimistic. The slice's noise
 (0.42 mV rms) adds less than 1.3 mV at 3 sigma.
 
 The shift depends on where the part sits in process and temperature. At 1.08 V
-it ran from 23.6 mV (fs) to 40.8 mV (ff_hot_low, fast process at 70 C) over the
-corners and the crossings of the operating range (``make crossings``,
-2026-12-22 and 23). ff_hot_low is one of three fast crossings that went over
-the specification's 40 mV, a miss on the pending list. A tester that does not
-know the part's corner should read a failure as a 1 margin less offset below
-24 to 41 mV.
+it ran from 22.1 mV (sf) to 25.5 mV (ss_hot, slow process at 70 C) over the
+corners and the crossings of the operating range (CI run d030573 and ``make
+crossings CROSSING_BENCHES=vref``, 2026-12-23), and up to 34.1 mV at 1.32 V.
+A tester that does not know the part's corner should read a failure at
+1.08 V as a 1 margin less offset below 22 to 26 mV.
 
-In the 200-seed run the 1 margin less offset was at least 337 mV in every seed,
-more than eight times the largest shift, so mismatch alone does not fail the
-screen. A failure points to a defect that costs a read of 1 some hundreds of
+In the 200-seed run (made before the TM bypass was lengthened) the 1 margin
+less offset was at least 337 mV in every seed, more than ten times the largest
+shift at 1.08 V, so mismatch alone does not fail the screen. A failure points to a defect that costs a read of 1 some hundreds of
 millivolts, for instance leakage onto the bitline or a weak precharge.
 
 The mode cannot screen the read of 0, whose margin it raises. The 0 reads that
 failed under mismatch in the 200-seed run (12 of 200 seeds at ss, 17 at fs)
 would show only as functional failures of a read of 0, and then only at a
 process and temperature at which the bit fails. No screen for them exists yet.
+
+Real-number model
+-----------------
+
+model/sram16x16.sv is a SystemVerilog model of the macro for logic
+simulation. It has the macro's pins, reads and writes as the macro does, and
+checks every cycle against the port table above: a cycle whose inputs move
+inside their setup or hold window, whose CLK high or low phase is under
+25 ns, or in which TM changes while CEN is low, drives DOUT to X, and a write
+in such a cycle leaves X in the array (in every word where CEN, WE or ADDR
+broke its window). In a good read DOUT holds the old word for 1.35 ns, is X
+until the access time and then shows the word read.
+
+Its read path is set by parameters that the ``model`` testbench takes from
+block runs at each corner: the three stage delays whose sum is the access
+time (CLK to the selected row's read virtual ground, that edge to SAE, SAE to
+DOUT), RBL of a 0 and of a 1 and VREF with TM 0 and 1 at the sense instant,
+and the slice offset sigma. A bit reads 1 when its RBL less VREF plus its
+slice's offset is above zero, so a read whose margin less offset is negative
+returns the wrong bit. The defaults are those of the slow corner.
+
+.. list-table:: Model against the transistors (model, revision 07a0227)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Access, model, ns
+     - 3.00
+     - 5.47
+     - 2.18
+     - 5.14
+     - 4.26
+   * - Access, whole macro, ns
+     - 3.02
+     - 5.48
+     - 2.20
+     - 5.19
+     - 4.38
+   * - Difference, % of the whole macro's
+     - -0.4
+     - -0.1
+     - -0.7
+     - -0.9
+     - -2.6
+
+The specification holds the difference to 15% at every corner. The model's
+offset sigma comes from 40 slices with static inputs, which gives 3.9 to
+4.5 mV, about half of the 40-sample offset rows above, whose slices decide on
+a falling VREF. The model notes give both.
+
+Self-test controller
+--------------------
+
+rtl/march_bist.sv runs March C- on the macro from a 50 MHz clock and drives
+the macro's pins from its own registers, with CLK at 12.5 MHz (40 ns high and
+40 ns low), the inputs changed on the edge where CLK falls (40 ns of setup
+and of hold) and DOUT taken into a register 40 ns after CLK rises. The data
+background is 0x5555 and its inverse, TM stays at 0 and WMASK at 0xffff. A run
+takes 641 controller cycles, 12.82 us, and ends with done high and fail high
+if any read differed. The controller's design note gives its ports, its
+synchronous reset and its flow results.
 
 Runs behind the figures
 -----------------------
@@ -638,12 +701,14 @@ Runs behind the figures
      - Date
      - Netlist
    * - CI
-     - ``.ci/run`` on a clean clone of revision 4430f7a, which runs ``make
+     - ``.ci/run`` on a clean clone of revision d030573, which runs ``make
        check`` with ``signoff run`` on signoff/sram16x16.toml and
        signoff/sense_core.toml
      - 2026-12-23
      - whole macro with the sense slice and VREF replica extracted; offset
-       rows on the extracted slice; leakage on the schematic array
+       rows on the extracted slice; leakage on the schematic array; the
+       model's block runs with the extracted sense core; the controller in
+       Icarus and through the OpenROAD flow
    * - setup-hold
      - ``make setup-hold PASSES=1`` (the setup_hold testbench, one corner a
        run)
@@ -655,14 +720,22 @@ Runs behind the figures
      - 2026-12-22 and 23
      - one column's read path, extracted sense core
    * - crossings
-     - ``make crossings``
+     - ``make crossings``, and ``make crossings CROSSING_BENCHES=vref`` after
+       the window and bypass changes
      - 2026-12-22 and 23
      - whole macro, extracted sense core
+   * - model
+     - ``signoff sim signoff/sram16x16.toml model --corner C`` on revision
+       07a0227, the same figures as CI
+     - 2026-12-23
+     - the model in Icarus; block runs and the whole macro with the
+       extracted sense core
    * - standby
      - ``make standby`` (``signoff sim signoff/sram16x16.toml standby --corner
        ff --at dout_level=0``, and ``=1``)
      - 2026-12-23
-     - whole macro, extracted sense core
+     - whole macro, extracted sense core, before the TM bypass was
+       lengthened
    * - slice-noise
      - ``make slice-noise`` (``signoff sim signoff/sram16x16.toml slice_noise
        --corner tt --at vref_level=0.928``, and ``--corner ss --at

@@ -122,11 +122,11 @@ time less the transistors', in percent of the transistors'.
 Results
 -------
 
-``signoff sim signoff/sram16x16.toml model --corner C``, 2026-12-23. The
-parameters come from the read path and offset runs (schematic blocks with the
-extracted sense core), the model's access time from the model in Icarus, and
-the transistors' access time from the whole macro with the extracted sense
-core.
+``signoff sim signoff/sram16x16.toml model --corner C`` on revision 07a0227,
+2026-12-23, with the replica's TM bypass at 1.5/0.25. The parameters come
+from the read path and offset runs (schematic blocks with the extracted sense
+core), the model's access time from the model in Icarus, and the transistors'
+access time from the whole macro with the extracted sense core.
 
 .. list-table::
    :header-rows: 1
@@ -138,106 +138,113 @@ core.
      - sf
      - fs
    * - Access, model, ns
-     - 3.043
-     - 5.495
-     - 2.223
-     - 5.259
-     - 4.298
+     - 3.005
+     - 5.472
+     - 2.180
+     - 5.145
+     - 4.265
    * - Access, transistors, ns
-     - 3.066
-     - 5.543
-     - 2.229
-     - 5.247
-     - 4.345
+     - 3.017
+     - 5.480
+     - 2.195
+     - 5.193
+     - 4.377
    * - Error, %
-     - -0.74
-     - -0.87
-     - -0.27
-     - +0.22
-     - -1.08
+     - -0.39
+     - -0.14
+     - -0.69
+     - -0.92
+     - -2.56
    * - T_CLK_RVG_NS
      - 0.845
-     - 1.949
+     - 1.950
      - 0.520
      - 1.484
      - 1.395
    * - T_RVG_SENSE_NS
      - 0.683
-     - 1.256
+     - 1.258
      - 0.466
      - 1.011
-     - 0.954
+     - 0.956
    * - T_SAE_DOUT_NS
-     - 1.515
-     - 2.290
-     - 1.237
-     - 2.764
-     - 1.948
+     - 1.477
+     - 2.264
+     - 1.194
+     - 2.650
+     - 1.915
    * - RBL0_MV
-     - 534.9
-     - 744.8
-     - 550.8
+     - 534.6
+     - 744.0
+     - 550.7
      - 368.4
-     - 799.8
+     - 799.1
    * - RBL1_MV
-     - 1402.0
-     - 1276.1
-     - 1522.8
-     - 1261.4
-     - 1259.2
+     - 1402.2
+     - 1276.2
+     - 1523.1
+     - 1261.6
+     - 1259.3
    * - VREF_TM0_MV
-     - 939.1
-     - 926.2
-     - 944.4
-     - 832.9
-     - 934.5
+     - 945.9
+     - 930.2
+     - 954.1
+     - 839.6
+     - 939.3
    * - VREF_TM1_MV
      - 974.5
      - 953.8
-     - 987.3
+     - 987.2
      - 861.6
      - 963.8
    * - TM shift, mV
-     - 35.3
-     - 27.7
-     - 42.9
-     - 28.7
-     - 29.3
+     - 28.6
+     - 23.7
+     - 33.2
+     - 22.0
+     - 24.6
    * - Margin 0, mV
-     - 404.2
-     - 181.4
-     - 393.6
-     - 464.5
-     - 134.7
+     - 411.3
+     - 186.2
+     - 403.3
+     - 471.2
+     - 140.2
    * - Margin 1, mV
-     - 462.9
-     - 349.9
-     - 578.4
-     - 428.5
-     - 324.7
+     - 456.4
+     - 346.0
+     - 569.1
+     - 422.0
+     - 320.0
    * - OFFSET_SIGMA_MV
-     - 3.87
+     - 4.02
      - 3.93
-     - 4.29
-     - 3.99
-     - 4.54
+     - 4.26
+     - 4.00
+     - 4.51
    * - Offset mean, mV
-     - -4.87
+     - -4.77
      - -5.97
-     - -5.27
-     - -7.07
-     - -4.08
+     - -5.01
+     - -7.23
+     - -4.13
+   * - CPU s: read path, offsets, whole macro
+     - 50, 51, 53
+     - 60, 59, 53
+     - 61, 54, 53
+     - 61, 47, 54
+     - 58, 49, 49
+
+The Icarus run takes under a second. The whole-macro run holds about 3.4 GB
+and the read path run about 1.6 GB.
 
 RBL1 lies above VDD at the sense instant because SAE steps both inputs up
 through the slices' MIM capacitors while a read-1 RBL floats.
 
-The TM shift of 42.9 mV at ff is over the specification's 40 mV, and the
-project row ``model_tm_shift`` is listed as unmet. Around the sense instant
-the shift stays at 40 to 43 mV at ff whether VREF is taken as SAE passes 0.1,
-0.3 or 0.5 VDD, and both reads with TM 0 agree within 1 mV. The vref
-testbench gives 30.0 mV at ff on the whole macro with its own pattern, and
-its levels come from the solver's own steps (see the note on time points at
-the sense instant).
+Before the bypass was lengthened (1.5/0.15) the same runs gave a TM shift of
+42.9 mV at ff, over the specification's 40 mV, and 27.7 to 35.3 mV at the
+other corners. The note on the TM shift in the model's read path gives what
+was found, and the note on the VREF shift and the step limit the repair,
+which the vref testbench needed too.
 
 Planted fault
 -------------
@@ -247,7 +254,7 @@ detector to RVGR in place of the dummy bitline, so SAE fires once the replica
 row's ground has fallen. It is aimed at the project row ``model_margin0``
 (VREF less RBL0 of the read path run, at least the specification's 60 mV).
 ``signoff sim signoff/sram16x16.toml model --corner C`` on a scratch copy
-with the patch applied, 2026-12-23:
+with the patch applied, 2026-12-23, with the bypass still at 1.5/0.15:
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +305,7 @@ slice reads.
 Comparison with other testbenches
 ---------------------------------
 
-* The model's access time lies within 1.1% of the whole-macro read at every
+* The model's access time lies within 2.6% of the whole-macro read at every
   corner. The checkerboard gives 3.12, 5.59, 2.22, 5.33 and 4.44 ns at tt,
   ss, ff, sf and fs (README), from 0.1% below to 3.3% above the model.
 * The margins and levels are close to those of read_margin, which reads 0s
@@ -310,47 +317,3 @@ Comparison with other testbenches
   8.35 mV over the corners. Its slice also sees the tail's threshold through
   the moving VREF, which the static run does not. The model's margins are far
   above either sigma, so no read of the model depends on the difference.
-
-Run time
---------
-
-CPU seconds of the command's three ngspice runs, one thread each, as the
-command prints them. The machine was running other whole-macro simulations
-beside them, so the figures vary by about 30% from run to run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Read path
-     - Offsets
-     - Whole macro
-     - Total
-   * - tt
-     - 47 to 57
-     - 42 to 63
-     - 58 to 60
-     - 147 to 180
-   * - ss
-     - 51 to 66
-     - 54 to 64
-     - 53 to 58
-     - 159 to 188
-   * - ff
-     - 86
-     - 96
-     - 73
-     - 255
-   * - sf
-     - 65
-     - 51
-     - 63
-     - 179
-   * - fs
-     - 68
-     - 82
-     - 68
-     - 218
-
-The Icarus run takes under a second. The whole-macro run holds about 3.4 GB
-and the read path run about 1.6 GB.

@@ -114,3 +114,38 @@ Result
    so CI sits close to its aim. Six whole-macro runs side by side would hold
    20 GB, and with the sense core's runs beside them the machine's 23.5 GiB
    would be nearly full, so we keep five.
+
+What failed next
+   The model testbench at five corners, the controller's flow and two more
+   planted faults took ``.ci/run`` on a clean clone of revision d030573 to
+   2525 s (2026-12-23), although read_margin had been cut first. The
+   sram16x16 spec check took 1727 s and its faults check 763 s.
+
+Cause
+   * The runs of the spec check took about 8,200 s between them: checkerboard
+     4,396 s, model about 850 s (150 to 180 s a corner: read path, 40-slice
+     offsets and a two-read whole macro), read_margin 844 s, vref 772 s,
+     sa_offset 510 s, disturb 472 s, alternating 221 s and the flow about
+     100 s.
+   * The PWL sense windows that replaced the pulse trains (the note on the
+     VREF shift and the step limit) cost time in read_margin and vref: at
+     20 ps a vref run at ff took 200 s against 158 s at 40 ps.
+   * signoff shares the jobs of a run out among the planted faults, and each
+     fault runs its row's bench at every corner. With five jobs and three
+     faults each fault had one job, so early_sae ran the model testbench at
+     its five corners one after the other (763 s) and mask_on_wde the
+     disturb testbench (470 s).
+
+Fix
+   * read_margin reads its word of 1s in a rerun from an array of 1s
+     (``alterparam rerun=1`` and ``reset``, with the initial conditions of
+     the cells that differ written as functions of the parameter), in place
+     of sixteen writes: five cycles in all in place of 22. Without the new
+     windows it took 103 to 122 s a corner in single runs, with the margins
+     within 8 mV of the old deck, and with them 844 s over the five corners
+     of CI run d030573, against 1,390 s in CI run 4430f7a.
+   * The sense windows place a point every 40 ps, not 20 ps.
+   * ``make check`` runs sram16x16 with six jobs and the sense core with two.
+     Six whole-macro runs hold about 20 GB, and the sense core's two offset
+     runs 1.3 GB, inside the machine's 23.5 GiB. Each fault then has two
+     jobs.

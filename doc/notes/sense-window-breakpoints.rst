@@ -13,11 +13,11 @@ Cause
    ngspice places breakpoints for such a source only through the end of its
    first rise. A test deck with a 40 ps period, zero width and ten periods had
    points at 0, 2, 6, 14 and 20 ps after the start, and from there steps that
-   doubled up to the step limit. With a width of 10 ps the breakpoints come every 10 ps. VREF
-   moves by up to 2 mV/ps while SAE rises, because the slices' MIM capacitors
-   step it up and the latch kickback pulls it down, so VREF taken between
-   points 120 ps apart misses that peak by several mV. The wide steps also
-   moved the sense instant itself by 35 ps at tt.
+   doubled up to the step limit. With a width of 10 ps the breakpoints come
+   every 10 ps. VREF moves by up to 2 mV/ps while SAE rises, because the
+   slices' MIM capacitors step it up and the latch kickback pulls it down, so
+   VREF taken between points 120 ps apart misses that peak by several mV. The
+   wide steps also moved the sense instant itself by 35 ps at tt.
 
 Fix
    Each read of the read path run has a PWL source whose corners, every 80 ps
@@ -28,8 +28,9 @@ Fix
    (42.86 and 42.67 mV). The run took 59 s of CPU at tt with the windows,
    against 38 s without them.
 
-   The read_margin and vref decks use the zero-width pulse form, so their
-   levels at the sense instant come from the solver's own steps there.
+   The read_margin and vref decks had the zero-width pulse form too. They
+   now take PWL windows with a corner every 40 ps (scripts/sense_window.py),
+   as the note on the VREF shift and the step limit describes.
 
    A behavioural source on a capacitor that follows SAE through a narrow
    Gaussian was also tried, to make the step control shorten the steps

@@ -29,4 +29,12 @@ Cause
      lies 0.47 ns after RVG there.
 
 Fix
-   None yet. The miss is listed in signoff/pending.
+   The cause was the replica, not the read path run. Once the vref
+   testbench placed its points every 20 ps, it gave 42.1 mV at ff
+   too (note on the VREF shift and the step limit). The replica's TM bypass
+   is now 1.5/0.25, which shorts the third diode less well.
+
+Result
+   The read path run gives 28.6, 23.7, 33.2, 22.0 and 24.6 mV at tt, ss, ff,
+   sf and fs (``signoff sim signoff/sram16x16.toml model --corner C``,
+   revision 07a0227, 2026-12-23), inside 20 to 40 mV at every corner.

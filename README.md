@@ -38,72 +38,112 @@ wire capacitors.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of revision 4430f7a
+The figures below come from `.ci/run` on a clean clone of revision d030573
 (2026-12-23), which runs `make check`: `signoff run signoff/sram16x16.toml -j 5`
 beside `signoff run signoff/sense_core.toml -j 3`. Every whole-macro figure
 includes the drawn sense slice and VREF replica, extracted; the offset rows
-simulate the extracted slice, and the leakage row the array alone. signoff's own table calls the whole-macro
-figures "schematic", because the configuration is of kind models and most
-blocks are not drawn. The worst corner is given, and the range over the
-corners where the row has more than one.
+simulate the extracted slice, and the leakage row the array alone. The model
+rows compare the real-number model, whose parameters come from block runs with
+the extracted sense core, with a whole-macro read. The controller rows come
+from Icarus and from the routed controller. signoff's own table calls the
+transistor figures "schematic", because the configuration is of kind models
+and most blocks are not drawn. The worst corner is given, and the range over
+the corners where the row has more than one.
 
 | Row | Limit | Worst | Corner | Over the corners | Netlist | Status |
 |---|---|---|---|---|---|---|
 | checkerboard_errors | at most 0 bits | 0 | all five | 0 | extracted core | met |
 | operation_errors_typical | at most 0 bits | 0 | tt | | extracted core | met |
-| access_time | at most 10 ns | 5.59 ns | ss | | extracted core | met |
-| rbl_margin_0 | at least 60 mV | 125.6 mV | fs | 125.6 to 458.0 mV | extracted core | met |
-| rbl_margin_1 | at least 60 mV | 330.8 mV | fs | 330.8 to 577.6 mV | extracted core | met |
-| sa_offset_sigma (sram16x16) | at most 10 mV | 6.85 mV | tt, 40 samples | | extracted slice | met |
-| sa_offset_sigma (sense_core) | at most 10 mV | 8.35 mV | ss, 40 samples | 6.56 to 8.35 mV | extracted slice | met |
-| vref_test_shift | 20 to 40 mV | 23.6 mV | fs | 23.6 to 35.4 mV | extracted core | met; missed at three crossings outside CI (pending) |
+| access_time | at most 10 ns | 5.55 ns | ss | | extracted core | met |
+| rbl_margin_0 | at least 60 mV | 122.5 mV | fs | 122.5 to 468.3 mV | extracted core | met |
+| rbl_margin_1 | at least 60 mV | 319.6 mV | fs | 319.6 to 564.6 mV | extracted core | met |
+| sa_offset_sigma (sram16x16) | at most 10 mV | 7.27 mV | tt, 40 samples | | extracted slice | met |
+| sa_offset_sigma (sense_core) | at most 10 mV | 8.61 mV | ss, 40 samples | 7.13 to 8.61 mV | extracted slice | met |
+| vref_test_shift | 20 to 40 mV | 22.1 mV | sf | 22.1 to 32.6 mV | extracted core | met |
 | disturb_column | at most 0.35 VDD | 0.0271 VDD | fs | 0.0159 to 0.0271 VDD | extracted core | met |
 | disturb_row | at most 0.35 VDD | 0.00068 VDD | ff | 0.00016 to 0.00068 VDD | extracted core | met |
-| supply_current | at most 150 uA | 85.4 uA | tt | | extracted core | met |
+| supply_current | at most 150 uA | 85.0 uA | tt | | extracted core | met |
 | standby_leakage (stretch) | at most 1 nA | 0.030 nA | ff | | schematic array | met |
-| written_margin_0 (project row) | at least 60 mV | 135.5 mV | fs | 135.5 to 449.7 mV | extracted core | met |
+| model_access_agreement | at most 15% | 2.56% | fs | 0.14 to 2.56% | model against the whole macro | met |
+| bist_failures | at most 0 | 0 | | | model in Icarus | met |
+| bist_reset_unknowns | at most 0 outputs | 0 | | | controller in Icarus | met |
+| bist_setup_slack | at least 0 ns | 3.26 ns | slow Liberty | 3.26 (slow), 9.24 ns (fast) | routed controller | met |
+| bist_hold_slack | at least 0 ns | 0.21 ns | fast Liberty | 0.21 (fast), 2.29 ns (slow) | routed controller | met |
+| bist_route_violations | at most 0 | 0 | | | routed controller | met |
+| written_margin_0 (project row) | at least 60 mV | 122.3 mV | fs | 122.3 to 461.4 mV | extracted core | met |
 | wwl_precharge_gap (project row) | at least 1 ns | 1.63 ns | ff | 1.63 to 4.26 ns | extracted core | met |
-| model_access_agreement | at most 15% | | | | | pending: the real-number model is not built yet |
-| bist_failures, bist_reset_unknowns | 0 | | | | | pending: the March C- controller is not built yet |
-| bist_setup_slack, bist_hold_slack, bist_route_violations | at least 0 ns, 0 | | | | | pending: the controller's flow is not built yet |
+| model_tm_shift (project row) | 20 to 40 mV | 22.0 mV | sf | 22.0 to 33.2 mV | model's read path run, extracted core | met |
+| model_margin0 (project row) | at least 60 mV | 140.2 mV | fs | 140.2 to 471.2 mV | model's read path run, extracted core | met |
 
-The sense_core configuration ends `SIGNOFF PASS` (DRC by KLayout and Magic,
-LVS and extraction of both cells, offset at five corners, the layout fault).
-The sram16x16 configuration ends `SIGNOFF OPEN`: every failure is on
-signoff/pending, which also lists the parts not built yet (the model, the
-self-test controller, two planted faults and the datasheet) and two misses
-found outside CI, below. The faults check catches both planted faults that
-are built: mask_on_wde, a write driver whose mask input is wired to WDE so
-that masked columns are written (disturb_row 1.01 to 1.03 VDD), and
-open_tail, a sense slice layout without the contact on its tail drain (LVS).
+Both configurations end `SIGNOFF PASS`. sense_core holds DRC by KLayout and
+Magic, LVS and extraction of both cells, the offset at five corners and the
+layout fault. The faults check of sram16x16 catches the other three planted
+faults: mask_on_wde, a write driver whose mask input is wired to WDE so that
+masked columns are written (disturb_row); early_sae, an SAE timer whose
+detector is wired to RVGR so that SAE fires before the bitlines have split
+(model_margin0, 23 mV at ss and -2 mV at fs on the runs of the model note);
+and bist_direction, a controller that sets its address direction from the
+element it leaves (bist_failures, 168). open_tail, a sense slice layout
+without the contact on its tail drain, fails LVS in sense_core.
+signoff/pending holds one open item found outside CI, the 200-seed read
+margin, below.
+
+The slow and fast Liberty corners of the controller's flow are those of the
+kit's hd library at 1.28 V, -40 C and 1.95 V, -40 C, because its slow
+Liberty stops at 1.28 V, so the controller's timing below 1.28 V is not
+analysed (the controller's design note).
 
 Other figures of the same run:
 
 | Bench | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| checkerboard, access time, ns | 3.12 | 5.59 | 2.22 | 5.33 | 4.44 |
+| checkerboard, access time, ns | 3.05 | 5.55 | 2.19 | 5.20 | 4.41 |
 | checkerboard, least time from WWL falling to precharge, ns | 2.29 | 4.26 | 1.63 | 4.20 | 3.15 |
-| read_margin, margin 0, mV | 410.7 | 191.1 | 372.3 | 458.0 | 125.6 |
-| read_margin, margin 1, mV | 463.5 | 360.2 | 577.6 | 427.3 | 330.8 |
-| read_margin, CLK to SAE, ns | 1.58 | 3.31 | 1.02 | 2.55 | 2.42 |
-| vref, TM shift, mV | 35.4 | 27.2 | 30.0 | 32.6 | 23.6 |
-| vref, VREF at the sense instant, mV | 928 | 914 | 932 | 818 | 916 |
-| vref, VREF 100 mV fall after RVGR, ns | 0.11 | 0.40 | 0.07 | 0.26 | 0.29 |
-| sa_offset (sense_core), sigma of 40 samples, mV | 6.85 | 8.35 | 6.85 | 6.56 | 8.10 |
+| read_margin, margin 0, mV | 393.6 | 167.3 | 394.6 | 468.3 | 122.5 |
+| read_margin, margin 1, mV | 451.1 | 343.4 | 564.6 | 415.2 | 319.6 |
+| read_margin, CLK to SAE, ns | 1.55 | 3.23 | 1.00 | 2.54 | 2.36 |
+| vref, TM shift, mV | 28.4 | 23.7 | 32.6 | 22.1 | 24.4 |
+| vref, VREF at the sense instant, mV | 939 | 926 | 948 | 832 | 938 |
+| vref, VREF 100 mV fall after RVGR, ns | 0.13 | 0.35 | 0.07 | 0.29 | 0.26 |
+| sa_offset (sense_core), sigma of 40 samples, mV | 7.27 | 8.61 | 7.69 | 7.13 | 8.50 |
+| model, access time of the model, ns | 3.01 | 5.47 | 2.18 | 5.15 | 4.27 |
+| model, access time of the whole macro, ns | 3.02 | 5.48 | 2.20 | 5.19 | 4.38 |
+| model, TM shift of its read path, mV | 28.6 | 23.7 | 33.2 | 22.0 | 24.6 |
+| model, offset sigma of 40 slices at static inputs, mV | 4.02 | 3.93 | 4.26 | 4.00 | 4.51 |
+
+The controller runs March C- in 641 cycles of its 50 MHz clock (12.82 us) and
+flags 26 of the 28 single faults that its testbench injects into the model's
+array; the two it misses are intra-word coupling faults that one data
+background cannot show (the controller's design note).
+
+The sense-instant figures (margins, VREF, TM shift) moved in this revision
+because the read_margin and vref testbenches now place a time point every
+40 ps at the sense instant, which their earlier pulse sources never did, and
+because the replica's TM bypass was lengthened to bring the shift at ff
+back inside its limit (the design note on the VREF shift and the step limit).
 
 Runs outside CI, each with the extracted core:
 
-* `make margin200` (2026-12-22 and 23): 200 mismatch seeds of one column's read path
-  at tt, ss and fs. A read of 0 was wrong or undecided in 0, 12 and 17 seeds.
-  This is the macro's most serious open problem, listed in signoff/pending;
-  doc/margin200.rst gives the figures and what is known of the cause, and
-  doc/margin200.csv the per-seed table.
+* `make margin200` (2026-12-22 and 23, before the bypass change): 200
+  mismatch seeds of one column's read path at tt, ss and fs. A read of 0 was
+  wrong or undecided in 0, 12 and 17 seeds. This is the macro's most serious
+  open problem, listed in signoff/pending; doc/margin200.rst gives the
+  figures and what is known of the cause, and doc/margin200.csv the per-seed
+  table.
 * `make crossings` (2026-12-22 and 23): every block's shortest testbench at
-  five crossings of the operating range. Every row holds there except the TM
-  shift, 40.2 to 43.8 mV at three fast crossings (doc/crossings.rst, listed
-  in signoff/pending).
+  five crossings of the operating range, every row met. The TM shift, first
+  over 40 mV at three fast crossings, was run again after the window and
+  bypass changes (`make crossings CROSSING_BENCHES=vref`, 2026-12-23) and
+  lies at 23.0 to 34.1 mV (doc/crossings.rst).
 * `make setup-hold` (2026-12-22, before the core was drawn): the setup and
   hold of every input class at the five corners, in the port table below.
+* `make standby` (2026-12-23, before the bypass change): the whole macro in
+  standby at ff, CEN high and CLK stopped low, draws 49.0 uA after a read of
+  0x0000 and 35.6 uA after a read of 0xFFFF, of which the array is 7.6 nA
+  (doc/notes/standby-current.rst).
+* `make slice-noise` (2026-12-23): the input-referred noise of the extracted
+  slice, a .noise estimate with SAE high and the latch held, is 422 uV rms at
+  tt and 426 uV rms at ss (doc/notes/slice-noise.rst).
 
 ## Run time
 
@@ -173,7 +213,13 @@ can be captured on the falling CLK edge or on the next rising edge.
 | `make crossings` | each block's shortest bench at the crossings of benches/crossings.toml, outside CI |
 | `make margin200` | read margin of one column over 200 mismatch seeds at tt, ss and fs, and doc/margin200.csv, outside CI (about 75 minutes on five cores) |
 | `make tables` | the gm/ID, threshold and delay tables in tables/ |
-| `make stimulus` | the pin sources of the whole-macro patterns in benches/stimulus/ |
+| `make stimulus` | the pin sources of the whole-macro patterns and the sense-instant windows in benches/stimulus/ |
+| `make bench BENCH=model CORNER=ss` | the model's block runs, the model in Icarus and the two-read whole-macro run at one corner, about three CPU minutes |
+| `make bist` | the March C- controller against the model in Icarus, with the reset test and the injected faults, in a few seconds |
+| `make bist-flow` | the controller through the OpenROAD flow on sky130hd at 50 MHz, slack and routing violations, about 100 s on one core |
+| `make standby` | the whole macro's standby current at ff with CLK stopped, outside CI |
+| `make slice-noise` | the sense slice's input-referred noise from .noise at tt and ss, outside CI |
+| `make datasheet-runs`, `make datasheet-plots` | read_margin and vref at ss, and the datasheet's plots from them |
 
 CI (`.ci/run`) installs the Python packages in a virtual environment and runs
 `make check`. The test command is `make check`.
@@ -186,6 +232,10 @@ CI (`.ci/run`) installs the Python packages in a virtual environment and runs
   line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
   means that everything that failed is on signoff/pending.
 - Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk, from PyPI
+- Icarus Verilog 13 (`iverilog -g2012`) for the model and the self-test
+  benches
+- Yosys with yosys-slang, OpenROAD and the OpenROAD flow scripts under
+  `$FLOW_HOME`, with the kit's sky130_fd_sc_hd library, for the controller
 
 ## Layout of the repository
 
@@ -193,9 +243,12 @@ CI (`.ci/run`) installs the Python packages in a virtual environment and runs
 |---|---|
 | cells/ | one subcircuit a file, leaf blocks and the levels above them |
 | layout/ | the gdstk script of the sense slice and the VREF replica, and its picture script |
-| benches/ | ngspice testbenches, the whole-macro patterns and their generated pin sources, the crossings and margin200 configurations |
+| model/ | the real-number SystemVerilog model of the macro |
+| rtl/ | the March C- self-test controller |
+| flow/ | the controller's OpenROAD flow settings and constraints |
+| benches/ | ngspice testbenches, the model's block runs, the Icarus testbench of the controller, the whole-macro patterns and their generated pin sources, the crossings and margin200 configurations |
 | scripts/ | table and pattern generators and the measurements of the testbenches |
 | tables/ | gm/ID, threshold and delay tables, generated by scripts/tables.py |
 | signoff/ | the locked limits, both configurations and the pending list |
-| doc/ | block ports and wire loads, the design review, the crossings, the 200-seed margin, design notes, pictures of the drawn cells |
+| doc/ | the datasheet and its plots, block ports and wire loads, the design review, the model, the controller, the crossings, the 200-seed margin, design notes, pictures of the drawn cells |
 | tests/ | pytest for every measurement the project writes, its cases and the planted faults |
