@@ -306,14 +306,14 @@ Comparison with other testbenches
 ---------------------------------
 
 * The model's access time lies within 2.6% of the whole-macro read at every
-  corner. The checkerboard gives 3.12, 5.59, 2.22, 5.33 and 4.44 ns at tt,
-  ss, ff, sf and fs (README), from 0.1% below to 3.3% above the model.
+  corner. The checkerboard of CI run d030573 gives 3.05, 5.55, 2.19, 5.20 and
+  4.41 ns at tt, ss, ff, sf and fs, from 0.3% to 3.5% above the model.
 * The margins and levels are close to those of read_margin, which reads 0s
-  with 15 pull-up rows: 410.7 and 191.1 mV margin 0 at tt and ss there,
-  404.2 and 181.4 mV here.
+  with 15 pull-up rows: 393.6 and 167.3 mV margin 0 at tt and ss there (CI
+  run d030573), 411.3 and 186.2 mV here with 14.
 * The offset sigma of 3.9 to 4.5 mV is that of a slice at fixed input levels
   through equal source impedances. The sa_offset testbench, which senses
-  against a falling VREF with the whole replica and SAE timer, gives 6.56 to
-  8.35 mV over the corners. Its slice also sees the tail's threshold through
+  against a falling VREF with the whole replica and SAE timer, gives 7.13 to
+  8.61 mV over the corners (CI run d030573). Its slice also sees the tail's threshold through
   the moving VREF, which the static run does not. The model's margins are far
   above either sigma, so no read of the model depends on the difference.

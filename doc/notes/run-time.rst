@@ -149,3 +149,21 @@ Fix
      Six whole-macro runs hold about 20 GB, and the sense core's two offset
      runs 1.3 GB, inside the machine's 23.5 GiB. Each fault then has two
      jobs.
+
+Result
+   ``.ci/run`` on a clean clone of revision fe3aa70 (2026-12-23) took
+   2473 s, with the same figures as d030573. The sram16x16 spec check took
+   1637 s and its faults check 669 s, and the sense core's spec check 2186 s
+   on its two jobs, which made it the longer of the two. Each run was slower
+   than in the run on five and three jobs (checkerboard 4,766 s against
+   4,396 s, the sense core's offsets 4,317 s against 3,502 s), so the sixth
+   job gained little. The least free memory was 2.0 GiB. CI therefore misses
+   the 30 minutes that it aims at, by about 11 minutes, well inside its
+   120-minute limit.
+
+   The CPU of one CI run is over 14,000 s on eight cores, so no sharing
+   of jobs brings it under 30 minutes. What is left to cut is in the
+   benches: the model command's three runs (the offset run has a 0.1 ns step
+   limit over 400 ns, the read path runs without bypass), the offset
+   bisection's nine transients a sample, and the faults, which rerun whole
+   benches at every corner. None of these was changed here.

@@ -39,8 +39,10 @@ wire capacitors.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of revision d030573
-(2026-12-23), which runs `make check`: `signoff run signoff/sram16x16.toml -j 5`
-beside `signoff run signoff/sense_core.toml -j 3`. Every whole-macro figure
+(2026-12-23), which ran `make check` with `signoff run
+signoff/sram16x16.toml -j 5` beside `signoff run signoff/sense_core.toml -j 3`.
+A second clean-clone run on revision fe3aa70, which differs in the job counts
+(6 and 2) and in documents, gave the same figures in both configurations. Every whole-macro figure
 includes the drawn sense slice and VREF replica, extracted; the offset rows
 simulate the extracted slice, and the leakage row the array alone. The model
 rows compare the real-number model, whose parameters come from block runs with
@@ -147,28 +149,32 @@ Runs outside CI, each with the extracted core:
 
 ## Run time
 
-Each whole-macro run holds 3.4 GB, so five run side by side, and an offset
-sample 0.65 GB. The wall time of each run in the CI run above, from
+Each whole-macro run holds 3.4 GB, and an offset sample 0.65 GB. `make
+check` runs sram16x16 on six jobs beside the sense core on two. The wall
+time of each run in the second CI run above (fe3aa70), from
 `scripts/bench_times.py`:
 
 | Bench | Runs | Longest run, s | All runs, s |
 |---|---|---|---|
-| checkerboard | 5 | 910 (tt) | 4366 |
-| read_margin | 5 | 288 (sf) | 1390 |
-| alternating | 1 | 224 (tt) | 224 |
-| vref | 5 | 114 (sf) | 537 |
-| disturb | 5 | 104 (tt) | 502 |
-| sa_offset | 40 | 21 (tt) | 607 |
-| leakage | 1 | 18 (ff) | 18 |
-| sa_offset (sense_core) | 200 | 37 (ss) | 3870 |
+| checkerboard | 5 | 986 (tt) | 4766 |
+| read_margin | 5 | 207 (ss) | 968 |
+| vref | 5 | 185 (sf) | 884 |
+| sa_offset | 40 | 25 (tt) | 635 |
+| disturb | 5 | 119 (tt) | 567 |
+| alternating | 1 | 253 (tt) | 253 |
+| leakage | 1 | 21 (ff) | 21 |
+| sa_offset (sense_core) | 200 | 38 (ss) | 4317 |
 
-The sram16x16 spec check took 1554 s and its faults check 102 s, and the
-whole `.ci/run` 1677 s, inside the 30 minutes that CI aims at. Memory, not
-cores, sets the pace: the whole-macro runs go five at a time, and the runs of
-sram16x16 took 7,644 s between them, one thread each. The machine's own speed moves this figure by
-about 15%: the same checks on revision be8797d, with the same testbenches,
-gave the same figures in 1903 s. The run-time design note gives where the
-time goes and what was cut.
+The model command takes 150 to 200 s a corner and the flow about 100 s; the
+script does not time command benches. The whole `.ci/run` took 2473 s, over
+the 30 minutes that CI aims at (and 2525 s for d030573 on five and three
+jobs). In that run the sram16x16 spec check took 1637 s and its faults check
+669 s, and the sense core's spec check 2186 s. signoff gives each planted
+fault a share of the jobs and runs its row's bench at every corner, so the
+early_sae fault reruns the model command five times. The machine is short of
+cores and memory at once: six whole-macro runs and two offset runs left
+2.0 GiB of its 23.5 GiB free. The run-time design note gives where the time
+goes, what was cut, and what was tried.
 
 ## Ports
 
