@@ -2,15 +2,16 @@
 `timescale 1ns / 1ps
 
 module sram16x16 #(
-    // READ PATH, defaults from the slow corner
-    parameter real T_CLK_RVG_NS = 1.88,        // CLK to the selected RVG, both at VDD/2
-    parameter real T_RVG_SENSE_NS = 1.36,      // RVG to SAE at VDD/2, the sense instant
-    parameter real T_SAE_DOUT_NS = 2.24,       // SAE to DOUT, slowest bit and edge
-    parameter real RBL0_MV = 723.0,            // highest RBL of a 0 at the sense instant
-    parameter real RBL1_MV = 1274.0,           // lowest RBL of a 1 at the sense instant
-    parameter real VREF_TM0_MV = 914.0,
-    parameter real VREF_TM1_MV = 941.0,
-    parameter real OFFSET_SIGMA_MV = 8.35,
+    // READ PATH
+    // Defaults are the model testbench's figures at ss (CI run d030573).
+    parameter real T_CLK_RVG_NS = 1.950,       // CLK to the selected RVG, both at VDD/2
+    parameter real T_RVG_SENSE_NS = 1.258,     // RVG to SAE at VDD/2, the sense instant
+    parameter real T_SAE_DOUT_NS = 2.264,      // SAE to DOUT, slowest bit and edge
+    parameter real RBL0_MV = 744.0,            // highest RBL of a 0 at the sense instant
+    parameter real RBL1_MV = 1276.2,           // lowest RBL of a 1 at the sense instant
+    parameter real VREF_TM0_MV = 930.2,
+    parameter real VREF_TM1_MV = 953.8,
+    parameter real OFFSET_SIGMA_MV = 3.93,
     parameter integer OFFSET_SEED = 1,
     parameter real T_DOUT_HOLD_NS = 1.35,      // old word still on DOUT after CLK rises
 
