@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import check_pattern  # noqa: E402
 import pattern  # noqa: E402
+import sense_window  # noqa: E402
 from array_state import initial_conditions  # noqa: E402
 from waveform import MeasurementError, crossings, read_table, value_at  # noqa: E402
 
@@ -34,9 +35,7 @@ REAL_ROWS = 2  # rows simulated as cells in the read path run; the others are lu
 # source whose corners, every 80 ps from 0.6 to 4.2 ns after the edge, are
 # breakpoints. That span holds the sense instant at every corner. ngspice
 # takes four or five points between two breakpoints.
-WINDOW_START_NS = 0.6
-WINDOW_STOP_NS = 4.2
-WINDOW_STEP_NS = 0.08
+WINDOW = {"start_ns": 0.6, "length_ns": 3.6, "step_ps": 80}
 
 # OFFSET RAMP
 SLICES = 40
@@ -115,15 +114,8 @@ def path_stimulus(cycles, initial):
     lines += pattern.pin_sources(pattern.level_changes(pattern.input_levels(cycles)))
     for index, cycle in enumerate(cycles):
         if cycle.operation == "read":
-            lines.append(window_source(f"window{index}", pattern.rising_edge_ns(index)))
+            lines.append(sense_window.source(index, pattern.rising_edge_ns(index), **WINDOW))
     return "".join(lines)
-
-
-def window_source(name, edge_ns):
-    """A source that drives only its own resistor, with a corner every WINDOW_STEP_NS."""
-    count = int((WINDOW_STOP_NS - WINDOW_START_NS) / WINDOW_STEP_NS + 1e-6) + 1
-    points = " ".join(f"{edge_ns + WINDOW_START_NS + k * WINDOW_STEP_NS:.3f}n {k % 2}" for k in range(count))
-    return f"v{name} {name} 0 pwl({points})\nr{name} {name} 0 1k\n"
 
 
 def path_vectors():

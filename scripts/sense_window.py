@@ -10,18 +10,19 @@ START_NS = 0.3   # after the rising CLK edge
 LENGTH_NS = 3.5
 
 
-def corners(edge_ns):
-    """PWL corners of a triangle wave, one every STEP_PS, from START_NS to START_NS + LENGTH_NS after the edge."""
-    start_ps = round((edge_ns + START_NS) * 1000)
-    count = round(LENGTH_NS * 1000 / STEP_PS)
+def corners(edge_ns, start_ns=START_NS, length_ns=LENGTH_NS, step_ps=STEP_PS):
+    """PWL corners of a triangle wave, one every step_ps, from start_ns to start_ns + length_ns after the edge."""
+    start_ps = round((edge_ns + start_ns) * 1000)
+    count = round(length_ns * 1000 / step_ps)
     points = [(0, 0)]
     for index in range(count + 1):
-        points.append((start_ps + index * STEP_PS, index % 2))
+        points.append((start_ps + index * step_ps, index % 2))
     return points
 
 
-def source(index, edge_ns):
-    points = " ".join(f"{time}p {level}" for time, level in corners(edge_ns))
+def source(index, edge_ns, **window):
+    """A source with a corner every step that drives nothing but its own resistor."""
+    points = " ".join(f"{time}p {level}" for time, level in corners(edge_ns, **window))
     words = points.split()
     lines = [f"vwindow{index} window{index} 0 pwl("]
     for start in range(0, len(words), 16):

@@ -204,8 +204,9 @@ def test_stimulus_sets_rows_0_and_1_and_a_window_for_every_read():
     assert "xr2c" not in text
     windows = [line for line in text.splitlines() if line.startswith("vwindow")]
     assert [line.split()[0] for line in windows] == ["vwindow0", "vwindow1", "vwindow3"]
-    corners = windows[0].split("pwl(")[1].rstrip(")").split()[::2]
-    times = [float(corner.rstrip("n")) for corner in corners]
+    first = text[text.index("vwindow0"):text.index("rwindow0")]
+    corners = first.split("pwl(")[1].replace("+", " ").replace(")", " ").split()[::2]
+    times = [float(corner.rstrip("p")) / 1000 for corner in corners][1:]
     assert times[0] == pytest.approx(150.6) and times[-1] == pytest.approx(154.2)
     assert np.diff(times) == pytest.approx(0.08)
 
