@@ -210,8 +210,8 @@ trains meant to place a point every 20 ps set one only at their first pulse
 do place the points, the shift at ff itself was 42.1 mV, and the replica's TM
 bypass was lengthened from 0.15 to 0.25 um to take about an eighth off it.
 
-``make crossings CROSSING_BENCHES=vref`` with both changes, extracted core
-(2026-12-23), gave:
+``make crossings CROSSING_BENCHES=vref`` with both changes, extracted core,
+windows at 20 ps (2026-12-23), gave:
 
 .. list-table::
    :header-rows: 1
@@ -236,5 +236,6 @@ bypass was lengthened from 0.15 to 0.25 um to take about an eighth off it.
      - 977.7
 
 The shift now lies inside its limit at every crossing, from 23.0 to 34.1 mV,
-and at the five corners from 22.1 (sf) to 32.7 mV (ff). The other benches of
+and at the five corners from 22.1 (sf) to 32.6 mV (ff) with the windows at
+40 ps (CI run d030573). The other benches of
 the table above were not run again after the two changes.

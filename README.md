@@ -83,7 +83,8 @@ layout fault. The faults check of sram16x16 catches the other three planted
 faults: mask_on_wde, a write driver whose mask input is wired to WDE so that
 masked columns are written (disturb_row); early_sae, an SAE timer whose
 detector is wired to RVGR so that SAE fires before the bitlines have split
-(model_margin0, 23 mV at ss and -2 mV at fs on the runs of the model note);
+(model_margin0, 23 mV at ss and -2 mV at fs in the runs of the model note,
+made before the TM bypass was lengthened);
 and bist_direction, a controller that sets its address direction from the
 element it leaves (bist_failures, 168). open_tail, a sense slice layout
 without the contact on its tail drain, fails LVS in sense_core.
