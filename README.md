@@ -41,8 +41,9 @@ wire capacitors.
 The figures below come from `.ci/run` on a clean clone of revision d030573
 (2026-12-23), which ran `make check` with `signoff run
 signoff/sram16x16.toml -j 5` beside `signoff run signoff/sense_core.toml -j 3`.
-A second clean-clone run on revision fe3aa70, which differs in the job counts
-(6 and 2) and in documents, gave the same figures in both configurations. Every whole-macro figure
+Clean-clone runs on revisions fe3aa70 (the job counts 6 and 2, and documents)
+and 24fe582 (model defaults, the model testbench's windows from the shared
+generator, and documents) gave the same figures in both configurations. Every whole-macro figure
 includes the drawn sense slice and VREF replica, extracted; the offset rows
 simulate the extracted slice, and the leakage row the array alone. The model
 rows compare the real-number model, whose parameters come from block runs with
@@ -168,8 +169,9 @@ time of each run in the second CI run above (fe3aa70), from
 
 The model command takes 150 to 200 s a corner and the flow about 100 s; the
 script does not time command benches. The whole `.ci/run` took 2473 s, over
-the 30 minutes that CI aims at (and 2525 s for d030573 on five and three
-jobs). In that run the sram16x16 spec check took 1637 s and its faults check
+the 30 minutes that CI aims at (2525 s for d030573 on five and three jobs, and
+2897 s for 24fe582 on a slower machine, where the sense core's spec check took
+2622 s). In that run the sram16x16 spec check took 1637 s and its faults check
 669 s, and the sense core's spec check 2186 s. signoff gives each planted
 fault a share of the jobs and runs its row's bench at every corner, so the
 early_sae fault reruns the model command five times. The machine is short of
