@@ -159,7 +159,8 @@ Result
    4,396 s, the sense core's offsets 4,317 s against 3,502 s), so the sixth
    job gained little. The least free memory was 2.0 GiB. CI therefore misses
    the 30 minutes that it aims at, by about 11 minutes, well inside its
-   120-minute limit.
+   120-minute limit. A third run, of revision 24fe582 with the same figures,
+   took 2897 s, with the sense core's spec check at 2622 s.
 
    The CPU of one CI run is over 14,000 s on eight cores, so no sharing
    of jobs brings it under 30 minutes. What is left to cut is in the
