@@ -81,6 +81,9 @@ Read path (benches/model/read_path.sp)
 
    Note that a read of 0 here has 14 pull-up rows, not 15: the other real row
    holds the inverse word, so it holds a 1 wherever the read row holds a 0.
+   A read of 1 has the same 14 rows at 0, which hold RBL up, so RBL1 and the
+   margin 1 of this run are not the worst case that read_margin reads with
+   every unselected row at 1. No row holds the model's margin 1.
 
 Offsets (benches/model/offset.sp)
    Forty sense slices, each its own instance, with the kit's mismatch switched
