@@ -9,7 +9,7 @@ JOBS ?= 6
 CORE_JOBS ?= 2
 
 .PHONY: sim check test signoff stimulus tables tables-check bench setup-hold margin200 clean layout pictures crossings \
-	bist bist-flow standby slice-noise datasheet-runs datasheet-plots
+	bist bist-flow standby slice-noise datasheet-runs datasheet-plots margin-split
 
 # a short whole-macro run at tt: eight cycles of writes and reads
 sim: layout
@@ -76,6 +76,20 @@ MARGIN_JOBS ?= 4
 margin200: layout
 	-$(SIGNOFF) sim benches/margin200.toml margin200 -j $(MARGIN_JOBS) --out build/signoff/margin200
 	$(PYTHON) scripts/margin200_table.py build/signoff/margin200/spec doc/margin200.csv doc/margin200_summary.csv
+
+# the margin200 column with seeded Vt shifts on one group of devices at a time
+# and the kit's mismatch off, 40 draws a group at ss and fs, outside CI:
+# make margin-split SPLIT_GROUPS="selected timer"
+SPLIT_GROUPS ?= selected unselected replicas slice timer
+SPLIT_DRAWS ?= 40
+SPLIT_JOBS ?= 3
+margin-split: layout
+	-for group in $(SPLIT_GROUPS); do \
+	    $(SIGNOFF) sim benches/margin_split.toml split_$$group --corner ss,fs --at draw=$$(seq -s, 1 $(SPLIT_DRAWS)) \
+	        -j $(SPLIT_JOBS) --out build/signoff/margin_split/$$group; \
+	done
+	$(PYTHON) scripts/margin_split_table.py build/signoff/margin_split doc/margin_split.csv doc/margin_split_summary.csv \
+	    --whole doc/margin200.csv --draws $(SPLIT_DRAWS)
 
 # whole-macro standby current at ff, CLK stopped low after a read of zeros and
 # after a read of ones, outside CI

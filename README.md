@@ -221,6 +221,7 @@ can be captured on the falling CLK edge or on the next rising edge.
 | `make setup-hold` | setup and hold of every input class on the whole macro, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of benches/crossings.toml, outside CI |
 | `make margin200` | read margin of one column over 200 mismatch seeds at tt, ss and fs, and doc/margin200.csv, outside CI (about 75 minutes on five cores) |
+| `make margin-split` | the same column with seeded Vt shifts on one group of devices at a time (selected read device, unselected read devices, replicas, sense slice, SAE timer), 40 draws a group at ss and fs, and doc/margin_split.csv, outside CI (about 90 minutes on three cores) |
 | `make tables` | the gm/ID, threshold and delay tables in tables/ |
 | `make stimulus` | the pin sources of the whole-macro patterns and the sense-instant windows in benches/stimulus/ |
 | `make bench BENCH=model CORNER=ss` | the model's block runs, the model in Icarus and the two-read whole-macro run at one corner, about three CPU minutes |
