@@ -635,15 +635,19 @@ echo "fight $rbl0_s $fight_s" > margin_steps.txt
 
 * DECISION LEVELS
 * From the supply of the operating point, which is settled in a run without
-* uic. A decided slice has one latch output within 0.2 VDD of VSS, the other
-* within 0.2 VDD of VDD, and DOUT within 0.1 VDD of its rail.
+* uic. A decided read has one latch output within 0.2 VDD of VSS, the other
+* within 0.2 VDD of VDD, and DOUT within 0.1 VDD of its rail. A search step
+* only needs the latch, with one output below 0.5 VDD and the other above
+* 0.7 VDD.
 let rail_low = 0.2*$vdd_s
 let rail_high = 0.8*$vdd_s
 let dout_low = 0.1*$vdd_s
 let dout_high = 0.9*$vdd_s
 let sae_half = 0.5*$vdd_s
 let rvg_high = 0.9*$vdd_s
-set limits = ( "$&rail_low" "$&rail_high" "$&dout_low" "$&dout_high" "$&sae_half" "$&rvg_high" )
+let latch_low = 0.5*$vdd_s
+let latch_high = 0.7*$vdd_s
+set limits = ( "$&rail_low" "$&rail_high" "$&dout_low" "$&dout_high" "$&sae_half" "$&rvg_high" "$&latch_low" "$&latch_high" )
 
 * READS
 * Read 0 with the other rows of the column at 0 and a word of zeros, then
@@ -706,8 +710,10 @@ set first = ( "$&t_sae" "$&vref_edge" "$&rbl_edge" )
 * of the column at 0, whose read ports are then in weak inversion at most
 * (gate and source at VDD, drain near VREF). Each step moves the last level by
 * the distance from the last split to the new target, the middle of the
-* bracket, and runs until the slice has decided or 20 ns after the sense
-* instant. The first level comes from the read of 1. The split is recorded at
+* bracket, and runs until the latch has decided or 20 ns after the sense
+* instant. A step stops there, without waiting for the rails and DOUT as the
+* reads do, because the losing output of a latch deciding 0 creeps through
+* its last 0.3 VDD. The first level comes from the read of 1. The split is recorded at
 * SAE through 0.1 VDD, where the search works, and at SAE through VDD/2, the
 * sense instant of the reads.
 alter rfight = $fight_s
@@ -718,8 +724,8 @@ let level_v = $first[2] - ($first[3] - $vdd_s)
 set deadline = "$&tstop"
 set keep = ( $range[1] $range[2] "0" "$&level_v" "0" )
 delete all
-stop when v(xsa15.outn) < $limits[1] when v(xsa15.outp) > $limits[2] when v(dout15) > $limits[4]
-stop when v(xsa15.outp) < $limits[1] when v(xsa15.outn) > $limits[2] when v(dout15) < $limits[3]
+stop when v(xsa15.outn) < $limits[7] when v(xsa15.outp) > $limits[8]
+stop when v(xsa15.outp) < $limits[7] when v(xsa15.outn) > $limits[8]
 let step = 0
 while step lt $range[3]
   let low = $keep[1]
@@ -746,7 +752,7 @@ while step lt $range[3]
   echo "step $keep[6] $keep[4] $&t_step $&split $&t_end $&dout_end $&outn_end $&outp_end $&t_half $&split_half" >> margin_steps.txt
   let low = $keep[1]
   let high = $keep[2]
-  if dout_end gt half
+  if outp_end gt outn_end
     if split lt high
       let high = split
     end

@@ -9,6 +9,8 @@ from pathlib import Path
 from sa_offset import Bisection, OffsetError, Step, decision, numbers, offset
 
 STEPS_FILE = "margin_steps.txt"
+LATCH_LOW = 0.5  # share of VDD below which the losing latch output of a decided search step lies
+LATCH_HIGH = 0.7  # and above which the winning one lies
 FIELDS = {"fight": 2, "read0": 12, "read1": 12, "range": 3}
 STEP_FIELDS = 10
 
@@ -127,6 +129,18 @@ def read_error(read, bit):
     return None, False
 
 
+def step_decision(step, vdd):
+    """1 if the latch of a search step took RBL as above VREF, 0 if below; OffsetError if it had not
+    decided. DOUT is not read, because the step stops before it moves."""
+    low, high = LATCH_LOW * vdd, LATCH_HIGH * vdd
+    if step.outn < low and step.outp > high:
+        return 1
+    if step.outp < low and step.outn > high:
+        return 0
+    raise OffsetError(f"latch undecided at the deadline: outn {step.outn:.3f} V, outp {step.outp:.3f} V "
+                      f"with VDD {vdd:.3f} V")
+
+
 def half_offset(sample):
     """Offset at the sense instant: the bracket of the splits at SAE through VDD/2 of the same steps.
 
@@ -137,7 +151,7 @@ def half_offset(sample):
     ones, zeros = [], []
     for index, (step, split) in enumerate(zip(sample.steps, sample.half_splits)):
         try:
-            value = decision(step, vdd)
+            value = step_decision(step, vdd)
         except OffsetError as error:
             raise OffsetError(f"step {index}: {error}") from None
         (ones if value else zeros).append(split)
@@ -158,7 +172,7 @@ def evaluate(sample):
     bisection = Bisection(sample.low, sample.high, sample.count, sample.fight_v, sample.fight_ohm,
                           second.vdd, second.edge_s, second.vref_edge, sample.steps)
     try:
-        result.offset_edge, _ = offset(bisection)
+        result.offset_edge, _ = offset(bisection, step_decision)
         result.offset, result.resolution = half_offset(sample)
     except OffsetError as error:
         result.offset = result.offset_edge = None

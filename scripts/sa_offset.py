@@ -97,12 +97,13 @@ def decision(step, vdd):
                       f"outp {step.outp:.3f} V with VDD {vdd:.3f} V")
 
 
-def offset(bisection):
+def offset(bisection, decide=decision):
     """Offset in volts: the middle of the last bracket of splits, replaying the deck's bisection.
 
     A 1 narrows the bracket from above and a 0 from below, each to the split measured at the
     sense instant. A step whose target is not the middle of the bracket, a decision that
     contradicts an earlier one, and a bracket that still touches the range all raise OffsetError.
+    decide(step, vdd) gives a step's decision.
     """
     low, high = bisection.low, bisection.high
     for index, step in enumerate(bisection.steps):
@@ -110,7 +111,7 @@ def offset(bisection):
         if abs(step.target - middle) > TARGET_TOLERANCE:
             raise OffsetError(f"step {index}: target {step.target} V, but the bracket's middle is {middle} V")
         try:
-            value = decision(step, bisection.vdd)
+            value = decide(step, bisection.vdd)
         except OffsetError as error:
             raise OffsetError(f"step {index}: {error}") from None
         if value == 1:

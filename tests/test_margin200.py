@@ -171,3 +171,34 @@ def test_missing_file(tmp_path, capsys):
 def test_garbled(damage):
     with pytest.raises(MarginError):
         parse(damage(sample_text(0.0173)))
+
+
+# SEARCH STEP DECISIONS
+# A step stops once the latch has decided, before DOUT moves.
+
+@pytest.mark.parametrize("outn, outp, value", [(0.45, 0.80, 1), (0.80, 0.45, 0), (0.0, VDD, 1), (VDD, 0.0, 0)])
+def test_step_decided_by_the_latch(outn, outp, value):
+    step = margin200.Step(0, 0.83, 3.3e-9, 0.01, 5e-9, 0.0 if value else VDD, outn, outp)
+    assert margin200.step_decision(step, VDD) == value
+
+
+@pytest.mark.parametrize("outn, outp, dout", [(0.60, 0.80, VDD), (0.45, 0.70, 0.0), (0.80, 0.60, 0.0),
+                                              (0.3 * VDD, 0.3 * VDD, VDD)])
+def test_step_undecided(outn, outp, dout):
+    step = margin200.Step(0, 0.83, 3.3e-9, 0.01, 5e-9, dout, outn, outp)
+    with pytest.raises(margin200.OffsetError):
+        margin200.step_decision(step, VDD)
+
+
+def test_search_on_latch_decisions():
+    # every step stopped with the losing output at 0.45 V and DOUT still where it started
+    lines = []
+    for line in sample_text(0.0173).splitlines():
+        words = line.split()
+        if words[0] == "step":
+            one = float(words[6]) > VDD / 2
+            words[6:9] = ["0.0", "0.45", "0.8"] if one else [str(VDD), "0.8", "0.45"]
+        lines.append(" ".join(words))
+    result = evaluate(parse("\n".join(lines)))
+    assert result.offset_edge == pytest.approx(0.0173, abs=1e-3)
+    assert result.offset == pytest.approx(0.0173 - 0.035, abs=result.resolution / 2 + 1e-9)
