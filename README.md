@@ -134,6 +134,12 @@ Runs outside CI, each with the extracted core:
   open problem, listed in signoff/pending; doc/margin200.rst gives the
   figures and what is known of the cause, and doc/margin200.csv the per-seed
   table.
+* `make margin-split` (2026-12-23): the same column at ss and fs with seeded
+  threshold shifts on one group of devices at a time and the kit's mismatch
+  off. The selected cell's read device alone gives about four fifths of the
+  variance of margin 0, and the SAE timer most of that of margin 1
+  ("Read margin over 200 mismatch seeds", section "Where the spread comes
+  from").
 * `make crossings` (2026-12-22 and 23): every block's shortest testbench at
   five crossings of the operating range, every row met. The TM shift, first
   over 40 mV at three fast crossings, was run again after the window and
