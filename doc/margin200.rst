@@ -168,7 +168,7 @@ same column. Each run of ``make margin-split`` turns the kit's mismatch off
 and gives a threshold shift to the devices of one group only. The shifts are
 drawn with numpy from a normal distribution at each device's own sigma, and
 are repeatable from the group and the draw number. The sigma is the kit's
-mismatch term of delvto: 3.356 mV um over the root of W L times the
+mismatch term of delvto, which is 3.356 mV um over the root of W L times the
 geometry factor for nfet_01v8, and 5.856 and 10.89 mV um unscaled for
 pfet_01v8 and pfet_01v8_lvt. That gives 55 mV for the read device, and the
 tests hold the formula to the kit's 60-sample figures within their sampling

@@ -26,7 +26,6 @@ SEARCH_MARK = "* OFFSET SEARCH"
 READ_ECHO = re.compile(r'^echo "read([01]) ')
 SHIFT_TOLERANCE = 1e-5  # share of the shift, which ngspice prints to six digits
 NOMINAL_TOLERANCE = 1e-6  # V
-DRAWS = 40
 
 # KIT MISMATCH
 # sw_mm_vth0 of the kit's global model parameters, in V um. The nfet_01v8 term
@@ -41,7 +40,7 @@ KIT_GLOBAL = "sky130A/libs.tech/combined/continuous/models_global.spice"
 KIT_FET = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 
 # GROUPS
-# Each group is a list of (instance, cell, devices); None takes every MOSFET of the cell.
+# Each group lists (instance, cell, devices), and None takes every MOSFET of the cell.
 GROUPS = {
     "selected": [("xr0c15", "bitcell", ["xmr"])],
     "unselected": [(f"xr{row}c15", "bitcell", ["xmr"]) for row in range(1, 16)],
