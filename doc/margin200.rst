@@ -282,6 +282,13 @@ carries a sampling error of about 23 %, and the 200-seed one about 10 %.
      - 4.7
      - 1
      - 12 of 200
+   * - every device (seeds 1 to 40, present design)
+     - 186.4
+     - 167.7
+     - 0.82
+     - 4.4
+     - 0.89
+     - 5 of 40
 
 .. list-table:: Margins without offset at fs, mV
    :header-rows: 1
@@ -342,6 +349,13 @@ carries a sampling error of about 23 %, and the 200-seed one about 10 %.
      - 6.0
      - 1
      - 17 of 200
+   * - every device (seeds 1 to 40, present design)
+     - 116.7
+     - 141.6
+     - 0.80
+     - 5.5
+     - 0.87
+     - 5 of 40
 
 .. list-table:: Levels and sense instant, sigma over the draws
    :header-rows: 1
@@ -400,11 +414,24 @@ What the split shows:
   variance that the 200-seed run found. The rest comes from outside the
   slice, and we have not split it.
 * The groups add up to 83 % (ss) and 78 % (fs) of the margin 0 variance and
-  91 and 93 % of the margin 1 variance. The rest lies within the sampling
-  error, so the split neither shows nor rules out a part from the devices in
-  no group (the row 0 rd_driver, the column's precharge, the other devices
-  of the cells, the control and decoder path and the other columns), which
-  we did not run.
+  91 and 93 % of the margin 1 variance of the 200-seed run. Against the
+  first 40 seeds with every device mismatched on the present design (below)
+  they add up to 102 and 97 % of margin 0 and 103 and 107 % of margin 1.
+  Either way the rest lies within the sampling error, so the split neither
+  shows nor rules out a part from the devices in no group (the row 0
+  rd_driver, the column's precharge, the other devices of the cells, the
+  control and decoder path and the other columns), which we did not run.
+
+To take the design change out of the comparison we ran the first 40 seeds
+again with every device mismatched (``signoff sim benches/margin200.toml
+margin200 --corner ss,fs --samples 40 -j 3``, 2026-12-23, extracted sense
+core, the deck with the shorter search steps, 5,179 s of CPU for the 80
+seeds). The same five seeds (12, 26, 29, 31 and 36) read a 0 wrong or
+undecided at both corners as in the 200-seed run. Margin 0 had a sigma of
+167.7 mV at ss and 141.6 mV at fs against 167.2 and 141.1 mV for the same
+seeds there, and a mean 5 mV higher. The slice offset had a sigma of 22.3
+and 20.4 mV. The TM bypass therefore moved none of these spreads, and the
+first 40 seeds spread less than the 200 do.
 
 A read device with less mismatch is what the split points to. In the kit's
 figures a 0.84/0.15 or 0.42/0.3 device has 24 to 25 mV of Vt sigma against
