@@ -78,14 +78,26 @@ def test_window_edges_follow_the_stated_figures_in_both_orders():
         assert (clock + hold, 1) in changes
 
 
-def test_junk_takes_the_next_value_complement_halfway():
+def test_junk_takes_the_next_value_complement_at_the_falling_clock():
     # WE is 1 in cycle 0 and 0 in cycle 1: after cycle 0's hold it goes to 0,
-    # then to 1 (the complement of cycle 1) halfway to cycle 1's window
+    # then to 1 (the complement of cycle 1) with CLK falling, crossing with it
     cycles = pattern.parse("write 0 ffff ffff\nread 0\n")
     changes = pattern.level_changes(pattern.input_levels(cycles))["WE"]
-    closes = pattern.rising_edge_ns(0) + pattern.EDGE_NS / 2 + pattern.HOLD_NS["WE"]
+    clock = pattern.rising_edge_ns(0) + pattern.EDGE_NS / 2
+    closes = clock + pattern.HOLD_NS["WE"]
     opens = pattern.rising_edge_ns(1) + pattern.EDGE_NS / 2 - pattern.SETUP_NS["WE"]
-    assert (closes, 0) in changes and ((closes + opens) / 2, 1) in changes and (opens, 0) in changes
+    assert (closes, 0) in changes and (clock + pattern.HIGH_NS, 1) in changes and (opens, 0) in changes
+    assert [t for t, _ in changes if closes < t < opens] == [clock + pattern.HIGH_NS]
+
+
+def test_junk_comes_halfway_where_the_window_covers_the_falling_clock():
+    cycles = pattern.parse("write 0 ffff ffff\nread 0\n")
+    for hold in (25.0, 24.95):
+        windows = {"WE": [(2.0, hold)] * 2}
+        changes = pattern.level_changes(pattern.input_levels(cycles), windows)["WE"]
+        closes = pattern.rising_edge_ns(0) + pattern.EDGE_NS / 2 + hold
+        opens = pattern.rising_edge_ns(1) + pattern.EDGE_NS / 2 - 2.0
+        assert (closes, 0) in changes and ((closes + opens) / 2, 1) in changes
 
 
 def test_cen_starts_high_through_the_supply_ramp():
@@ -117,7 +129,9 @@ def test_committed_stimulus_is_generated_from_its_pattern():
         initial = pattern.load_state(root / "patterns" / f"{name}.pat")
         timing = pattern.load_timing(root / "patterns" / f"{name}.pat")
         rerun = pattern.load_rerun(root / "patterns" / f"{name}.pat")
-        assert (root / "stimulus" / f"{name}.inc").read_text() == pattern.stimulus(cycles, name, initial, timing, rerun)
+        cells, rows = pattern.load_cells(root / "patterns" / f"{name}.pat")
+        assert (root / "stimulus" / f"{name}.inc").read_text() == pattern.stimulus(cycles, name, initial, timing, rerun,
+                                                                                   cells, rows)
 
 
 def test_test_mode_cycle_raises_tm_with_the_macro_idle():
