@@ -32,6 +32,27 @@ def source(index, edge_ns, **window):
     return "\n".join(lines) + "\n"
 
 
+def cut_commands(starts_ns, first="run", sae="v(xdut.sae)", threshold_v=0.9):
+    """ngspice control lines that run the deck and flatten each window once SAE has passed the
+    sense instant. starts_ns maps each window's index to its first corner; first starts the run.
+
+    Each window gets a stop as it opens and one when SAE rises through threshold_v, which must
+    lie above VDD/2 and below VDD. The SAE stop is set only once the window is open, because SAE
+    can start high for a moment in a uic run."""
+    if not starts_ns:
+        raise ValueError("no window given")
+    indices = sorted(starts_ns, key=starts_ns.get)
+    if any(starts_ns[later] <= starts_ns[earlier] for earlier, later in zip(indices, indices[1:])):
+        raise ValueError("two windows open together")
+    lines = []
+    for order, index in enumerate(indices):
+        lines += [f"stop when time > {starts_ns[index]:g}n", first if order == 0 else "resume", "delete all",
+                  f"stop when {sae} > {threshold_v:g}", "resume", "delete all",
+                  f"alter @vwindow{index}[pwl] = [ 0 0 1 0 ]"]
+    lines.append("resume")
+    return lines
+
+
 def include(edges_ns, title):
     if not edges_ns:
         raise ValueError("no measured edge given")

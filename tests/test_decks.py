@@ -28,6 +28,7 @@ def data_files(name):
                         "pattern_rerun.dat": check_pattern.vector_names(),
                         "margin_rerun.dat": read_margin.vector_names()},
         "vref": {"pattern.dat": check_pattern.vector_names(), "vref.dat": vref_shift.vector_names()},
+        "path_margin": {"pattern.dat": check_pattern.vector_names(), "margin.dat": read_margin.vector_names()},
         "disturb": {"pattern.dat": check_pattern.vector_names(),
                     "disturb.dat": disturb.vector_names(pattern.load(ROOT / "benches" / "patterns" / "disturb.pat"))},
         "leakage": {"supply.dat": [supply_current.SOURCE]},
@@ -56,7 +57,8 @@ def written(name):
     return found
 
 
-MEASURED = ["checkerboard", "macro_short", "alternating", "read_margin", "vref", "disturb", "leakage", "standby"]
+MEASURED = ["checkerboard", "macro_short", "alternating", "read_margin", "vref", "path_margin", "disturb", "leakage",
+            "standby"]
 
 
 @pytest.mark.parametrize("name", MEASURED)

@@ -35,7 +35,8 @@ def windows(path):
     return [int(match) / 1000 for match in re.findall(r"pwl\(\n\+ 0p 0 (\d+)p 0", text)]
 
 
-@pytest.mark.parametrize("name, options", [("read_margin", ("--written", "--zero")), ("vref", ("--off", "--on"))])
+@pytest.mark.parametrize("name, options", [("read_margin", ("--written", "--zero")), ("vref", ("--off", "--on")),
+                                           ("path_margin", ("--zero",))])
 def test_committed_windows_open_on_the_measured_cycles(name, options):
     words = shlex.split(BENCHES[name]["post"].split("&&")[-1])
     cycles = [int(words[words.index(option) + 1]) for option in options]
@@ -46,3 +47,41 @@ def test_committed_windows_open_on_the_measured_cycles(name, options):
     assert windows(include) == [edge + sense_window.START_NS for edge in edges]
     assert include.read_text() == sense_window.include(edges, include.stem)
     assert f".include $ROOT/benches/stimulus/{name}_window.inc" in (ROOT / BENCHES[name]["deck"]).read_text()
+
+
+def test_cut_commands_stop_at_each_window_and_after_sae():
+    lines = sense_window.cut_commands({3: 300.6, 0: 150.3})
+    assert lines == ["stop when time > 150.3n", "run", "delete all", "stop when v(xdut.sae) > 0.9", "resume",
+                     "delete all", "alter @vwindow0[pwl] = [ 0 0 1 0 ]",
+                     "stop when time > 300.6n", "resume", "delete all", "stop when v(xdut.sae) > 0.9", "resume",
+                     "delete all", "alter @vwindow3[pwl] = [ 0 0 1 0 ]", "resume"]
+    assert sense_window.cut_commands({0: 150.3}, first="tran 2n 200n uic")[:2] == ["stop when time > 150.3n",
+                                                                                  "tran 2n 200n uic"]
+
+
+def test_cut_commands_refuse_no_window_or_two_at_once():
+    for starts in ({}, {0: 150.3, 1: 150.3}):
+        with pytest.raises(ValueError):
+            sense_window.cut_commands(starts)
+
+
+def control(deck):
+    """The lines of a deck's control section, without comments and blank lines."""
+    text = deck.read_text()
+    body = text[text.index(".control"):text.index(".endc")].splitlines()[1:]
+    return [line.strip() for line in body if line.strip() and not line.startswith(("*", "+"))]
+
+
+@pytest.mark.parametrize("name", ["read_margin", "vref", "path_margin"])
+def test_every_window_is_cut_after_its_sense_instant(name):
+    include = ROOT / "benches" / "stimulus" / f"{name}_window.inc"
+    starts = dict(enumerate(windows(include)))
+    lines = control(ROOT / BENCHES[name]["deck"])
+    cuts = sense_window.cut_commands(starts)
+    start = lines.index(cuts[0])
+    assert lines[start:start + len(cuts)] == cuts
+    if name == "read_margin":
+        # the rerun reads word 0 again inside the first window
+        rerun = sense_window.cut_commands({0: starts[0]}, first="tran 2n 200n uic")
+        start = lines.index("reset") + 1
+        assert lines[start:start + len(rerun)] == rerun
