@@ -76,8 +76,11 @@ Read path (benches/model/read_path.sp)
    out and WBL, WBLB are held at VSS. The pins are driven by the whole-macro
    harness and sources (benches/model/read_path.pat): a read of word 0 and of
    word 1 with TM 0, a CEN-high cycle in which TM rises, and a read of word 0
-   with TM 1. Each read has breakpoints every 80 ps from 0.6 to 4.2 ns after
-   its edge, because VREF and RBL move by up to 2 mV/ps as SAE rises.
+   with TM 1. Each read has breakpoints every 80 ps from 0.6 ns after its
+   edge, because VREF and RBL move by up to 2 mV/ps as SAE rises. The run
+   stops once SAE is above 0.9 V and removes the rest of that read's
+   breakpoints, which stood until 4.2 ns for the slowest corner and bought no
+   figure.
 
    Note that a read of 0 here has 14 pull-up rows, not 15: the other real row
    holds the inverse word, so it holds a 1 wherever the read row holds a 0.
@@ -96,7 +99,9 @@ Offsets (benches/model/offset.sp)
    passes 0.1 VDD, and the decision from DOUT 0.3 ns before the next rise,
    which must lie within 0.1 VDD of a rail. A slice's offset is minus the
    split where its decision turns over, and a slice that does not turn over
-   inside the ramp fails the run. Decisions may mix over a span of up to
+   inside the ramp fails the run. The time points come from breakpoints every
+   0.5 ns from 0.5 ns before each SAE rise to 2.5 ns after it, with a 1 ns
+   step limit elsewhere. Decisions may mix over a span of up to
    10 mV around the turnover (note on the offset ramp of the model), and the
    widest span is printed.
 
@@ -237,6 +242,15 @@ access time from the whole macro with the extracted sense core.
      - 61, 47, 54
      - 58, 49, 49
 
+The read path's windows are now cut once SAE has passed each sense instant,
+and the offset run takes breakpoints around each SAE rise in place of a
+0.1 ns step limit (the run-time design note). At tt, 2026-12-23, the run then
+gave the same levels, CLK to RVG and RVG to SAE delays and TM shift, but
+T_SAE_DOUT_NS 1.470 in place of
+1.477 ns, an access error of 0.62% in place of 0.39%, and an offset sigma of
+4.06 mV with a mean of -4.52 mV in place of 4.02 and -4.77 mV. It took 224 s
+of CPU against 263 s for the same run before, with other runs on the machine.
+
 The Icarus run takes under a second. The whole-macro run holds about 3.4 GB
 and the read path run about 1.6 GB.
 
@@ -254,56 +268,49 @@ Planted fault
 
 The fault early_sae (tests/faults/early_sae.patch) wires the SAE timer's
 detector to RVGR in place of the dummy bitline, so SAE fires once the replica
-row's ground has fallen. It is aimed at the project row ``model_margin0``
-(VREF less RBL0 of the read path run, at least the specification's 60 mV).
-``signoff sim signoff/sram16x16.toml model --corner C`` on a scratch copy
-with the patch applied, 2026-12-23, with the bypass still at 1.5/0.15:
+row's ground has fallen. In CI it is aimed at the project row
+``path_margin_0``, margin 0 of a word of 0s in the short path_margin
+testbench at ss and fs, which runs on this read path netlist with the other
+real row at 0 too. A fault reruns its row's testbench at each of the row's
+corners, and the model testbench took about 150 s a corner.
+
+The fault also moves the model's own figures. ``signoff sim
+signoff/sram16x16.toml model --corner fs`` on a scratch copy with the patch
+applied, 2026-12-23, outside CI, with the read path's window cuts and the
+offset run's breakpoints, against the figures without the fault in the
+table above (revision 07a0227):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss
-     - ff
-     - sf
-     - fs
-   * - Margin 0, without the fault, mV
-     - 404.2
-     - 181.4
-     - 393.6
-     - 464.5
-     - 134.7
-   * - Margin 0, with the fault, mV
-     - 244.8
-     - 23.2
-     - 369.2
-     - 435.3
-     - -1.8
-   * - T_RVG_SENSE_NS, with the fault
-     - 0.531
-     - 0.855
-     - 0.382
-     - 0.877
+     - Without the fault
+     - With the fault
+   * - T_RVG_SENSE_NS
+     - 0.956
      - 0.594
-   * - TM shift, with the fault, mV
-     - 34.6
-     - 26.3
-     - 42.9
-     - 28.3
-     - 26.3
-   * - Model bit errors, with the fault
+   * - RBL0_MV
+     - 799.1
+     - 985.7
+   * - VREF_TM0_MV
+     - 939.3
+     - 989.8
+   * - Margin 0, mV
+     - 140.2
+     - 4.1
+   * - TM shift, mV
+     - 24.6
+     - 20.3
+   * - Model bit errors
      - 0
-     - 0
-     - 0
-     - 0
-     - 15
+     - 7
 
-The row misses at ss and fs. The whole macro and the read path still read
-every bit right at both corners, while the model, with a margin of -1.8 mV
-at fs, reads 15 of the 48 bits of its three reads wrong. Note that this close
-to VREF the levels at the sense instant no longer decide what the transistor
-slice reads.
+``model_margin0`` misses its 60 mV, and the model reads 7 of the 48 bits of
+its three reads wrong, while the read path and the whole macro read every bit
+right. Note that this close to VREF the levels at the sense instant no longer
+decide what the transistor slice reads. An earlier run of the five corners,
+made before the TM bypass was lengthened, gave margin 0 of 244.8, 23.2, 369.2,
+435.3 and -1.8 mV with the fault at tt, ss, ff, sf and fs.
 
 Comparison with other testbenches
 ---------------------------------

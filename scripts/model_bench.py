@@ -34,8 +34,10 @@ REAL_ROWS = 2  # rows simulated as cells in the read path run; the others are lu
 # VREF and RBL move by up to 2 mV/ps as SAE rises, so each read gets a PWL
 # source whose corners, every 80 ps from 0.6 to 4.2 ns after the edge, are
 # breakpoints. That span holds the sense instant at every corner. ngspice
-# takes four or five points between two breakpoints.
+# takes four or five points between two breakpoints. Each window is cut once
+# SAE has passed the sense instant.
 WINDOW = {"start_ns": 0.6, "length_ns": 3.6, "step_ps": 80}
+CUT_MARK = "* WINDOW CUTS\n"
 
 # OFFSET RAMP
 SLICES = 40
@@ -44,6 +46,11 @@ SAE_PERIOD_NS = 10.0
 SAE_HIGH_NS = 4.8
 SAE_FIRST_NS = 20.0     # the first SAE rise, after the inputs have settled
 RAMP_CYCLES = 40        # SAE cycles from one end of the ramp to the other, 2 mV apart
+# Corners every 0.5 ns from 0.5 ns before each SAE rise to 2.5 ns after it, four
+# or five points between two, take the place of a 0.1 ns step limit over the
+# whole run. The split and the decision are made there, and SAE's fall and the
+# reset need no more than the 1 ns limit elsewhere.
+OFFSET_WINDOW = {"start_ns": -0.5, "length_ns": 3.0, "step_ps": 500}
 SPLIT_SAE_SHARE = 0.1   # the split is taken as SAE starts to rise, before the MIM step
 DOUT_RAIL_SHARE = 0.1   # a decided DOUT lies this close to a rail before the next SAE rise
 DECISION_BEFORE_NS = 0.3
@@ -58,12 +65,18 @@ PARAMETERS = ("T_CLK_RVG_NS", "T_RVG_SENSE_NS", "T_SAE_DOUT_NS", "RBL0_MV", "RBL
 
 # NGSPICE
 
-def deck(template, header, netlist):
-    """A runnable deck: the template's title line, the corner's header and netlist, then the template."""
+def deck(template, header, netlist, cuts=None):
+    """A runnable deck: the template's title line, the corner's header and netlist, then the template.
+
+    cuts are control lines that take the place of the template's line '* WINDOW CUTS'."""
     lines = Path(template).read_text().splitlines(keepends=True)
     if not lines or not lines[0].startswith("*"):
         raise MeasurementError(f"{template}: no title line")
     body = "".join(lines[1:]).replace("$ROOT", str(ROOT))
+    if cuts is not None:
+        if body.count(CUT_MARK) != 1:
+            raise MeasurementError(f"{template}: no single line '{CUT_MARK.strip()}' for the window cuts")
+        body = body.replace(CUT_MARK, CUT_MARK + "".join(line + "\n" for line in cuts))
     return lines[0] + f".include {header}\n.include {netlist}\n" + body
 
 
@@ -116,6 +129,13 @@ def path_stimulus(cycles, initial):
         if cycle.operation == "read":
             lines.append(sense_window.source(index, pattern.rising_edge_ns(index), **WINDOW))
     return "".join(lines)
+
+
+def path_cuts(cycles):
+    """Control lines that run the read path deck and cut each read's window after its sense instant."""
+    starts = {index: pattern.rising_edge_ns(index) + WINDOW["start_ns"]
+              for index, cycle in enumerate(cycles) if cycle.operation == "read"}
+    return sense_window.cut_commands(starts)
 
 
 def path_vectors():
@@ -201,6 +221,19 @@ def sae_rises_ns():
     return [SAE_FIRST_NS + k * SAE_PERIOD_NS for k in range(RAMP_CYCLES)]
 
 
+def offset_window(rises_ns):
+    """A PWL source with corners around every SAE rise, which drives nothing but its own resistor."""
+    points = [(0, 0)]
+    for rise in rises_ns:
+        points += sense_window.corners(rise, **OFFSET_WINDOW)[1:]
+    words = " ".join(f"{time}p {level}" for time, level in points).split()
+    lines = ["vwindow window 0 pwl("]
+    for start in range(0, len(words), 16):
+        lines.append("+ " + " ".join(words[start:start + 16]))
+    lines += ["+ )", "rwindow window 0 1k"]
+    return "\n".join(lines) + "\n"
+
+
 def offset_include(vref_level):
     rises = sae_rises_ns()
     end = rises[-1] + SAE_PERIOD_NS
@@ -208,7 +241,7 @@ def offset_include(vref_level):
             f".param vref_level={vref_level:.6f} split_low={SPLIT_LOW_V:g} split_high={SPLIT_HIGH_V:g}\n"
             f".param ramp_start={rises[0]:g}n ramp_end={rises[-1]:g}n\n"
             f".param sae_first={rises[0] - 0.1:g}n sae_high={SAE_HIGH_NS:g}n period={SAE_PERIOD_NS:g}n\n"
-            f".tran 0.1n {end:g}n\n")
+            + offset_window(rises) + f".tran 1n {end:g}n\n")
 
 
 def mismatch_header(text):
@@ -438,7 +471,7 @@ def main(argv=None):
         # READ PATH
         cycles, initial = path_plan()
         (folder / "read_path.inc").write_text(path_stimulus(cycles, initial))
-        _, times["path"] = run_ngspice(folder, "read_path", deck(PATH_DECK, header, netlist))
+        _, times["path"] = run_ngspice(folder, "read_path", deck(PATH_DECK, header, netlist, path_cuts(cycles)))
         path = path_result(folder, cycles, initial)
 
         # OFFSETS

@@ -211,6 +211,26 @@ def test_stimulus_sets_rows_0_and_1_and_a_window_for_every_read():
     assert np.diff(times) == pytest.approx(0.08)
 
 
+
+def test_each_read_window_is_cut_after_its_sense_instant():
+    lines = model_bench.path_cuts(PATH_CYCLES)
+    stops = [line for line in lines if line.startswith("stop when time")]
+    assert stops == ["stop when time > 150.6n", "stop when time > 200.6n", "stop when time > 300.6n"]
+    assert [line for line in lines if line.startswith("alter")] == [
+        f"alter @vwindow{index}[pwl] = [ 0 0 1 0 ]" for index in (0, 1, 3)]
+    text = model_bench.deck(model_bench.PATH_DECK, "header.spice", "cells.spice", lines)
+    control = text[text.index(".control"):]
+    assert control.index("stop when time > 150.6n") < control.index("run\n") < control.index("wrdata path.dat")
+
+
+def test_a_deck_without_its_cut_mark_fails(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("* title\n.control\nrun\n.endc\n")
+    assert model_bench.deck(template, "h", "n").startswith("* title\n.include h\n.include n\n")
+    with pytest.raises(MeasurementError):
+        model_bench.deck(template, "h", "n", ["run"])
+
+
 # OFFSETS
 
 def test_turnover_gives_minus_the_middle_split():
@@ -309,6 +329,20 @@ def test_sigma_is_the_sample_deviation_and_needs_a_spread():
     assert model_bench.sigma([0.001, 0.003, 0.008]) == pytest.approx(statistics.stdev([0.001, 0.003, 0.008]))
     with pytest.raises(MeasurementError, match="not switched on"):
         model_bench.sigma([0.002] * 40)
+
+
+def test_offset_window_sets_corners_around_every_sae_rise():
+    text = model_bench.offset_include(0.9)
+    assert ".tran 1n 420n" in text
+    body = text[text.index("vwindow window 0 pwl("):text.index("rwindow")]
+    corners = body.split("pwl(")[1].replace("+", " ").replace(")", " ").split()[::2]
+    times = [float(corner.rstrip("p")) / 1000 for corner in corners][1:]
+    rises = model_bench.sae_rises_ns()
+    assert times[0] == pytest.approx(rises[0] - 0.5) and times[-1] == pytest.approx(rises[-1] + 2.5)
+    per_rise = [[time for time in times if rise - 1 < time < rise + 3] for rise in rises]
+    assert all(len(group) == len(per_rise[0]) for group in per_rise)
+    assert np.diff(per_rise[7]) == pytest.approx(0.5)
+
 
 
 def test_mismatch_header_switches_on_the_kit_mismatch_only():

@@ -7,7 +7,8 @@ vgnd vss 0 0
 
 * LEVELS, RAMP AND SAE TIMING
 * Written by scripts/model_bench.py: VREF at the sense instant of the read path
-* run, the ramp's ends, the SAE period and the run's length.
+* run, the ramp's ends, the SAE period, the run's length and a window source
+* whose corners set the time points around each SAE rise.
 .include offset.inc
 
 * INPUT SOURCES

@@ -12,8 +12,9 @@ vuser user_vdd 0 {vdd}
 * PINS, ROWS 0 AND 1, SENSE WINDOWS
 * Written by scripts/model_bench.py from benches/model/read_path.pat. The window
 * sources put a breakpoint every 80 ps around each read's sense instant and
-* drive nothing but their own load. Bypass is left off, because VREF moves by
-* up to 2 mV/ps at the sense instant.
+* drive nothing but their own load. Each is cut once SAE has passed the sense
+* instant, by control lines that scripts/model_bench.py writes below its mark.
+* Bypass is left off, because VREF moves by up to 2 mV/ps at the sense instant.
 .include read_path.inc
 
 .save v(clk) v(vdd) v(xdut.rvg0) v(xdut.rvg1) v(xdut.sae) v(xdut.vref)
@@ -24,7 +25,8 @@ vuser user_vdd 0 {vdd}
 .tran 1n 350n uic
 
 .control
-run
+* WINDOW CUTS
+
 set wr_singlescale
 set wr_vecnames
 wrdata path.dat v(clk) v(vdd) v(xdut.rvg0) v(xdut.rvg1) v(xdut.sae) v(xdut.vref)

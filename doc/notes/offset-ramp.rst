@@ -27,3 +27,11 @@ Fix
    and sigma from 3.86 to 3.87 mV at tt. A 0.2 ns limit gave 4.08 mV.
    Bypass left every offset unchanged at ss and cut the run from 89 to 56 s
    of CPU.
+
+Breakpoints in place of the step limit
+   The 0.1 ns limit held over the whole run, 4,708 time points at tt. The run
+   now takes breakpoints every 0.5 ns from 0.5 ns before each SAE rise to
+   2.5 ns after it, where ngspice places four or five points between two, and
+   a 1 ns limit elsewhere: 2,678 points. At tt sigma moved from 4.025 to
+   4.061 mV and the mean from -4.77 to -4.52 mV, inside the spread that the
+   step limit gave above.
