@@ -1,15 +1,37 @@
+# PYTHON PACKAGES
+# Every target that runs Python, signoff's post scripts and model command
+# included, finds python3 in build/venv first.
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV := build/venv
+PACKAGES := numpy scipy matplotlib pytest gdstk
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-# Each whole-macro run holds about 3.4 GB, so six at a time fit the machine
-# beside the sense core's two small offset runs. signoff shares the jobs out
-# among the planted faults, so six give each of the three faults two.
-JOBS ?= 6
-CORE_JOBS ?= 2
 
-.PHONY: sim check test signoff stimulus tables tables-check bench setup-hold margin200 clean layout pictures crossings \
+# JOB COUNTS
+# The sense core's offset samples get three eighths of the cores, and at least
+# one. A whole-macro run holds about 3.4 GB and an offset sample 0.65 GB, so the
+# macro gets a job for every 3.4 GB of free memory beside them and 1 GB of
+# headroom, at least one and no more than the cores. Eight cores with 20 GB free
+# give five and three, two cores with 6.5 GB one and one.
+CORES := $(shell nproc)
+FREE_MB := $(shell awk '/^MemAvailable:/ {print int($$2 / 1024)}' /proc/meminfo)
+CORE_JOBS ?= $(shell echo $$(( $(CORES) * 3 / 8 > 0 ? $(CORES) * 3 / 8 : 1 )))
+MACRO_BY_MEMORY := $(shell echo $$(( ($(FREE_MB) - $(CORE_JOBS) * 700 - 1000) / 3400 )))
+JOBS ?= $(shell echo $$(( $(MACRO_BY_MEMORY) < 1 ? 1 : ($(MACRO_BY_MEMORY) > $(CORES) ? $(CORES) : $(MACRO_BY_MEMORY)) )))
+
+.PHONY: venv sim check test signoff stimulus tables tables-check bench setup-hold margin200 clean layout pictures crossings \
 	bist bist-flow standby slice-noise datasheet-runs datasheet-plots
+
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet $(PACKAGES)
+	touch $@
 
 # a short whole-macro run at tt: eight cycles of writes and reads
 sim: layout
@@ -17,19 +39,19 @@ sim: layout
 
 check: test layout signoff
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run side by side. A configuration added to signoff/ must
 # be added here too, or the check stops. The sizing tables are regenerated
-# and compared after the sense core, on three jobs because their runs are small.
+# and compared after the sense core, on its jobs.
 signoff: layout
 	cat signoff/pending
 	test "$(CONFIGS)" = "signoff/sense_core.toml signoff/sram16x16.toml"
 	mkdir -p build
 	core=0; macro=0; \
 	( $(SIGNOFF) run signoff/sense_core.toml -j $(CORE_JOBS) > build/sense_core.log 2>&1 || exit 1; \
-	  $(MAKE) --no-print-directory tables-check TABLE_JOBS=3 > build/tables_check.log 2>&1 ) & pid=$$!; \
+	  $(MAKE) --no-print-directory tables-check TABLE_JOBS=$(CORE_JOBS) > build/tables_check.log 2>&1 ) & pid=$$!; \
 	$(SIGNOFF) run signoff/sram16x16.toml -j $(JOBS) || macro=$$?; \
 	wait $$pid || core=$$?; \
 	cat build/sense_core.log build/tables_check.log; \
@@ -38,7 +60,7 @@ signoff: layout
 	test $$macro -eq 0 -a $$core -eq 0
 
 # GDS of the drawn sense core, which signoff reads from build/gds
-layout:
+layout: venv
 	$(PYTHON) layout/sense_core.py build/gds
 
 # pictures of the drawn cells in doc/
@@ -46,15 +68,15 @@ pictures: layout
 	$(PYTHON) layout/render.py build/gds doc
 
 # one bench at one corner: make bench BENCH=read_margin CORNER=ss
-bench:
+bench: venv
 	$(SIGNOFF) sim signoff/sram16x16.toml $(BENCH) --corner $(CORNER)
 
 # the March C- controller against the macro model in Icarus
-bist:
+bist: venv
 	$(SIGNOFF) sim signoff/sram16x16.toml bist
 
 # the controller through the OpenROAD flow at 50 MHz, under two minutes
-bist-flow:
+bist-flow: venv
 	$(SIGNOFF) sim signoff/sram16x16.toml bist_flow
 
 # setup and hold of every input class on the whole macro, outside CI:
@@ -62,7 +84,7 @@ bist-flow:
 CORNERS ?= tt ss ff sf fs
 PASSES ?= 2
 CLASSES ?= CEN WE ADDR DIN WMASK
-setup-hold:
+setup-hold: venv
 	mkdir -p build
 	set -e; for corner in $(CORNERS); do \
 	    SETUP_HOLD_PASSES=$(PASSES) SETUP_HOLD_CLASSES="$(CLASSES)" $(SIGNOFF) sim signoff/sram16x16.toml setup_hold --corner $$corner \
@@ -98,7 +120,7 @@ datasheet-runs: layout
 	$(SIGNOFF) sim signoff/sram16x16.toml vref --corner ss --out build/signoff/vref_ss
 
 # the datasheet's plots in doc/, from the runs of datasheet-runs and slice-noise
-datasheet-plots:
+datasheet-plots: venv
 	$(PYTHON) scripts/datasheet_plots.py --out doc \
 	    --read-margin build/signoff/read_margin_ss/spec/read_margin/ss \
 	    --vref build/signoff/vref_ss/spec/vref/ss \
@@ -108,25 +130,30 @@ datasheet-plots:
 PATTERNS := $(wildcard benches/patterns/*.pat)
 
 # pin sources of the whole-macro patterns, and the sense windows of the
-# cycles that read_margin (0 of the rerun, 2, 3) and vref (0, 5) measure
-WINDOWS := benches/stimulus/read_margin_window.inc benches/stimulus/vref_window.inc
+# cycles that read_margin (0 of the rerun, 2, 3), vref (0, 5) and path_margin
+# (0) measure
+WINDOWS := benches/stimulus/read_margin_window.inc benches/stimulus/vref_window.inc \
+	benches/stimulus/path_margin_window.inc
 stimulus: $(PATTERNS:benches/patterns/%.pat=benches/stimulus/%.inc) $(WINDOWS)
 
-benches/stimulus/%.inc: benches/patterns/%.pat scripts/pattern.py
+benches/stimulus/%.inc: benches/patterns/%.pat scripts/pattern.py | $(VENV)/installed
 	$(PYTHON) scripts/pattern.py $< $@
 
-benches/stimulus/read_margin_window.inc: scripts/sense_window.py
+benches/stimulus/read_margin_window.inc: scripts/sense_window.py | $(VENV)/installed
 	$(PYTHON) scripts/sense_window.py $@ 150 250 300
 
-benches/stimulus/vref_window.inc: scripts/sense_window.py
+benches/stimulus/vref_window.inc: scripts/sense_window.py | $(VENV)/installed
 	$(PYTHON) scripts/sense_window.py $@ 150 400
 
-tables:
+benches/stimulus/path_margin_window.inc: scripts/sense_window.py | $(VENV)/installed
+	$(PYTHON) scripts/sense_window.py $@ 150
+
+tables: venv
 	$(PYTHON) scripts/tables.py --jobs 5
 
 # regenerate the committed tables and compare
 TABLE_JOBS ?= 5
-tables-check:
+tables-check: venv
 	$(PYTHON) scripts/tables.py --jobs $(TABLE_JOBS) --out build/tables-fresh --work build/tables-work
 	$(PYTHON) scripts/compare_tables.py tables build/tables-fresh
 
