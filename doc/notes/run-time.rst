@@ -168,3 +168,292 @@ Result
    limit over 400 ns, the read path runs without bypass), the offset
    bisection's nine transients a sample, and the faults, which rerun whole
    benches at every corner. None of these was changed here.
+
+What failed next
+   A clean-clone ``.ci/run`` took about 12,300 s of CPU on eight cores,
+   against the 7,000 s that we now aim at, so that CI fits 30 minutes on eight
+   cores and 120 minutes on two. The runs of that CI run were:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Runs
+        - CPU, s
+      * - checkerboard, five corners
+        - 4,105
+      * - sense core offsets, 40 samples at five corners
+        - 3,270
+      * - read_margin
+        - 833
+      * - model command, five corners
+        - about 750
+      * - vref
+        - 726
+      * - sram16x16's copy of the offset row, 40 samples at tt
+        - 496
+      * - disturb
+        - 467
+      * - alternating
+        - 236
+      * - faults check: early_sae reran the model command, mask_on_wde the
+          disturb testbench, each at five corners
+        - about 1,200
+
+   ``make sim``, the README's first command, also stopped at once on a fresh
+   clone, because only ``.ci/run`` made the virtual environment.
+
+Cause
+   We counted Newton iterations and time points with ``rusage all`` on
+   scratch copies of the decks. Every whole-macro run costs about 20 ms of
+   CPU an iteration (24,329 equations, two thirds of the time in loading the
+   kit's BSIM4 devices), so time points are what can be cut. In the
+   checkerboard at tt (10,667 points, 55,319 iterations) a cycle has about
+   160 points, and the stretches between events, at the 2 ns step limit, hold
+   only 9% of them. The rest follow input and clock edges. Each PWL corner
+   is a breakpoint, after which ngspice cuts the step to a tenth of the last
+   one and drops to first order, so every input edge costs ten or more points
+   whether or not the circuit moves.
+
+   * The sense windows of read_margin and vref, corners every 40 ps from 0.3
+     to 3.8 ns after each measured edge, held 390 points each, against about
+     40 for the rest of such a cycle. Only the part up to the sense instant
+     (1.0 ns after the edge at ff, 3.2 ns at ss) is measured.
+   * The windowed inputs change three times a cycle away from their window
+     edges: ADDR 21.15 ns, CEN and WE 24.15 ns and DIN and WMASK 24.65 ns
+     after the rising edge, each pair of corners with its own burst of
+     points (11% of the checkerboard's points).
+   * A planted fault reruns its row's bench at each of the row's corners, so
+     a fault aimed at a row of a long bench at five corners costs five long
+     runs.
+
+Fix
+   * ``make venv`` builds build/venv with numpy, scipy, matplotlib, pytest
+     and gdstk from PyPI, and every Makefile target that runs Python, signoff's
+     post scripts and the model command included, depends on it and finds
+     python3 there first. ``.ci/run`` runs ``make venv`` and prints its own
+     CPU time (user and system of itself and every child, from bash's
+     ``times``) beside its wall time on every exit.
+   * ``make check`` takes its job counts from the machine: the sense core
+     three eighths of the cores and at least one, the whole macro one job
+     for every 3.4 GB of free memory beside the sense core's samples and
+     1 GB of headroom, at least one and no more than the cores. Eight cores
+     with 20 GB free give five and three, two cores with 6.5 GB free one and
+     one.
+   * sram16x16 no longer runs the sa_offset testbench. Its row is held by
+     the sense core alone, on the same testbench.
+   * Each sense window is cut once SAE has passed the sense instant: the run
+     stops as the window opens and again when SAE is above 0.9 V, and the
+     window source is then made flat (scripts/sense_window.py writes the
+     control lines, which the decks repeat and a test compares). The step
+     limit of read_margin and vref is 2 ns, as in the other whole-macro
+     decks. read_margin sets DOUT high at the start, because left to the uic
+     start it came up low at fs with the new input timing, and the first run,
+     which reads only 0s, then turned no DOUT over.
+   * Each input's change to the complement of the next cycle's value, which
+     came halfway between its windows, now comes with the falling CLK edge
+     and shares its breakpoints. Inside the stated windows nothing changed.
+   * The model's read path cuts its windows in the same way. Its offset run
+     takes breakpoints every 0.5 ns from 0.5 ns before each SAE rise to
+     2.5 ns after it and a 1 ns step limit elsewhere, in place of a 0.1 ns
+     limit over the whole 420 ns.
+   * early_sae is aimed at a new project row, path_margin_0: margin 0 of a
+     word of 0s on the model's read path netlist with the real control, at
+     ss and fs. mask_on_wde is aimed at disturb_row_ff, a copy of disturb_row
+     at ff, whose disturb run the spec check makes anyway. Each fault then
+     reruns its bench at one or two corners.
+
+   Runs before and after, ``signoff sim`` on scratch copies of the decks
+   with ``rusage all`` added, extracted core, 2026-12-23. Other workers ran on
+   the machine at the same time, so the CPU figures are good to about 15%;
+   the iteration counts do not depend on the load.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Run
+        - Before
+        - After
+        - Figures before and after
+      * - windows cut
+        - vref, tt
+        - 7,584 iterations
+        - 6,440 iterations
+        - shift_mv 28.427 and 28.427, vref_mv 938.65 and 938.65
+      * - windows cut
+        - read_margin, tt
+        - 10,704 iterations
+        - 8,422 iterations
+        - margin0_mv 393.64 and 393.64, margin1_mv 451.06 and 451.06
+      * - junk at the falling clock
+        - macro_short, tt
+        - 7,653 iterations
+        - 7,240 iterations
+        - access_ns 3.0548 and 3.0561
+      * - junk at the falling clock
+        - checkerboard, tt
+        - 55,319 iterations, 1,211 s
+        - 52,364 iterations, 1,152 s
+        - access_ns 3.047 and 3.045, wwl_to_pch_ns 2.285 and 2.283
+      * - junk at the falling clock
+        - checkerboard, ss
+        - CI run of fe3aa70
+        - 50,566 iterations, 1,077 s
+        - access_ns 5.55 and 5.548, wwl_to_pch_ns 4.26 and 4.263
+      * - all three
+        - vref, sf
+        - 7,735 iterations, 264 s
+        - 6,884 iterations, 248 s
+        - shift_mv 22.145 and 22.442
+      * - all three
+        - vref, ff
+        - CI run of fe3aa70
+        - 169 s
+        - shift_mv 32.6 and 32.644
+      * - all three
+        - read_margin, fs
+        - 261 s
+        - 215 s
+        - margin0_mv 122.49 and 122.52, margin1_mv 319.58 and 319.68,
+          written0_mv 122.32 and 122.31
+      * - read path cuts, offset breakpoints, junk timing
+        - model, tt
+        - 263 s (read path 82, offsets 104, macro 72)
+        - 224 s (65, 71, 82)
+        - offset sigma 4.025 and 4.061 mV, offset mean -4.77 and -4.52 mV,
+          access error 0.39 and 0.62%, TM shift 28.604 and 28.604 mV
+      * - junk at the falling clock
+        - disturb, ff
+        - 5,615 iterations, 187 s
+        - 5,413 iterations, 180 s
+        - column_frac 0.02435 and 0.02412, row_frac 0.00068 and 0.00066
+
+   In the model run the offset run's time points fell from 4,708 to 2,678.
+   The read path's DOUT edges now come after its windows are cut, so
+   T_SAE_DOUT_NS moved from 1.477 to 1.470 ns and the model's access time
+   with it, 7 ps at tt.
+
+   The new testbench path_margin takes about 40 s of CPU a corner and gives
+   margin 0 of 168.9 mV at ss and 127.1 mV at fs (read_margin: 167.3 and
+   122.5 mV). On a scratch copy with early_sae applied it gives 15.5 mV at ss
+   and -3.7 mV at fs, and mask_on_wde takes row_frac at ff from 0.00066 to
+   1.02. Each fault was caught by ``signoff run --only spec,faults`` on a
+   scratch configuration that holds the fault and its row alone.
+
+Result
+   From the runs above, scaled to the corners of the CI run, one ``.ci/run``
+   should take about 10,300 s of CPU:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Runs
+        - CPU before, s
+        - CPU after, s
+      * - checkerboard
+        - 4,105
+        - 3,890
+      * - sense core offsets
+        - 3,270
+        - 3,270
+      * - read_margin
+        - 833
+        - 690
+      * - vref
+        - 726
+        - 650
+      * - model command
+        - 750
+        - 640
+      * - sram16x16's offset copy
+        - 496
+        - 0
+      * - disturb
+        - 467
+        - 450
+      * - alternating
+        - 236
+        - 236
+      * - path_margin, two corners
+        -
+        - 80
+      * - faults check
+        - about 1,200
+        - about 200
+      * - tables, tests, layout, DRC, LVS, flow
+        - about 200
+        - about 200
+
+   That misses the 7,000 s aim by about 3,300 s. The checkerboard and the
+   sense core's offsets alone take 7,160 s, and neither could be cut further
+   without losing coverage or accuracy (below). On eight cores with five and
+   three jobs the sram16x16 spec check should take about 1,350 s of wall time
+   and the sense core's about 1,100 s, so CI should come close to its
+   30 minutes. On two cores with less than 8 GB free the whole macro gets one
+   job, and its runs alone take about 115 minutes, too close to the 120-minute
+   limit. Two cores need about 9 GB free for two macro jobs, which brings CI
+   to about 90 minutes. Neither machine was tried here: CI is run once, on
+   all of these changes together.
+
+Tried and left out
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Run
+        - Result
+      * - sa_offset step limit 40 ps in place of 20 ps
+        - 6 samples, tt
+        - 42% less CPU, offsets moved by -0.25 to -1.52 mV
+      * - sa_offset 100 ps with trtol=1
+        - 6 samples, tt
+        - offsets moved by +0.74 to +1.32 mV
+      * - sa_offset 40 ps with reltol=1e-4
+        - 6 samples, tt
+        - offsets moved by -1.09 to +0.61 mV
+      * - sa_offset 100 ps until 0.4 ns before SAE, then breakpoints every
+          80 ps
+        - 6 samples, tt
+        - SAE 8 ps earlier, offsets moved by -1.10 to +0.30 mV
+      * - sa_offset breakpoints every 100 ps until 0.3 ns after SAE, then
+          40 ps
+        - 6 samples, tt
+        - 26% less CPU, offsets moved by -1.01 to -0.09 mV
+      * - sa_offset precharge and RWE 0.28 ns earlier
+        - 6 samples, tt and ss
+        - tt within 0.16 mV but one sample 0.36 mV; ss moved by -0.65 to
+          +0.49 mV, because the nodes held by .ic during the operating
+          point have less time to settle
+      * - trtol=14
+        - macro_short, tt
+        - 10% fewer iterations, access time 3.055 to 3.104 ns
+      * - reltol=2e-3
+        - macro_short, tt
+        - 11% fewer iterations, access time 3.055 to 3.115 ns
+      * - trtol=14 and reltol=2e-3
+        - macro_short, tt
+        - 27% fewer iterations, 8 bit errors
+      * - itl4=25
+        - macro_short, tt
+        - the same iterations: the rejected points fail on truncation
+          error, not on Newton
+      * - inputs from tanh edges in B sources, no breakpoints
+        - macro_short, tt
+        - 29% fewer iterations, but the solver steps over the 0.16 ns edges
+          with 1 ns steps, because the pin nodes hold too little charge for
+          the truncation check
+
+   The offset bisection needs its nine steps: the offset must be found for
+   slice means from -150 to +50 mV with samples 5 sigma around them, 300 mV
+   in all, and nine halvings leave 0.59 mV of it, eight 1.17 mV. Each step
+   runs from time 0 because ngspice can resume a stopped run but not go
+   back to it, and its snapshot (``snsave``, ``snload``) parses the deck
+   again, about 3 s, more than the part of a step that it would save. Every
+   other change moved offsets by more than the 0.3 mV that we hold them to.
+
+   What is left: the steady-supply decks spend 150 ns, a sixth to a half of
+   their points, before their first clock edge (the input ramp and a
+   power-up cycle), which a pattern-level first edge would cut by about
+   400 s; vref reads no word that it writes and could run on the read path
+   netlist with the unselected rows lumped, as the model does, for about
+   300 s more.

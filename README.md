@@ -51,7 +51,14 @@ the extracted sense core, with a whole-macro read. The controller rows come
 from Icarus and from the routed controller. signoff's own table calls the
 transistor figures "schematic", because the configuration is of kind models
 and most blocks are not drawn. The worst corner is given, and the range over
-the corners where the row has more than one.
+the corners where the row has more than one. The rows path_margin_0 and
+disturb_row_ff were added after that run, for the planted faults, and their
+figures come from `signoff sim` on 2026-12-23 with the testbenches as they
+now are. The same changes cut the run time (below) and moved the other
+figures by as much as the run-time design note gives for each testbench (the
+TM shift at sf from 22.1 to 22.4 mV, for example), so the table stands until
+the next CI run. sram16x16 no longer runs its own copy of the offset row,
+which the sense core holds.
 
 | Row | Limit | Worst | Corner | Over the corners | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -60,8 +67,7 @@ the corners where the row has more than one.
 | access_time | at most 10 ns | 5.55 ns | ss | | extracted core | met |
 | rbl_margin_0 | at least 60 mV | 122.5 mV | fs | 122.5 to 468.3 mV | extracted core | met |
 | rbl_margin_1 | at least 60 mV | 319.6 mV | fs | 319.6 to 564.6 mV | extracted core | met |
-| sa_offset_sigma (sram16x16) | at most 10 mV | 7.27 mV | tt, 40 samples | | extracted slice | met |
-| sa_offset_sigma (sense_core) | at most 10 mV | 8.61 mV | ss, 40 samples | 7.13 to 8.61 mV | extracted slice | met |
+| sa_offset_sigma | at most 10 mV | 8.61 mV | ss, 40 samples | 7.13 to 8.61 mV | extracted slice | met |
 | vref_test_shift | 20 to 40 mV | 22.1 mV | sf | 22.1 to 32.6 mV | extracted core | met |
 | disturb_column | at most 0.35 VDD | 0.0271 VDD | fs | 0.0159 to 0.0271 VDD | extracted core | met |
 | disturb_row | at most 0.35 VDD | 0.00068 VDD | ff | 0.00016 to 0.00068 VDD | extracted core | met |
@@ -77,16 +83,18 @@ the corners where the row has more than one.
 | wwl_precharge_gap (project row) | at least 1 ns | 1.63 ns | ff | 1.63 to 4.26 ns | extracted core | met |
 | model_tm_shift (project row) | 20 to 40 mV | 22.0 mV | sf | 22.0 to 33.2 mV | model's read path run, extracted core | met |
 | model_margin0 (project row) | at least 60 mV | 140.2 mV | fs | 140.2 to 471.2 mV | model's read path run, extracted core | met |
+| path_margin_0 (project row) | at least 60 mV | 127.1 mV | fs | 127.1 (fs), 168.9 mV (ss) | read path netlist, extracted core | met, `signoff sim` |
+| disturb_row_ff (project row) | at most 0.35 VDD | 0.00066 VDD | ff | | extracted core | met, `signoff sim` |
 
 Both configurations end `SIGNOFF PASS`. sense_core holds DRC by KLayout and
 Magic, LVS and extraction of both cells, the offset at five corners and the
 layout fault. The faults check of sram16x16 catches the other three planted
 faults: mask_on_wde, a write driver whose mask input is wired to WDE so that
-masked columns are written (disturb_row); early_sae, an SAE timer whose
-detector is wired to RVGR so that SAE fires before the bitlines have split
-(model_margin0, 23 mV at ss and -2 mV at fs in the runs of the model note,
-made before the TM bypass was lengthened);
-and bist_direction, a controller that sets its address direction from the
+masked columns are written (disturb_row_ff, row_frac 1.02 at ff on a scratch
+copy); early_sae, an SAE timer whose detector is wired to RVGR so that SAE
+fires before the bitlines have split (path_margin_0, 15.5 mV at ss and
+-3.7 mV at fs on a scratch copy, and 4.1 mV of margin 0 in the model at fs,
+the model note); and bist_direction, a controller that sets its address direction from the
 element it leaves (bist_failures, 168). open_tail, a sense slice layout
 without the contact on its tail drain, fails LVS in sense_core.
 signoff/pending holds one open item found outside CI, the 200-seed read
@@ -151,10 +159,13 @@ Runs outside CI, each with the extracted core:
 
 ## Run time
 
-Each whole-macro run holds 3.4 GB, and an offset sample 0.65 GB. `make
-check` runs sram16x16 on six jobs beside the sense core on two. The wall
-time of each run in the second CI run above (fe3aa70), from
-`scripts/bench_times.py`:
+Each whole-macro run holds 3.4 GB, and an offset sample 0.65 GB. `make check`
+takes its job counts from the machine: three eighths of the cores for the
+sense core, and for sram16x16 one job for every 3.4 GB of free memory beside
+it, no more than the cores. Eight cores with 20 GB free give five and three.
+`.ci/run` prints its own CPU time, user and system of itself and every child,
+beside its wall time. The wall time of each run in the CI run of fe3aa70, on
+six and two jobs, from `scripts/bench_times.py`:
 
 | Bench | Runs | Longest run, s | All runs, s |
 |---|---|---|---|
@@ -167,17 +178,19 @@ time of each run in the second CI run above (fe3aa70), from
 | leakage | 1 | 21 (ff) | 21 |
 | sa_offset (sense_core) | 200 | 38 (ss) | 4317 |
 
-The model command takes 150 to 200 s a corner and the flow about 100 s; the
-script does not time command benches. The whole `.ci/run` took 2473 s, over
-the 30 minutes that CI aims at (2525 s for d030573 on five and three jobs, and
-2897 s for 24fe582 on a slower machine, where the sense core's spec check took
-2622 s). In that run the sram16x16 spec check took 1637 s and its faults check
-669 s, and the sense core's spec check 2186 s. signoff gives each planted
-fault a share of the jobs and runs its row's bench at every corner, so the
-early_sae fault reruns the model command five times. The machine is short of
-cores and memory at once: six whole-macro runs and two offset runs left
-2.0 GiB of its 23.5 GiB free. The run-time design note gives where the time
-goes, what was cut, and what was tried.
+That run took 2473 s of wall time, and a clean-clone CI run of the same
+testbenches took about 12,300 s of CPU. Since then the
+sense windows of read_margin and vref end at the sense instant, the junk
+changes of the inputs come with the falling clock edge, the model command's
+offset run has breakpoints in place of a 0.1 ns step limit, sram16x16 no
+longer runs the offset testbench, and the planted faults early_sae and
+mask_on_wde are aimed at rows that rerun one or two short runs. From runs of
+each testbench before and after (the run-time design note), one CI run should
+take about 10,300 s of CPU, over the 7,000 s that we aim at, and about 30
+minutes on eight cores. The checkerboard (about 3,900 s) and the sense core's
+offsets (3,270 s) take most of it. On two cores with less than about 9 GB free
+the whole macro gets one job and CI would take close to its 120 minutes.
+This is listed in signoff/pending.
 
 ## Ports
 
@@ -212,8 +225,9 @@ can be captured on the falling CLK edge or on the next rising edge.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the first command to run: eight whole-macro cycles at tt (writes to neighbouring rows with inverse data, a read after a write, a write after a read, every input held only inside its stated setup and hold window), printing bit errors and access time, in about two minutes |
+| `make sim` | the first command to run: eight whole-macro cycles at tt (writes to neighbouring rows with inverse data, a read after a write, a write after a read, every input held only inside its stated setup and hold window), printing bit errors and access time, in about two minutes after `make venv` has made build/venv |
 | `make check` | the tests, the layout, and `signoff run` on both configurations in signoff/, with the sizing tables regenerated and compared beside them |
+| `make venv` | build/venv with numpy, scipy, matplotlib, pytest and gdstk from PyPI; every target that runs Python makes it first |
 | `make test` | the tests alone (`python3 -m pytest -q tests`) |
 | `make layout` | build/gds/ with the sense slice and the VREF replica |
 | `make pictures` | the PNGs of both cells in doc/ |
@@ -230,8 +244,8 @@ can be captured on the falling CLK edge or on the next rising edge.
 | `make slice-noise` | the sense slice's input-referred noise from .noise at tt and ss, outside CI |
 | `make datasheet-runs`, `make datasheet-plots` | read_margin and vref at ss, and the datasheet's plots from them |
 
-CI (`.ci/run`) installs the Python packages in a virtual environment and runs
-`make check`. The test command is `make check`.
+CI (`.ci/run`) makes the virtual environment with `make venv`, runs `make
+check`, and prints its CPU and wall time. The test command is `make check`.
 
 ## Tools
 
