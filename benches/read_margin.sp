@@ -13,7 +13,7 @@ vuser user_vdd 0 {vdd}
 .ic v(supply)={vdd} v(VDD)={vdd} v(user_vdd)={vdd}
 .include $ROOT/benches/stimulus/read_margin.inc
 * DOUT starts high, as from a read of 1s, so that the first run's reads of 0s
-* turn it over. Left to the uic start it came up low at fs once.
+* turn it over. Left to the uic start, it came up low at fs and no read turned it.
 .ic v(xdut.xsa0.q)={vdd} v(xdut.xsa0.qb)=0
 .ic v(xdut.xsa1.q)={vdd} v(xdut.xsa1.qb)=0
 .ic v(xdut.xsa2.q)={vdd} v(xdut.xsa2.qb)=0
