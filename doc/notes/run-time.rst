@@ -300,6 +300,11 @@ Fix
         - CI run of fe3aa70
         - 50,566 iterations, 1,077 s
         - access_ns 5.55 and 5.548, wwl_to_pch_ns 4.26 and 4.263
+      * - junk at the falling clock
+        - checkerboard, ff
+        - CI run of fe3aa70
+        - 51,571 iterations, 1,190 s
+        - access_ns 2.19 and 2.188, wwl_to_pch_ns 1.63 and 1.636
       * - all three
         - vref, sf
         - 7,735 iterations, 264 s
