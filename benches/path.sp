@@ -77,7 +77,7 @@ xcontrol CLK CEN WE ADDR0 ADDR1 ADDR2 ADDR3
 + A0 A1 A2 A3
 + DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14 DATA15
 + MASK0 MASK1 MASK2 MASK3 MASK4 MASK5 MASK6 MASK7 MASK8 MASK9 MASK10 MASK11 MASK12 MASK13 MASK14 MASK15
-+ RWE WWE WDE SAE PCH_B RVGR vdd_control 0 control
++ RWE WWE WDE SAE PCH_B RVGR HOLD vdd_control 0 control
 xdecoder A0 A1 A2 A3 RWE WWE
 + RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 RSEL_B4 RSEL_B5 RSEL_B6 RSEL_B7 RSEL_B8 RSEL_B9 RSEL_B10 RSEL_B11 RSEL_B12 RSEL_B13 RSEL_B14 RSEL_B15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -158,22 +158,22 @@ xprecharge12 RBL12 PCH_B vdd rbl_precharge
 xprecharge13 RBL13 PCH_B vdd rbl_precharge
 xprecharge14 RBL14 PCH_B vdd rbl_precharge
 xprecharge15 RBL15 PCH_B vdd rbl_precharge
-xreplica0 VREF RVGR PCH_B TM vdd 0 vref_replica
-xreplica1 VREF RVGR PCH_B TM vdd 0 vref_replica
-xreplica2 VREF RVGR PCH_B TM vdd 0 vref_replica
-xreplica3 VREF RVGR PCH_B TM vdd 0 vref_replica
-xreplica4 VREF RVGR PCH_B TM vdd 0 vref_replica
-xreplica5 VREF RVGR PCH_B TM vdd 0 vref_replica
-xreplica6 VREF RVGR PCH_B TM vdd 0 vref_replica
-xreplica7 VREF RVGR PCH_B TM vdd 0 vref_replica
-xreplica8 VREF RVGR PCH_B TM vdd 0 vref_replica
-xreplica9 VREF RVGR PCH_B TM vdd 0 vref_replica
-xreplica10 VREF RVGR PCH_B TM vdd 0 vref_replica
-xreplica11 VREF RVGR PCH_B TM vdd 0 vref_replica
-xreplica12 VREF RVGR PCH_B TM vdd 0 vref_replica
-xreplica13 VREF RVGR PCH_B TM vdd 0 vref_replica
-xreplica14 VREF RVGR PCH_B TM vdd 0 vref_replica
-xreplica15 VREF RVGR PCH_B TM vdd 0 vref_replica
+xreplica0 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
+xreplica1 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
+xreplica2 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
+xreplica3 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
+xreplica4 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
+xreplica5 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
+xreplica6 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
+xreplica7 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
+xreplica8 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
+xreplica9 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
+xreplica10 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
+xreplica11 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
+xreplica12 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
+xreplica13 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
+xreplica14 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
+xreplica15 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
 cbitlines VREF 0 144f ; 16 replica bitlines, each 48 um of array and 12 um to its slice
 xslice0 RBL0 VREF SAE DOUT0 vdd 0 sense_slice
 xslice1 RBL1 VREF SAE DOUT1 vdd 0 sense_slice
@@ -195,6 +195,7 @@ xslice15 RBL15 VREF SAE DOUT15 vdd 0 sense_slice
 * WIRES AT THE TOP LEVEL
 cpch_b PCH_B 0 190f ; 16 rows of 70 um and two 70 um lines along the slices
 csae SAE 0 12.6f ; 84 um
+chold HOLD 0 10.5f ; 70 um from control across the replicas
 cwde WDE 0 11f ; 74 um
 cvref VREF 0 10f ; 64 um
 cclk CLK 0 3f ; 20 um from the pin to control

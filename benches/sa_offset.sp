@@ -37,26 +37,27 @@ crvgr_a rvgr_middle vss 7f
 rrvgr_b rvgr_middle rvgr 7.3
 crvgr_b rvgr vss 7f
 xdummy_precharge dummy_bitline pch_b vdd rbl_precharge
-xtimer dummy_bitline rvgr pch_b sae vdd vss sae_timer
+xtimer dummy_bitline rvgr pch_b sae hold vdd vss sae_timer
+chold hold vss 10.5f ; 70 um from control across the replicas
 csae sae vss 12.6f ; 64 um across the slices and 20 um from control
 
 * VREF
-xrep0 vref rvgr pch_b vss vdd vss vref_replica
-xrep1 vref rvgr pch_b vss vdd vss vref_replica
-xrep2 vref rvgr pch_b vss vdd vss vref_replica
-xrep3 vref rvgr pch_b vss vdd vss vref_replica
-xrep4 vref rvgr pch_b vss vdd vss vref_replica
-xrep5 vref rvgr pch_b vss vdd vss vref_replica
-xrep6 vref rvgr pch_b vss vdd vss vref_replica
-xrep7 vref rvgr pch_b vss vdd vss vref_replica
-xrep8 vref rvgr pch_b vss vdd vss vref_replica
-xrep9 vref rvgr pch_b vss vdd vss vref_replica
-xrep10 vref rvgr pch_b vss vdd vss vref_replica
-xrep11 vref rvgr pch_b vss vdd vss vref_replica
-xrep12 vref rvgr pch_b vss vdd vss vref_replica
-xrep13 vref rvgr pch_b vss vdd vss vref_replica
-xrep14 vref rvgr pch_b vss vdd vss vref_replica
-xrep15 vref rvgr pch_b vss vdd vss vref_replica
+xrep0 vref rvgr pch_b vss hold vdd vss vref_replica
+xrep1 vref rvgr pch_b vss hold vdd vss vref_replica
+xrep2 vref rvgr pch_b vss hold vdd vss vref_replica
+xrep3 vref rvgr pch_b vss hold vdd vss vref_replica
+xrep4 vref rvgr pch_b vss hold vdd vss vref_replica
+xrep5 vref rvgr pch_b vss hold vdd vss vref_replica
+xrep6 vref rvgr pch_b vss hold vdd vss vref_replica
+xrep7 vref rvgr pch_b vss hold vdd vss vref_replica
+xrep8 vref rvgr pch_b vss hold vdd vss vref_replica
+xrep9 vref rvgr pch_b vss hold vdd vss vref_replica
+xrep10 vref rvgr pch_b vss hold vdd vss vref_replica
+xrep11 vref rvgr pch_b vss hold vdd vss vref_replica
+xrep12 vref rvgr pch_b vss hold vdd vss vref_replica
+xrep13 vref rvgr pch_b vss hold vdd vss vref_replica
+xrep14 vref rvgr pch_b vss hold vdd vss vref_replica
+xrep15 vref rvgr pch_b vss hold vdd vss vref_replica
 cbitlines vref vss 144f ; 16 replica bitlines, each 48 um of array and 12 um to its slice
 cvref vref vss 10f ; 64 um across the slices
 
@@ -74,21 +75,21 @@ crbl rbl vss 9f ; 48 um of array and 12 um to the slice
 xcell vss vss vss rbl rvgr vdd vss bitcell
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 * read ports of the other rows, QB and RVG at VDD
-xrow1 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrow2 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrow3 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrow4 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrow5 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrow6 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrow7 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrow8 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrow9 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrow10 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrow11 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrow12 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrow13 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrow14 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrow15 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrow1 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrow2 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrow3 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrow4 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrow5 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrow6 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrow7 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrow8 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrow9 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrow10 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrow11 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrow12 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrow13 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrow14 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrow15 rbl vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * FIGHT OF A COLUMN READING 0
 * The same column with its selected cell at 0 and RVG at VSS, probed by a
@@ -99,21 +100,21 @@ cfight fight vss 9f ; 48 um of array and 12 um to the slice
 xfight_cell vss vss vss fight vss vdd vss bitcell
 .nodeset v(xfight_cell.q)=0 v(xfight_cell.qb)={vdd}
 .ic v(xfight_cell.q)=0 v(xfight_cell.qb)={vdd}
-xfight_row1 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfight_row2 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfight_row3 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfight_row4 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfight_row5 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfight_row6 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfight_row7 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfight_row8 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfight_row9 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfight_row10 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfight_row11 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfight_row12 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfight_row13 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfight_row14 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfight_row15 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfight_row1 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfight_row2 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfight_row3 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfight_row4 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfight_row5 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfight_row6 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfight_row7 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfight_row8 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfight_row9 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfight_row10 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfight_row11 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfight_row12 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfight_row13 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfight_row14 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfight_row15 fight vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SLICE UNDER TEST
 xsa rbl vref sae dout vdd vss sense_slice

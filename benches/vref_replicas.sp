@@ -32,6 +32,10 @@ xsi2n sd3 sd2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xsi3p sae sd3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=65.58 ps=65.58
 xsi3n sae sd3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 csae sae vss 12.6f ; 64 um across the slices and 20 um from control
+* HOLD from the stage before SAE's driver, as the timer makes it
+xhp hold sd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhn hold sd2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+chold hold vss 10.5f ; 70 um from control across the replicas
 
 * SLICE INPUTS
 * each RBL input sits at a read 1 through its own source impedance
@@ -69,22 +73,22 @@ rrbl15 vdd rbl15 1k
 crbl15 rbl15 vss 14f ; wire and 16 read drains
 
 * REPLICAS AND SENSE SLICES
-xrep0 vref rvgr pch_b tm vdd vss vref_replica
-xrep1 vref rvgr pch_b tm vdd vss vref_replica
-xrep2 vref rvgr pch_b tm vdd vss vref_replica
-xrep3 vref rvgr pch_b tm vdd vss vref_replica
-xrep4 vref rvgr pch_b tm vdd vss vref_replica
-xrep5 vref rvgr pch_b tm vdd vss vref_replica
-xrep6 vref rvgr pch_b tm vdd vss vref_replica
-xrep7 vref rvgr pch_b tm vdd vss vref_replica
-xrep8 vref rvgr pch_b tm vdd vss vref_replica
-xrep9 vref rvgr pch_b tm vdd vss vref_replica
-xrep10 vref rvgr pch_b tm vdd vss vref_replica
-xrep11 vref rvgr pch_b tm vdd vss vref_replica
-xrep12 vref rvgr pch_b tm vdd vss vref_replica
-xrep13 vref rvgr pch_b tm vdd vss vref_replica
-xrep14 vref rvgr pch_b tm vdd vss vref_replica
-xrep15 vref rvgr pch_b tm vdd vss vref_replica
+xrep0 vref rvgr pch_b tm hold vdd vss vref_replica
+xrep1 vref rvgr pch_b tm hold vdd vss vref_replica
+xrep2 vref rvgr pch_b tm hold vdd vss vref_replica
+xrep3 vref rvgr pch_b tm hold vdd vss vref_replica
+xrep4 vref rvgr pch_b tm hold vdd vss vref_replica
+xrep5 vref rvgr pch_b tm hold vdd vss vref_replica
+xrep6 vref rvgr pch_b tm hold vdd vss vref_replica
+xrep7 vref rvgr pch_b tm hold vdd vss vref_replica
+xrep8 vref rvgr pch_b tm hold vdd vss vref_replica
+xrep9 vref rvgr pch_b tm hold vdd vss vref_replica
+xrep10 vref rvgr pch_b tm hold vdd vss vref_replica
+xrep11 vref rvgr pch_b tm hold vdd vss vref_replica
+xrep12 vref rvgr pch_b tm hold vdd vss vref_replica
+xrep13 vref rvgr pch_b tm hold vdd vss vref_replica
+xrep14 vref rvgr pch_b tm hold vdd vss vref_replica
+xrep15 vref rvgr pch_b tm hold vdd vss vref_replica
 cbitlines vref vss 144f ; 16 replica bitlines, each 48 um of array and 12 um to its slice
 cvref vref vss 10f ; 64 um across the slices
 xsa0 rbl0 vref sae dout0 vdd vss sense_slice

@@ -197,8 +197,8 @@ vm0 M0 0 {vdd}
 vprobe_rec gate_rec 0 0
 vprobe_set gate_set 0 0
 vprobe_rbl rbl_probe 0 0
-xprobe_rec rbl_probe gate_rec 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprobe_set rbl_probe gate_set 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprobe_rec rbl_probe gate_rec 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xprobe_set rbl_probe gate_set 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * INITIAL STATE
 .ic v(xr0c0.q)={vdd} v(xr0c0.qb)=0

@@ -19,8 +19,10 @@ xmwl q WBLB WVG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xmwr qb WBL WVG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * READ PORT
-* Minimum device. RBL0 is set by the ratio of like devices, and the small gate and
-* drain keep QB and RBL light. The fight current is 47 uA a column at tt.
-xmr RBL qb RVG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Its threshold sets the 0 level at the sense instant, about 3 mV for every mV
+* (make margin-split), so it is sized for mismatch. The kit gives 55 mV of Vt
+* sigma at 0.42/0.15 and 12 mV at 0.84/0.3, where the current is about that of
+* the minimum device.
+xmr RBL qb RVG VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends bitcell

@@ -5,7 +5,7 @@
 + A0 A1 A2 A3
 + DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14 DATA15
 + MASK0 MASK1 MASK2 MASK3 MASK4 MASK5 MASK6 MASK7 MASK8 MASK9 MASK10 MASK11 MASK12 MASK13 MASK14 MASK15
-+ RWE WWE WDE SAE PCH_B RVGR VDD VSS
++ RWE WWE WDE SAE PCH_B RVGR HOLD VDD VSS
 
 * CLOCK
 * CLK_BUF runs only to write_pulse, about 20 um
@@ -84,7 +84,7 @@ crvgr_b RVGR VSS 7f
 
 * SAE TIMER
 xdummy_precharge dummy_bitline PCH_B VDD rbl_precharge
-xtimer dummy_bitline RVGR PCH_B SAE VDD VSS sae_timer
+xtimer dummy_bitline RVGR PCH_B SAE HOLD VDD VSS sae_timer
 
 * WORD LINE SENSE
 * The write lines themselves, ORed, gate WDE and hold off precharge.

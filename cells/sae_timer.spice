@@ -1,23 +1,32 @@
-.subckt sae_timer DBL RVGR PCH_B SAE VDD VSS
+.subckt sae_timer DBL RVGR PCH_B SAE HOLD VDD VSS
 
 * DUMMY BITLINE
+* Loaded as an RBL: the wire, a slice's input gate and its RBL dummy, both held
+* in inversion as they are while the bitlines develop.
 cdbl DBL VSS 9f ; 48 um of column and 12 um to the detector
-xslice_load VSS DBL VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 ; gate of a sense input
+xslice_input VSS DBL VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.3 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xslice_dummy VSS DBL VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.3 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * 4 read devices of the bitcell's MR size discharge it into RVGR. Their count
 * sets the SAE delay. The other 12 hold a 1, so the line carries the 16 drains of an RBL.
-xmr0 DBL VDD RVGR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmr1 DBL VDD RVGR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmr2 DBL VDD RVGR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmr3 DBL VDD RVGR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr0 DBL VDD RVGR VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmr1 DBL VDD RVGR VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmr2 DBL VDD RVGR VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmr3 DBL VDD RVGR VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * The 12 off drains are one device of their summed width, junction area and
 * perimeter, which loads the line as they do at a twelfth of the simulation cost.
-xmr_off DBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=17.04 ps=17.04
+xmr_off DBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=10.08 l=0.3 ad=2.9232 as=2.9232 pd=27.12 ps=27.12
 
 * DETECTOR
 * Low-Vt pMOS (|Vt| 0.52 V at ss in the vth table) so that it turns on while
 * the line is still falling. A pfet_01v8 (0.88 V) waits for the last 0.2 V.
 xpd detect DBL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnd detect DBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* HOLD DRIVER
+* 32 switch gates across the replicas and 70 um of wire, about 80 fF. HOLD falls
+* with sae_b, a stage before SAE rises.
+xph HOLD detect VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnh HOLD detect VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * SET AND RESET
 * SAE is set by the detector only while precharge is off, and is held by the

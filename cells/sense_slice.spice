@@ -2,8 +2,8 @@
 
 * TAIL
 * 6/0.3 carries what 3/0.15 did at ss (7 uA/um at VGS 0.84 V in the gm/ID table
-* for both lengths) with half its Vt sigma. The tail's Vt moves the decision
-* later while VREF is still falling, 0.38 mV of offset per mV at ss.
+* for both lengths) with half its Vt sigma. A low-Vt tail decided sooner but
+* shortened the integration, and the offset sigma rose from 9.4 to 15.9 mV at ss.
 xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * INPUT PAIR
@@ -12,15 +12,23 @@ xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.5
 xinp p RBL tail VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.3 ad=2.436 as=2.436 pd=17.38 ps=17.38
 xinn n VREF tail VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.3 ad=2.436 as=2.436 pd=17.38 ps=17.38
 
-* KICKBACK COMPENSATION
-* SAE steps both inputs up by about 0.1 VDD through equal MIM capacitors. This
-* offsets the charge that the conducting input's falling drain pulls off VREF,
-* which only the replica diodes hold and which would otherwise sink below the
-* input threshold at ss and fs before a 0 is decided. Their area is 1.7 times
-* the input gate's, as in the first cut. At 1.3 x 1.3 um with this pair the
-* offset without mismatch was -207 mV at ff, against -120 mV at 2.1 x 2.1 um.
-xcr RBL SAE sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-xcv VREF SAE sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+* CHANNEL CHARGE RETURN
+* When the tail falls, each input device forms its channel and draws its charge
+* from the input, which pulls VREF, held still by HOLD, down with every slice
+* that senses. A dummy of the input's type with source and drain on SAE returns
+* a charge that follows the same gate overdrive, so the threshold stays at VREF
+* over the corners. Its width sets the offset mean (5.1 um: -11 to +16 mV over
+* seven corners and crossings, schematic). A MIM capacitor stepped both inputs
+* by a fixed charge and lifted a floating RBL of a 1 by 0.2 V above VDD.
+xdv SAE VREF SAE VSS sky130_fd_pr__nfet_01v8 w=5.1 l=0.3 ad=1.479 as=1.479 pd=10.78 ps=10.78
+* On RBL the dummy moves with SAE delayed by two stages, after the sense
+* instant, so that it restores a floating 1 once the tail has pulled it down and
+* never lifts it above VDD before. An RBL of 0 is below the dummy's threshold.
+xdr sae_late RBL sae_late VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.3 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xlate1p sae_mid SAE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlate1n sae_mid SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlate2p sae_late sae_mid VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlate2n sae_late sae_mid VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LATCH
 * nMOS at 4/0.3 for their share of the offset (0.26 mV per mV at ss). The pMOS are

@@ -11,7 +11,7 @@ xcontrol CLK CEN WE ADDR0 ADDR1 ADDR2 ADDR3
 + A0 A1 A2 A3
 + DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14 DATA15
 + MASK0 MASK1 MASK2 MASK3 MASK4 MASK5 MASK6 MASK7 MASK8 MASK9 MASK10 MASK11 MASK12 MASK13 MASK14 MASK15
-+ RWE WWE WDE SAE PCH_B RVGR VDD VSS control
++ RWE WWE WDE SAE PCH_B RVGR HOLD VDD VSS control
 
 * DECODER
 xdecoder A0 A1 A2 A3 RWE WWE
@@ -82,22 +82,22 @@ xpc14 RBL14 PCH_B VDD rbl_precharge
 xpc15 RBL15 PCH_B VDD rbl_precharge
 
 * REFERENCE
-xref0 VREF RVGR PCH_B TM VDD VSS vref_replica
-xref1 VREF RVGR PCH_B TM VDD VSS vref_replica
-xref2 VREF RVGR PCH_B TM VDD VSS vref_replica
-xref3 VREF RVGR PCH_B TM VDD VSS vref_replica
-xref4 VREF RVGR PCH_B TM VDD VSS vref_replica
-xref5 VREF RVGR PCH_B TM VDD VSS vref_replica
-xref6 VREF RVGR PCH_B TM VDD VSS vref_replica
-xref7 VREF RVGR PCH_B TM VDD VSS vref_replica
-xref8 VREF RVGR PCH_B TM VDD VSS vref_replica
-xref9 VREF RVGR PCH_B TM VDD VSS vref_replica
-xref10 VREF RVGR PCH_B TM VDD VSS vref_replica
-xref11 VREF RVGR PCH_B TM VDD VSS vref_replica
-xref12 VREF RVGR PCH_B TM VDD VSS vref_replica
-xref13 VREF RVGR PCH_B TM VDD VSS vref_replica
-xref14 VREF RVGR PCH_B TM VDD VSS vref_replica
-xref15 VREF RVGR PCH_B TM VDD VSS vref_replica
+xref0 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
+xref1 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
+xref2 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
+xref3 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
+xref4 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
+xref5 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
+xref6 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
+xref7 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
+xref8 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
+xref9 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
+xref10 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
+xref11 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
+xref12 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
+xref13 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
+xref14 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
+xref15 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
 cref VREF VSS 144f ; 16 replica bitlines, each 48 um of array and 12 um to its slice
 
 * SENSE
@@ -121,6 +121,7 @@ xsa15 RBL15 VREF SAE DOUT15 VDD VSS sense_slice
 * WIRE LOADS
 cvref VREF VSS 10f ; 64 um across the slices
 csae SAE VSS 12.6f ; 64 um across the slices and 20 um from control
+chold HOLD VSS 10.5f ; 70 um from control across the replicas
 cpch PCH_B VSS 190f ; 16 rows of 70 um and two 70 um lines along the slices
 cwde WDE VSS 11f ; 64 um along the write drivers and 10 um from control
 crsel0 RSEL_B0 VSS 1.5f ; 10 um from decoder to rd_driver

@@ -1,4 +1,4 @@
-.subckt vref_replica VREF RVGR PCH_B TM VDD VSS
+.subckt vref_replica VREF RVGR PCH_B TM HOLD VDD VSS
 
 * PRECHARGE
 * The bitline's 9 fF of wire belongs to the level above, which routes it.
@@ -8,7 +8,7 @@ xpc VREF PCH_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * The 16 off MR drains of an RBL, with their sources at VDD as on unselected rows,
 * are one device of their summed width, junction area and perimeter, which loads
 * VREF as they do at a sixteenth of the simulation cost.
-xdummy VREF VSS VDD VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=22.72 ps=22.72
+xdummy VREF VSS VDD VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.3 ad=3.8976 as=3.8976 pd=36.16 ps=36.16
 
 * DIODE
 * Three 1.5/0.15 devices in series with their gates on VREF, the lowest one
@@ -17,13 +17,21 @@ xdummy VREF VSS VDD VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.948
 * sense instant. One width for every device keeps them in one model bin, and
 * 1.5 um keeps that bin clear of its 1 um edge.
 xd1 VREF VREF d1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xd2 d1 VREF d2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xd2 held VREF d2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xd3 d2 VREF RVGR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * The bypass is longer than the stack so that it shorts the third device less
 * well. At 0.15 the whole macro's shift reached 42 mV at ff once VREF was
 * sampled every 20 ps; 0.25 takes about an eighth off at every corner
 * (vref_replicas, schematic: 37.3 to 32.6 mV at ff, 27.5 to 24.4 mV at ss).
 xbypass d2 tm_b RVGR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* HOLD
+* HOLD falls just before SAE rises and stops the discharge, so that VREF stands
+* still while the latches decide and their threshold is the VREF of that
+* instant. The switch sits below the saturated top device, where its gate sees
+* nearly VDD, and leaves only node d1 to charge from VREF once it is off.
+xhold1 d1 HOLD held VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xhold2 d1 HOLD held VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * TM INVERTER
 xtip tm_b TM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

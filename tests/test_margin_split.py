@@ -121,9 +121,9 @@ def test_devices_refused(text, cell):
 @pytest.mark.parametrize("group, count, first, last", [
     ("selected", 1, "xr0c15.xmr", "xr0c15.xmr"),
     ("unselected", 15, "xr1c15.xmr", "xr15c15.xmr"),
-    ("replicas", 16 * 8, "xrep0.xpc", "xrep15.xtin"),
-    ("slice", 21, "xsa15.xtail", "xsa15.xdn"),
-    ("timer", 20, "xtimer.xslice_load", "xtimer.xnsb"),
+    ("replicas", 16 * 10, "xrep0.xpc", "xrep15.xtin"),
+    ("slice", 27, "xsa15.xtail", "xsa15.xdn"),
+    ("timer", 23, "xtimer.xslice_input", "xtimer.xnsb"),
 ])
 def test_group_devices(group, count, first, last):
     devices = group_devices(group, TEMPLATE, SCHEMATICS)
@@ -190,8 +190,8 @@ def test_deck_with_search():
     text, shifts = deck("slice", 3, "h", "n", TEMPLATE, SCHEMATICS)
     lines = text.splitlines()
     assert "* OFFSET SEARCH" in lines and "tran 40p $deadline" in lines
-    assert len(shifts) == 21
-    assert sum(line.startswith("alter @m.xsa15.") for line in lines) == 42
+    assert len(shifts) == 27
+    assert sum(line.startswith("alter @m.xsa15.") for line in lines) == 54
 
 
 @pytest.mark.parametrize("damage", [
