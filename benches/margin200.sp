@@ -47,10 +47,11 @@ rrvgr_a rvgr_driver rvgr_middle 7.3
 crvgr_a rvgr_middle vss 7f
 rrvgr_b rvgr_middle rvgr 7.3
 crvgr_b rvgr vss 7f
-xdummy_precharge dummy_bitline pch_b vdd rbl_precharge
+xdummy_precharge dummy_bitline pch_b pch vdd rbl_precharge
 xtimer dummy_bitline rvgr pch_b sae hold vdd vss sae_timer
 chold hold vss 10.5f ; 70 um from control across the replicas
-xprecharge clk active vss rvgr pch_b vdd vss pch_driver
+xprecharge clk active vss rvgr pch_b pch vdd vss pch_driver
+cpch_dummy pch vss 10.5f ; 70 um along the column precharges
 cpch pch_b vss 190f ; 16 rows of 70 um and two 70 um lines along the slices
 csae sae vss 12.6f ; 64 um across the slices and 20 um from control
 
@@ -179,7 +180,7 @@ crvg15b rvg15b vss 7f
 * held low by their drivers in a read. RBL reaches the level source only in
 * the offset search.
 crbl15 rbl15 vss 9f ; 48 um of array and 12 um to the slice
-xpc15 rbl15 pch_b vdd rbl_precharge
+xpc15 rbl15 pch_b pch vdd rbl_precharge
 vlevel level_s 0 0
 rfight level_s rbl15 1e12
 xr0c15 vss vss wvg0 rbl15 rvg0b vdd vss bitcell
@@ -237,7 +238,7 @@ xwvg15 wvg15 pch_b vss vdd vss wvg_switch
 * the stored bit.
 vstored qb_other 0 {(1-other_bit)*vdd}
 crbl0 rbl0 vss 9f ; 48 um of array and 12 um to the slice
-xpc0 rbl0 pch_b vdd rbl_precharge
+xpc0 rbl0 pch_b pch vdd rbl_precharge
 xm0c0 rbl0 qb_other rvg0a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1c0 rbl0 qb_other rvg1a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2c0 rbl0 qb_other rvg2a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -255,7 +256,7 @@ xm13c0 rbl0 qb_other rvg13a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 a
 xm14c0 rbl0 qb_other rvg14a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm15c0 rbl0 qb_other rvg15a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl1 rbl1 vss 9f ; 48 um of array and 12 um to the slice
-xpc1 rbl1 pch_b vdd rbl_precharge
+xpc1 rbl1 pch_b pch vdd rbl_precharge
 xm0c1 rbl1 qb_other rvg0a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1c1 rbl1 qb_other rvg1a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2c1 rbl1 qb_other rvg2a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -273,7 +274,7 @@ xm13c1 rbl1 qb_other rvg13a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 a
 xm14c1 rbl1 qb_other rvg14a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm15c1 rbl1 qb_other rvg15a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl2 rbl2 vss 9f ; 48 um of array and 12 um to the slice
-xpc2 rbl2 pch_b vdd rbl_precharge
+xpc2 rbl2 pch_b pch vdd rbl_precharge
 xm0c2 rbl2 qb_other rvg0a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1c2 rbl2 qb_other rvg1a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2c2 rbl2 qb_other rvg2a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -291,7 +292,7 @@ xm13c2 rbl2 qb_other rvg13a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 a
 xm14c2 rbl2 qb_other rvg14a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm15c2 rbl2 qb_other rvg15a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl3 rbl3 vss 9f ; 48 um of array and 12 um to the slice
-xpc3 rbl3 pch_b vdd rbl_precharge
+xpc3 rbl3 pch_b pch vdd rbl_precharge
 xm0c3 rbl3 qb_other rvg0a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1c3 rbl3 qb_other rvg1a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2c3 rbl3 qb_other rvg2a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -309,7 +310,7 @@ xm13c3 rbl3 qb_other rvg13a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 a
 xm14c3 rbl3 qb_other rvg14a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm15c3 rbl3 qb_other rvg15a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl4 rbl4 vss 9f ; 48 um of array and 12 um to the slice
-xpc4 rbl4 pch_b vdd rbl_precharge
+xpc4 rbl4 pch_b pch vdd rbl_precharge
 xm0c4 rbl4 qb_other rvg0a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1c4 rbl4 qb_other rvg1a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2c4 rbl4 qb_other rvg2a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -327,7 +328,7 @@ xm13c4 rbl4 qb_other rvg13a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 a
 xm14c4 rbl4 qb_other rvg14a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm15c4 rbl4 qb_other rvg15a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl5 rbl5 vss 9f ; 48 um of array and 12 um to the slice
-xpc5 rbl5 pch_b vdd rbl_precharge
+xpc5 rbl5 pch_b pch vdd rbl_precharge
 xm0c5 rbl5 qb_other rvg0a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1c5 rbl5 qb_other rvg1a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2c5 rbl5 qb_other rvg2a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -345,7 +346,7 @@ xm13c5 rbl5 qb_other rvg13a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 a
 xm14c5 rbl5 qb_other rvg14a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm15c5 rbl5 qb_other rvg15a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl6 rbl6 vss 9f ; 48 um of array and 12 um to the slice
-xpc6 rbl6 pch_b vdd rbl_precharge
+xpc6 rbl6 pch_b pch vdd rbl_precharge
 xm0c6 rbl6 qb_other rvg0a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1c6 rbl6 qb_other rvg1a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2c6 rbl6 qb_other rvg2a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -363,7 +364,7 @@ xm13c6 rbl6 qb_other rvg13a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 a
 xm14c6 rbl6 qb_other rvg14a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm15c6 rbl6 qb_other rvg15a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl7 rbl7 vss 9f ; 48 um of array and 12 um to the slice
-xpc7 rbl7 pch_b vdd rbl_precharge
+xpc7 rbl7 pch_b pch vdd rbl_precharge
 xm0c7 rbl7 qb_other rvg0a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1c7 rbl7 qb_other rvg1a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2c7 rbl7 qb_other rvg2a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -381,7 +382,7 @@ xm13c7 rbl7 qb_other rvg13a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 a
 xm14c7 rbl7 qb_other rvg14a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm15c7 rbl7 qb_other rvg15a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl8 rbl8 vss 9f ; 48 um of array and 12 um to the slice
-xpc8 rbl8 pch_b vdd rbl_precharge
+xpc8 rbl8 pch_b pch vdd rbl_precharge
 xm0c8 rbl8 qb_other rvg0b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1c8 rbl8 qb_other rvg1b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2c8 rbl8 qb_other rvg2b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -399,7 +400,7 @@ xm13c8 rbl8 qb_other rvg13b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 a
 xm14c8 rbl8 qb_other rvg14b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm15c8 rbl8 qb_other rvg15b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl9 rbl9 vss 9f ; 48 um of array and 12 um to the slice
-xpc9 rbl9 pch_b vdd rbl_precharge
+xpc9 rbl9 pch_b pch vdd rbl_precharge
 xm0c9 rbl9 qb_other rvg0b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1c9 rbl9 qb_other rvg1b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2c9 rbl9 qb_other rvg2b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -417,7 +418,7 @@ xm13c9 rbl9 qb_other rvg13b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 a
 xm14c9 rbl9 qb_other rvg14b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm15c9 rbl9 qb_other rvg15b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl10 rbl10 vss 9f ; 48 um of array and 12 um to the slice
-xpc10 rbl10 pch_b vdd rbl_precharge
+xpc10 rbl10 pch_b pch vdd rbl_precharge
 xm0c10 rbl10 qb_other rvg0b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1c10 rbl10 qb_other rvg1b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2c10 rbl10 qb_other rvg2b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -435,7 +436,7 @@ xm13c10 rbl10 qb_other rvg13b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436
 xm14c10 rbl10 qb_other rvg14b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm15c10 rbl10 qb_other rvg15b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl11 rbl11 vss 9f ; 48 um of array and 12 um to the slice
-xpc11 rbl11 pch_b vdd rbl_precharge
+xpc11 rbl11 pch_b pch vdd rbl_precharge
 xm0c11 rbl11 qb_other rvg0b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1c11 rbl11 qb_other rvg1b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2c11 rbl11 qb_other rvg2b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -453,7 +454,7 @@ xm13c11 rbl11 qb_other rvg13b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436
 xm14c11 rbl11 qb_other rvg14b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm15c11 rbl11 qb_other rvg15b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl12 rbl12 vss 9f ; 48 um of array and 12 um to the slice
-xpc12 rbl12 pch_b vdd rbl_precharge
+xpc12 rbl12 pch_b pch vdd rbl_precharge
 xm0c12 rbl12 qb_other rvg0b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1c12 rbl12 qb_other rvg1b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2c12 rbl12 qb_other rvg2b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -471,7 +472,7 @@ xm13c12 rbl12 qb_other rvg13b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436
 xm14c12 rbl12 qb_other rvg14b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm15c12 rbl12 qb_other rvg15b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl13 rbl13 vss 9f ; 48 um of array and 12 um to the slice
-xpc13 rbl13 pch_b vdd rbl_precharge
+xpc13 rbl13 pch_b pch vdd rbl_precharge
 xm0c13 rbl13 qb_other rvg0b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1c13 rbl13 qb_other rvg1b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2c13 rbl13 qb_other rvg2b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -489,7 +490,7 @@ xm13c13 rbl13 qb_other rvg13b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436
 xm14c13 rbl13 qb_other rvg14b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm15c13 rbl13 qb_other rvg15b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 crbl14 rbl14 vss 9f ; 48 um of array and 12 um to the slice
-xpc14 rbl14 pch_b vdd rbl_precharge
+xpc14 rbl14 pch_b pch vdd rbl_precharge
 xm0c14 rbl14 qb_other rvg0b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1c14 rbl14 qb_other rvg1b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2c14 rbl14 qb_other rvg2b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -78,6 +78,9 @@ xcontrol CLK CEN WE ADDR0 ADDR1 ADDR2 ADDR3
 + DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14 DATA15
 + MASK0 MASK1 MASK2 MASK3 MASK4 MASK5 MASK6 MASK7 MASK8 MASK9 MASK10 MASK11 MASK12 MASK13 MASK14 MASK15
 + RWE WWE WDE SAE PCH_B RVGR HOLD vdd_control 0 control
+* PCH, as at the macro's top level
+xpch_p PCH PCH_B vdd_control vdd_control sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpch_n PCH PCH_B 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdecoder A0 A1 A2 A3 RWE WWE
 + RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 RSEL_B4 RSEL_B5 RSEL_B6 RSEL_B7 RSEL_B8 RSEL_B9 RSEL_B10 RSEL_B11 RSEL_B12 RSEL_B13 RSEL_B14 RSEL_B15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -142,22 +145,22 @@ xwrite12 DATA12 MASK12 WDE WBL12 WBLB12 vdd 0 write_driver
 xwrite13 DATA13 MASK13 WDE WBL13 WBLB13 vdd 0 write_driver
 xwrite14 DATA14 MASK14 WDE WBL14 WBLB14 vdd 0 write_driver
 xwrite15 DATA15 MASK15 WDE WBL15 WBLB15 vdd 0 write_driver
-xprecharge0 RBL0 PCH_B vdd rbl_precharge
-xprecharge1 RBL1 PCH_B vdd rbl_precharge
-xprecharge2 RBL2 PCH_B vdd rbl_precharge
-xprecharge3 RBL3 PCH_B vdd rbl_precharge
-xprecharge4 RBL4 PCH_B vdd rbl_precharge
-xprecharge5 RBL5 PCH_B vdd rbl_precharge
-xprecharge6 RBL6 PCH_B vdd rbl_precharge
-xprecharge7 RBL7 PCH_B vdd rbl_precharge
-xprecharge8 RBL8 PCH_B vdd rbl_precharge
-xprecharge9 RBL9 PCH_B vdd rbl_precharge
-xprecharge10 RBL10 PCH_B vdd rbl_precharge
-xprecharge11 RBL11 PCH_B vdd rbl_precharge
-xprecharge12 RBL12 PCH_B vdd rbl_precharge
-xprecharge13 RBL13 PCH_B vdd rbl_precharge
-xprecharge14 RBL14 PCH_B vdd rbl_precharge
-xprecharge15 RBL15 PCH_B vdd rbl_precharge
+xprecharge0 RBL0 PCH_B PCH vdd rbl_precharge
+xprecharge1 RBL1 PCH_B PCH vdd rbl_precharge
+xprecharge2 RBL2 PCH_B PCH vdd rbl_precharge
+xprecharge3 RBL3 PCH_B PCH vdd rbl_precharge
+xprecharge4 RBL4 PCH_B PCH vdd rbl_precharge
+xprecharge5 RBL5 PCH_B PCH vdd rbl_precharge
+xprecharge6 RBL6 PCH_B PCH vdd rbl_precharge
+xprecharge7 RBL7 PCH_B PCH vdd rbl_precharge
+xprecharge8 RBL8 PCH_B PCH vdd rbl_precharge
+xprecharge9 RBL9 PCH_B PCH vdd rbl_precharge
+xprecharge10 RBL10 PCH_B PCH vdd rbl_precharge
+xprecharge11 RBL11 PCH_B PCH vdd rbl_precharge
+xprecharge12 RBL12 PCH_B PCH vdd rbl_precharge
+xprecharge13 RBL13 PCH_B PCH vdd rbl_precharge
+xprecharge14 RBL14 PCH_B PCH vdd rbl_precharge
+xprecharge15 RBL15 PCH_B PCH vdd rbl_precharge
 xreplica0 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
 xreplica1 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica
 xreplica2 VREF RVGR PCH_B TM HOLD vdd 0 vref_replica

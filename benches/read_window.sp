@@ -18,6 +18,9 @@ vgnd vss 0 0
 * so that it follows the row driver and varies little over the corners.
 vpch pch_s 0 pwl(0 0 1n 0 1.2n {vdd} 10.5n {vdd} 10.7n 0)
 rpch pch_s pch_b 200
+vpch_dummy pch_dummy_s 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 10.5n 0 10.7n {vdd})
+rpch_dummy pch_dummy_s pch 200
+cpch_dummy pch 0 10.5f ; 70 um along the column precharges
 cpch pch_b 0 190f ; 16 rows of 70 um and two 70 um lines
 vrwe rwe_s 0 pwl(0 0 2n 0 2.2n {vdd} 7n {vdd} 7.2n 0)
 rrwe rwe_s rwe 500
@@ -94,22 +97,22 @@ xdrv15 rsel_b15 rvg15 vdd vss rd_driver
 * ARRAY
 * write bitlines and write word lines are held low by their drivers during a read
 xarray vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rvg0 rvg1 rvg2 rvg3 rvg4 rvg5 rvg6 rvg7 rvg8 rvg9 rvg10 rvg11 rvg12 rvg13 rvg14 rvg15 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pch_b vdd vss array16x16
-xpc0 rbl0 pch_b vdd rbl_precharge
-xpc1 rbl1 pch_b vdd rbl_precharge
-xpc2 rbl2 pch_b vdd rbl_precharge
-xpc3 rbl3 pch_b vdd rbl_precharge
-xpc4 rbl4 pch_b vdd rbl_precharge
-xpc5 rbl5 pch_b vdd rbl_precharge
-xpc6 rbl6 pch_b vdd rbl_precharge
-xpc7 rbl7 pch_b vdd rbl_precharge
-xpc8 rbl8 pch_b vdd rbl_precharge
-xpc9 rbl9 pch_b vdd rbl_precharge
-xpc10 rbl10 pch_b vdd rbl_precharge
-xpc11 rbl11 pch_b vdd rbl_precharge
-xpc12 rbl12 pch_b vdd rbl_precharge
-xpc13 rbl13 pch_b vdd rbl_precharge
-xpc14 rbl14 pch_b vdd rbl_precharge
-xpc15 rbl15 pch_b vdd rbl_precharge
+xpc0 rbl0 pch_b pch vdd rbl_precharge
+xpc1 rbl1 pch_b pch vdd rbl_precharge
+xpc2 rbl2 pch_b pch vdd rbl_precharge
+xpc3 rbl3 pch_b pch vdd rbl_precharge
+xpc4 rbl4 pch_b pch vdd rbl_precharge
+xpc5 rbl5 pch_b pch vdd rbl_precharge
+xpc6 rbl6 pch_b pch vdd rbl_precharge
+xpc7 rbl7 pch_b pch vdd rbl_precharge
+xpc8 rbl8 pch_b pch vdd rbl_precharge
+xpc9 rbl9 pch_b pch vdd rbl_precharge
+xpc10 rbl10 pch_b pch vdd rbl_precharge
+xpc11 rbl11 pch_b pch vdd rbl_precharge
+xpc12 rbl12 pch_b pch vdd rbl_precharge
+xpc13 rbl13 pch_b pch vdd rbl_precharge
+xpc14 rbl14 pch_b pch vdd rbl_precharge
+xpc15 rbl15 pch_b pch vdd rbl_precharge
 
 * REPLICAS AND SENSE SLICES
 xrep0 vref rvgr pch_b tm hold vdd vss vref_replica

@@ -22,6 +22,9 @@ vgnd vss 0 0
 * decision, as it does in the macro until SAE has disarmed it.
 vpch pch_s 0 pwl(0 0 0.3n 0 0.5n {vdd})
 rpch pch_s pch_b 200
+vpch_dummy pch_dummy_s 0 pwl(0 {vdd} 0.3n {vdd} 0.5n 0)
+rpch_dummy pch_dummy_s pch 200
+cpch_dummy pch vss 10.5f ; 70 um along the column precharges
 cpch pch_b vss 190f ; 16 rows of 70 um and two 70 um lines
 vrwe rwe_s 0 pwl(0 0 0.6n 0 0.8n {vdd})
 rrwe rwe_s rwe 500
@@ -36,7 +39,7 @@ rrvgr_a rvgr_driver rvgr_middle 7.3
 crvgr_a rvgr_middle vss 7f
 rrvgr_b rvgr_middle rvgr 7.3
 crvgr_b rvgr vss 7f
-xdummy_precharge dummy_bitline pch_b vdd rbl_precharge
+xdummy_precharge dummy_bitline pch_b pch vdd rbl_precharge
 xtimer dummy_bitline rvgr pch_b sae hold vdd vss sae_timer
 chold hold vss 10.5f ; 70 um from control across the replicas
 csae sae vss 12.6f ; 64 um across the slices and 20 um from control
@@ -70,7 +73,7 @@ cvref vref vss 10f ; 64 um across the slices
 * 15 other rows, which hold 0 with RVG at VDD.
 vlevel level_s 0 {vdd}
 rfight level_s rbl 2k
-xprecharge rbl pch_b vdd rbl_precharge
+xprecharge rbl pch_b pch vdd rbl_precharge
 crbl rbl vss 9f ; 48 um of array and 12 um to the slice
 xcell vss vss vss rbl rvgr vdd vss bitcell
 .ic v(xcell.q)={vdd} v(xcell.qb)=0

@@ -83,7 +83,7 @@ rrvgr_b rvgr_middle RVGR 7.3
 crvgr_b RVGR VSS 7f
 
 * SAE TIMER
-xdummy_precharge dummy_bitline PCH_B VDD rbl_precharge
+xdummy_precharge dummy_bitline PCH_B pch VDD rbl_precharge
 xtimer dummy_bitline RVGR PCH_B SAE HOLD VDD VSS sae_timer
 
 * WORD LINE SENSE
@@ -97,6 +97,6 @@ xwrite_pulse clock write wwl_any WDE WWE VDD VSS write_pulse
 * PRECHARGE INTERLOCK
 * Precharge stays off while a write line is high or RVGR is still low,
 * whatever the clock does.
-xprecharge CLK active wwl_any RVGR PCH_B VDD VSS pch_driver
+xprecharge CLK active wwl_any RVGR PCH_B pch VDD VSS pch_driver
 
 .ends control

@@ -13,6 +13,12 @@ xcontrol CLK CEN WE ADDR0 ADDR1 ADDR2 ADDR3
 + MASK0 MASK1 MASK2 MASK3 MASK4 MASK5 MASK6 MASK7 MASK8 MASK9 MASK10 MASK11 MASK12 MASK13 MASK14 MASK15
 + RWE WWE WDE SAE PCH_B RVGR HOLD VDD VSS control
 
+* PCH
+* The gate of every column precharge's injection dummy. Made here because a
+* 101st port on control left its supply unconnected in ngspice.
+xpch_p PCH PCH_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpch_n PCH PCH_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * DECODER
 xdecoder A0 A1 A2 A3 RWE WWE
 + RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 RSEL_B4 RSEL_B5 RSEL_B6 RSEL_B7 RSEL_B8 RSEL_B9 RSEL_B10 RSEL_B11 RSEL_B12 RSEL_B13 RSEL_B14 RSEL_B15
@@ -64,22 +70,22 @@ xwd14 DATA14 MASK14 WDE WBL14 WBLB14 VDD VSS write_driver
 xwd15 DATA15 MASK15 WDE WBL15 WBLB15 VDD VSS write_driver
 
 * PRECHARGE
-xpc0 RBL0 PCH_B VDD rbl_precharge
-xpc1 RBL1 PCH_B VDD rbl_precharge
-xpc2 RBL2 PCH_B VDD rbl_precharge
-xpc3 RBL3 PCH_B VDD rbl_precharge
-xpc4 RBL4 PCH_B VDD rbl_precharge
-xpc5 RBL5 PCH_B VDD rbl_precharge
-xpc6 RBL6 PCH_B VDD rbl_precharge
-xpc7 RBL7 PCH_B VDD rbl_precharge
-xpc8 RBL8 PCH_B VDD rbl_precharge
-xpc9 RBL9 PCH_B VDD rbl_precharge
-xpc10 RBL10 PCH_B VDD rbl_precharge
-xpc11 RBL11 PCH_B VDD rbl_precharge
-xpc12 RBL12 PCH_B VDD rbl_precharge
-xpc13 RBL13 PCH_B VDD rbl_precharge
-xpc14 RBL14 PCH_B VDD rbl_precharge
-xpc15 RBL15 PCH_B VDD rbl_precharge
+xpc0 RBL0 PCH_B PCH VDD rbl_precharge
+xpc1 RBL1 PCH_B PCH VDD rbl_precharge
+xpc2 RBL2 PCH_B PCH VDD rbl_precharge
+xpc3 RBL3 PCH_B PCH VDD rbl_precharge
+xpc4 RBL4 PCH_B PCH VDD rbl_precharge
+xpc5 RBL5 PCH_B PCH VDD rbl_precharge
+xpc6 RBL6 PCH_B PCH VDD rbl_precharge
+xpc7 RBL7 PCH_B PCH VDD rbl_precharge
+xpc8 RBL8 PCH_B PCH VDD rbl_precharge
+xpc9 RBL9 PCH_B PCH VDD rbl_precharge
+xpc10 RBL10 PCH_B PCH VDD rbl_precharge
+xpc11 RBL11 PCH_B PCH VDD rbl_precharge
+xpc12 RBL12 PCH_B PCH VDD rbl_precharge
+xpc13 RBL13 PCH_B PCH VDD rbl_precharge
+xpc14 RBL14 PCH_B PCH VDD rbl_precharge
+xpc15 RBL15 PCH_B PCH VDD rbl_precharge
 
 * REFERENCE
 xref0 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
@@ -122,6 +128,7 @@ xsa15 RBL15 VREF SAE DOUT15 VDD VSS sense_slice
 cvref VREF VSS 10f ; 64 um across the slices
 csae SAE VSS 12.6f ; 64 um across the slices and 20 um from control
 chold HOLD VSS 10.5f ; 70 um from control across the replicas
+cpch_dummy PCH VSS 10.5f ; 70 um along the column precharges
 cpch PCH_B VSS 190f ; 16 rows of 70 um and two 70 um lines along the slices
 cwde WDE VSS 11f ; 64 um along the write drivers and 10 um from control
 crsel0 RSEL_B0 VSS 1.5f ; 10 um from decoder to rd_driver

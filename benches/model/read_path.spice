@@ -13,6 +13,10 @@ xcontrol CLK CEN WE ADDR0 ADDR1 ADDR2 ADDR3
 + DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14 DATA15
 + MASK0 MASK1 MASK2 MASK3 MASK4 MASK5 MASK6 MASK7 MASK8 MASK9 MASK10 MASK11 MASK12 MASK13 MASK14 MASK15
 + RWE WWE WDE SAE PCH_B RVGR HOLD VDD VSS control
+* PCH, as at the macro's top level
+xpch_p PCH PCH_B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpch_n PCH PCH_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 
 * DECODER
 xdecoder A0 A1 A2 A3 RWE WWE
@@ -162,37 +166,37 @@ xmr_rest15 RBL15 VDD rvg_rest_b VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24
 
 * COLUMNS
 crbl0 RBL0 VSS 9f ; 48 um of array and 12 um to the slice
-xpc0 RBL0 PCH_B VDD rbl_precharge
+xpc0 RBL0 PCH_B PCH VDD rbl_precharge
 crbl1 RBL1 VSS 9f ; 48 um of array and 12 um to the slice
-xpc1 RBL1 PCH_B VDD rbl_precharge
+xpc1 RBL1 PCH_B PCH VDD rbl_precharge
 crbl2 RBL2 VSS 9f ; 48 um of array and 12 um to the slice
-xpc2 RBL2 PCH_B VDD rbl_precharge
+xpc2 RBL2 PCH_B PCH VDD rbl_precharge
 crbl3 RBL3 VSS 9f ; 48 um of array and 12 um to the slice
-xpc3 RBL3 PCH_B VDD rbl_precharge
+xpc3 RBL3 PCH_B PCH VDD rbl_precharge
 crbl4 RBL4 VSS 9f ; 48 um of array and 12 um to the slice
-xpc4 RBL4 PCH_B VDD rbl_precharge
+xpc4 RBL4 PCH_B PCH VDD rbl_precharge
 crbl5 RBL5 VSS 9f ; 48 um of array and 12 um to the slice
-xpc5 RBL5 PCH_B VDD rbl_precharge
+xpc5 RBL5 PCH_B PCH VDD rbl_precharge
 crbl6 RBL6 VSS 9f ; 48 um of array and 12 um to the slice
-xpc6 RBL6 PCH_B VDD rbl_precharge
+xpc6 RBL6 PCH_B PCH VDD rbl_precharge
 crbl7 RBL7 VSS 9f ; 48 um of array and 12 um to the slice
-xpc7 RBL7 PCH_B VDD rbl_precharge
+xpc7 RBL7 PCH_B PCH VDD rbl_precharge
 crbl8 RBL8 VSS 9f ; 48 um of array and 12 um to the slice
-xpc8 RBL8 PCH_B VDD rbl_precharge
+xpc8 RBL8 PCH_B PCH VDD rbl_precharge
 crbl9 RBL9 VSS 9f ; 48 um of array and 12 um to the slice
-xpc9 RBL9 PCH_B VDD rbl_precharge
+xpc9 RBL9 PCH_B PCH VDD rbl_precharge
 crbl10 RBL10 VSS 9f ; 48 um of array and 12 um to the slice
-xpc10 RBL10 PCH_B VDD rbl_precharge
+xpc10 RBL10 PCH_B PCH VDD rbl_precharge
 crbl11 RBL11 VSS 9f ; 48 um of array and 12 um to the slice
-xpc11 RBL11 PCH_B VDD rbl_precharge
+xpc11 RBL11 PCH_B PCH VDD rbl_precharge
 crbl12 RBL12 VSS 9f ; 48 um of array and 12 um to the slice
-xpc12 RBL12 PCH_B VDD rbl_precharge
+xpc12 RBL12 PCH_B PCH VDD rbl_precharge
 crbl13 RBL13 VSS 9f ; 48 um of array and 12 um to the slice
-xpc13 RBL13 PCH_B VDD rbl_precharge
+xpc13 RBL13 PCH_B PCH VDD rbl_precharge
 crbl14 RBL14 VSS 9f ; 48 um of array and 12 um to the slice
-xpc14 RBL14 PCH_B VDD rbl_precharge
+xpc14 RBL14 PCH_B PCH VDD rbl_precharge
 crbl15 RBL15 VSS 9f ; 48 um of array and 12 um to the slice
-xpc15 RBL15 PCH_B VDD rbl_precharge
+xpc15 RBL15 PCH_B PCH VDD rbl_precharge
 
 * REFERENCE
 xref0 VREF RVGR PCH_B TM HOLD VDD VSS vref_replica
