@@ -6,6 +6,13 @@ from pathlib import Path
 
 import gdstk
 
+# CHANNEL CHARGE DUMMIES
+# Widths of xdv and xdr in the sense slice, still being tuned against the offset
+# mean. Each is drawn as one finger beside the input pair, so a new width needs
+# only its line here and make layout.
+VREF_DUMMY_W = 5.1      # xdv: gate VREF, source and drain SAE
+RBL_DUMMY_W = 4.2       # xdr: gate RBL, source and drain sae_late
+
 # LAYERS
 # (layer, datatype) from the calma lines of the cifoutput section of sky130A.tech
 NWELL = (64, 20)
@@ -23,7 +30,6 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
-CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 LVTN = (125, 44)
@@ -105,7 +111,7 @@ class Cell:
         """met3 to met4, 0.2 via."""
         self.square(VIA3, x, y, 0.2)
         self.square(MET3, x, y, 0.5)
-        self.square(MET4, x, y, 0.33)
+        self.square(MET4, x, y, 0.5)
 
     def stack(self, x, y, top):
         """li up to the named metal at one place."""
@@ -196,7 +202,9 @@ INPUT_W, INPUT_L = 8.4, 0.3        # each device two fingers, in the order A B B
 LATCH_N_W, LATCH_N_L = 4.0, 0.3    # two fingers each
 LATCH_P_W, LATCH_P_L = 2.0, 0.35   # one finger each, low Vt
 RESET_W, RESET_L = 0.84, 0.15
-CAP_SIDE = 2.1                     # MIM top plate, square
+CHARGE_DUMMY_L = 0.3               # xdv and xdr
+DELAY_P1_W, DELAY_P2_W, DELAY_P_L = 1.0, 3.0, 0.35   # low Vt; the second in two fingers
+DELAY_N_W, DELAY_N_L = 1.0, 0.15
 SR_P_W, SR_KEEP_W, SR_P_L = 2.52, 2.52, 0.35   # NAND pMOS: input, feedback; low Vt
 SR_N_W, SR_N_L = 3.36, 0.15                    # NAND nMOS stack
 DRIVER_P_W, DRIVER_P_L = 5.0, 0.35             # two fingers, low Vt
@@ -232,28 +240,49 @@ def sense_slice():
     # its drain n in the middle, twice as long so that p and n carry equal junction
     # area (p has the longer perimeter). The tail sources lie between A and B.
     # Dummy poly strips stand beyond both ends. A is joined by a bar below the
-    # diff, B by one above.
+    # diff, B by one above. Each bar runs on to the gate of its dummy.
     finger = INPUT_W / 2
     sizes = [SD, SD, 2 * SD, SD, SD]
     length = sum(sizes) + 4 * INPUT_L
-    y = tail_top + 1.4
+    y = tail_top + 1.7
     bar = 0.34 + 0.27
     pair = cell.mos(xc - length / 2, y, finger, INPUT_L, ["p", "tail", "n", "tail", "p"],
                     ["RBL", "VREF", "VREF", "RBL"], sizes=sizes)
     a0, a3 = pair.gates[0], pair.gates[3]
     b1, b2 = pair.gates[1], pair.gates[2]
+    pair_top = y + finger
     for x0, x1, _ in (a0, a3):
         cell.rect(POLY, x0, y - bar, x1, y)
     for x0, x1, _ in (b1, b2):
-        cell.rect(POLY, x0, y + finger, x1, y + finger + bar)
-    cell.rect(POLY, a0[0] - 0.75, y - bar, a3[1], y - 0.34)
+        cell.rect(POLY, x0, pair_top, x1, pair_top + bar)
+    strips = (pair.regions[0][0] - 0.6, pair.regions[-1][0] + 0.6)
+    for x in strips:
+        cell.rect(POLY, x - INPUT_L / 2, y - ENDCAP, x + INPUT_L / 2, pair_top + ENDCAP)
+
+    # CHANNEL CHARGE DUMMIES
+    # Mirrored about the centre just outside the dummy strips: xdr on the left,
+    # bottom-aligned with the pair so that its gate drops straight onto the RBL
+    # bar, and xdv on the right, top-aligned so that its gate rises onto the VREF
+    # bar. Source and drain are joined under each diff and fed from below, SAE on
+    # the right and sae_late on the left.
+    span = 2 * SD + CHARGE_DUMMY_L
+    x_left = strips[0] - INPUT_L / 2 - 0.125 - span
+    rbl_dummy = cell.mos(x_left, y, RBL_DUMMY_W, CHARGE_DUMMY_L, ["sae_late", "sae_late"], ["RBL"], bottom=bar)
+    vref_dummy = cell.mos(2 * xc - x_left - span, pair_top - VREF_DUMMY_W, VREF_DUMMY_W, CHARGE_DUMMY_L, ["SAE", "SAE"],
+                          ["VREF"], top=bar)
+    cell.rect(POLY, rbl_dummy.gates[0][0], y - bar, a3[1], y - 0.34)
     rbl_gate = (a0[0] - 0.6, y - 0.475)
     cell.poly_contact(*rbl_gate)
-    cell.rect(POLY, b1[0], y + finger + 0.34, b2[1] + 1.3, y + finger + bar)
-    vref_gate = (b2[1] + 1.15, y + finger + 0.475)
+    cell.rect(POLY, b1[0], pair_top + 0.34, vref_dummy.gates[0][1], pair_top + bar)
+    vref_gate = (b2[1] + 1.15, pair_top + 0.475)
     cell.poly_contact(*vref_gate)
-    for x in (pair.regions[0][0] - 0.6, pair.regions[-1][0] + 0.6):
-        cell.rect(POLY, x - INPUT_L / 2, y - ENDCAP, x + INPUT_L / 2, y + finger + ENDCAP)
+    joins = {}
+    for dummy in (rbl_dummy, vref_dummy):
+        (x0, net), (x1, _) = dummy.regions
+        y_join = dummy.y0 - 0.25
+        cell.wire(LI, [(x0, dummy.y0 + 0.1), (x0, y_join), (x1, y_join), (x1, dummy.y0 + 0.1)])
+        joins[net] = (x0 if net == "sae_late" else x1, y_join)
+        cell.mcon(*joins[net])
 
     # tail: drain column of the tail up to a met1 bar, sources of the pair down to it
     y_tail = tail_top + 0.45
@@ -263,7 +292,72 @@ def sense_slice():
         cell.rect(LI, x - 0.085, y_tail - 0.085, x + 0.085, y + 0.3)
         cell.mcon(x, y_tail)
     cell.wire(MET1, [(pair.region("tail", 0), y_tail), (pair.region("tail", 1), y_tail)], 0.23)
-    pair_top = y + finger
+
+    # SAE DELAY
+    # Two inverters, SAE to sae_mid to sae_late, left of the tail under xdr. The
+    # pMOS stand in their own nwell, tied by a tap above them that VDD reaches on
+    # met2 from the rail. Each nMOS gate runs straight up into its pMOS gate, and
+    # sae_late rises on met1 from the pMOS to the join under xdr.
+    y_dn = 1.05
+    y_dp = y_dn + DELAY_N_W + 0.7
+    y_gap = (y_dn + DELAY_N_W + y_dp) / 2
+    finger = DELAY_P2_W / 2
+    x_dp = joins["sae_late"][0] - SD / 2 - SD - DELAY_P_L
+    bottom = y_dp - y_gap + 0.135
+
+    # pMOS: VDD | sae_late | VDD | sae_mid, the first inverter's device on the right
+    # The shared VDD region is widened under the shorter first device only, which
+    # keeps the taller diff of the second clear of the SAE gate and leaves room
+    # for the sae_mid contact a poly space from it.
+    second = cell.mos(x_dp, y_dp, finger, DELAY_P_L, ["VDD", "sae_late", "VDD"], ["sae_mid", "sae_mid"], kind="p",
+                      lvt=True, sizes=[SD, SD, SD], bottom=bottom)
+    first = cell.mos(x_dp + 2 * SD + 2 * DELAY_P_L, y_dp, DELAY_P1_W, DELAY_P_L, ["VDD", "sae_mid"], ["SAE"],
+                     kind="p", lvt=True, sizes=[0.45, SD], bottom=bottom, bare=(0,))
+    g2, g1 = second.gates[1], first.gates[0]
+    # one lvtn over both, whose own shapes would stand closer than lvtn spacing
+    cell.rect(LVTN, second.gates[0][0] - LVT, y_dp - LVT, g1[1] + LVT, y_dp + finger + LVT)
+
+    # nMOS under the pMOS gates they share
+    centres = [(g[0] + g[1]) / 2 for g in (g2, g1)]
+    middle = centres[1] - centres[0] - DELAY_N_L
+    delay_n = cell.mos(centres[0] - DELAY_N_L / 2 - SD, y_dn, DELAY_N_W, DELAY_N_L,
+                       ["sae_late", "VSS", "sae_mid"], ["sae_mid", "SAE"], sizes=[SD, middle, SD])
+    for x0, x1, _ in delay_n.gates:
+        cell.rect(POLY, x0, y_dn + DELAY_N_W, x1, y_gap)
+    x = delay_n.region("VSS")
+    cell.rect(LI, x - 0.085, 0.0, x + 0.085, y_dn + 0.3)
+
+    # sae_mid and sae_late columns across the gap, sae_mid on to the second gate
+    for net, upper in (("sae_late", second), ("sae_mid", first)):
+        x_n, x_p = delay_n.region(net), upper.region(net)
+        cell.rect(LI, min(x_n, x_p) - 0.085, y_dn + 0.5, max(x_n, x_p) + 0.085, y_dp + 0.5)
+    x_mid = g1[0] - 0.21 - 0.165
+    cell.rect(POLY, second.gates[0][0], y_gap - 0.135, x_mid, y_gap + 0.135)
+    cell.poly_contact(x_mid, y_gap)
+    cell.wire(LI, [(x_mid, y_gap), (first.region("sae_mid"), y_gap)])
+
+    # SAE onto the first gate from the met1 line below
+    sae_delay = (centres[1], sae_tail[1])
+    cell.rect(POLY, delay_n.gates[1][0], sae_delay[1], delay_n.gates[1][1], y_dn)
+    cell.poly_contact(*sae_delay)
+    cell.mcon(*sae_delay)
+
+    # VDD tap of the delay's nwell
+    y_tap = y_dp + finger + 0.42
+    x_vdd = second.region("VDD", 1)
+    cell.tap(x_dp, y_tap - 0.15, x_vdd + 0.2, y_tap + 0.15, "n")
+    for x, net in second.regions:
+        if net == "VDD":
+            cell.rect(LI, x - 0.085, y_dp + finger - 0.3, x + 0.085, y_tap + 0.085)
+    cell.mcon(x_vdd, y_tap)
+    cell.via1(x_vdd, y_tap)
+    tap_vdd = (x_vdd, y_tap)
+    cell.rect(NWELL, x_dp - 0.18, y_dp - 0.35, first.region("sae_mid") + SD / 2 + 0.18, y_tap + 0.33)
+
+    # sae_late up to the join under xdr
+    x_late, y_late = joins["sae_late"]
+    cell.mcon(x_late, y_dp + finger / 2)
+    cell.wire(MET1, [(x_late, y_dp + finger / 2), (x_late, y_late)], 0.23)
 
     # LATCH NMOS
     # Mirrored about the centre: xlnp (sources p, drain outn, gates outp) on the
@@ -517,11 +611,13 @@ def sense_slice():
         cell.label(LI, net, x, latch_pmos_top - 0.2, pin=False)
 
     # SAE
-    # met2 up the left edge from the tail's contact to the left reset, met1 across
-    # to the right reset, and met2 into the MIM bottom plate.
+    # met1 along the bottom from the left edge through the delay's and the tail's
+    # contacts to xdv, met2 up the left edge to the left reset, and met1 across to
+    # the right reset.
     x_edge = 0.35
+    x_vref_join, y_vref_join = joins["SAE"]
     cell.mcon(*sae_tail)
-    cell.wire(MET1, [sae_tail, (x_edge, sae_tail[1])], 0.23)
+    cell.wire(MET1, [(x_edge, sae_tail[1]), (x_vref_join, sae_tail[1]), (x_vref_join, y_vref_join)], 0.23)
     cell.via1(x_edge, sae_tail[1])
     (x_left, y_reset), (x_right, _) = sae_bars
     y_sae = y_reset + 0.3
@@ -533,35 +629,19 @@ def sense_slice():
     cell.wire(MET1, [(x_edge, y_sae), (x_right, y_sae)], 0.23)
     cell.label(MET2, "SAE", x_edge, sae_tail[1] + 1.0)
 
-    # MIM CAPACITORS
-    # Equal top plates either side of the centre on one met3 bottom plate (SAE):
-    # RBL on the left, VREF on the right, each reached on met4.
-    y_cap = tail_top + 3.6
-    half = CAP_SIDE / 2
-    x_caps = (xc - 0.42 - half, xc + 0.42 + half)
-    plate = (xc - 0.42 - CAP_SIDE - 0.6, xc + 0.42 + CAP_SIDE + 0.14)
-    cell.rect(MET3, plate[0], y_cap - half - 0.14, plate[1], y_cap + half + 0.14)
-    for x in x_caps:
-        cell.rect(CAPM, x - half, y_cap - half, x + half, y_cap + half)
-        cell.square(VIA3, x, y_cap, 0.2)
-        cell.square(MET4, x, y_cap, 0.5)
-    x_plate = plate[0] + 0.25
-    cell.via2(x_plate, y_cap)
-    cell.via1(x_plate, y_cap)
-    cell.wire(MET2, [(x_edge, y_cap), (x_plate, y_cap)], 0.2)
-    cell.via1(x_edge, y_cap)
+    # VDD down to the delay's tap
+    cell.wire(MET2, [tap_vdd, (tap_vdd[0], y_vdd)], 0.2)
+    cell.via1(tap_vdd[0], y_vdd)
 
-    # RBL and VREF from their gate contacts to the top plates
+    # RBL AND VREF
+    # Each gate contact is stacked up to met4, where the port is labelled.
     x_rbl = rbl_gate[0] + 0.63
     cell.wire(LI, [rbl_gate, (x_rbl, rbl_gate[1])])
     cell.stack(x_rbl, rbl_gate[1], MET4)
-    cell.wire(MET4, [(x_rbl, rbl_gate[1]), (x_rbl, y_cap), (x_caps[0], y_cap)], 0.3)
     cell.label(MET4, "RBL", x_rbl, rbl_gate[1])
-    # the VREF stack sits above its contact, 1.2 um clear of the bottom plate
     x_vref, y_vref = vref_gate[0], vref_gate[1] + 0.25
     cell.rect(LI, x_vref - 0.085, vref_gate[1], x_vref + 0.085, y_vref + 0.085)
     cell.stack(x_vref, y_vref, MET4)
-    cell.wire(MET4, [(x_vref, y_vref), (x_caps[1], y_vref), (x_caps[1], y_cap)], 0.3)
     cell.label(MET4, "VREF", x_vref, y_vref)
     return cell
 
@@ -569,8 +649,9 @@ def sense_slice():
 # REPLICA SIZES
 # As in cells/vref_replica.spice.
 PRECHARGE_W, PRECHARGE_L = 2.0, 0.15
-DUMMY_W, DUMMY_L = 6.72, 0.15      # four fingers
+READ_DUMMY_W, READ_DUMMY_L = 13.44, 0.3    # four fingers
 DIODE_W, DIODE_L = 1.5, 0.15
+HOLD_W = 1.5                               # xhold1 and xhold2, at the diode length
 BYPASS_L = 0.25
 INVERTER_W, INVERTER_L = 0.42, 0.15
 
@@ -580,32 +661,63 @@ def vref_replica():
     width = 7.4
     cell.rail(0.0, 0.0, width, "p", "VSS")
 
-    # NMOS ROW
-    # The dummy read drains (gate VSS, sources VDD), the diode stack with every
-    # device in one orientation, from VREF to RVGR, the bypass beside it and the
-    # TM inverter's nMOS.
-    y = 1.0
-    dummy = cell.mos(0.4, y, DUMMY_W / 4, DUMMY_L, ["VDD", "VREF", "VDD", "VREF", "VDD"], ["VSS"] * 4, bottom=0.4)
-    stack = cell.mos(2.9, y, DIODE_W, DIODE_L, ["VREF", "d1", "d2", "RVGR"], ["VREF"] * 3, top=0.4)
-    stack_end = 2.9 + 4 * SD + 3 * DIODE_L
+    # HOLD
+    # A met1 line across the cell, so that abutting replicas join it
+    y_hold = 0.7
+    cell.rect(MET1, 0.0, y_hold - 0.115, width, y_hold + 0.115)
+
+    # NMOS ROWS
+    # The dummy read drains (gate VSS, sources VDD) span both rows on the left.
+    # The upper row holds the stack in one diff, xd1, xhold1, xd2 and xd3 from VREF
+    # to RVGR with every device in one orientation, and the bypass beside it.
+    # xhold2 lies under xhold1 on the same gate poly, so that its drain and source
+    # columns run on into those of xhold1. The TM inverter's nMOS closes the lower
+    # row on the right.
+    y_low = 1.4
+    y = y_low + HOLD_W + 0.4
+    dummy = cell.mos(0.4, y_low, READ_DUMMY_W / 4, READ_DUMMY_L, ["VDD", "VREF", "VDD", "VREF", "VDD"], ["VSS"] * 4,
+                     bottom=0.4)
+    x_stack = 0.4 + 5 * SD + 4 * READ_DUMMY_L + 0.3
+    stack = cell.mos(x_stack, y, DIODE_W, DIODE_L, ["VREF", "d1", "held", "d2", "RVGR"],
+                     ["VREF", "HOLD", "VREF", "VREF"])
+    stack_end = x_stack + 5 * SD + 4 * DIODE_L
     bypass = cell.mos(stack_end + 0.4, y, DIODE_W, BYPASS_L, ["d2", "RVGR"], ["tm_b"], top=0.4)
-    inverter_n = cell.mos(6.1, y, INVERTER_W, INVERTER_L, ["VSS", "tm_b"], ["TM"])
+    hold = stack.gates[1]
+    switch = cell.mos(hold[0] - SD, y_low, HOLD_W, DIODE_L, ["d1", "held"], ["HOLD"], top=y - y_low - HOLD_W,
+                      bottom=y_low - y_hold)
+    x_inverter = stack_end + 0.4 + 2 * SD + BYPASS_L + 0.1 - SD
+    inverter_n = cell.mos(x_inverter, y_low, INVERTER_W, INVERTER_L, ["VSS", "tm_b"], ["TM"])
     top = y + DIODE_W
-    cell.rect(NSDM, 0.4 - IMPLANT, y - IMPLANT, 6.1 + 2 * SD + INVERTER_L + IMPLANT, y + DIODE_W + IMPLANT)
+    cell.rect(NSDM, 0.4 - IMPLANT, y_low - IMPLANT, x_inverter + 2 * SD + INVERTER_L + IMPLANT, top + IMPLANT)
 
     # dummy gates to VSS through a bar below
     g = dummy.gates
-    cell.rect(POLY, 0.035, y - 0.485, g[-1][1], y - 0.13)
-    cell.poly_contact(0.2, y - 0.35)
-    cell.rect(LI, 0.115, -0.085, 0.285, y - 0.35)
+    cell.rect(POLY, 0.035, y_low - 0.485, g[-1][1], y_low - 0.13)
+    cell.poly_contact(0.2, y_low - 0.35)
+    cell.rect(LI, 0.115, -0.085, 0.285, y_low - 0.35)
     cell.rect(LI, 0.115, -0.085, 0.45, 0.085)
 
-    # diode gates to VREF through a bar above
-    g = stack.gates
-    cell.rect(POLY, g[0][0], top + 0.13, g[-1][1], top + 0.4)
+    # HOLD gate down to the line
+    x_hold = (hold[0] + hold[1]) / 2
+    cell.poly_contact(x_hold, y_hold)
+    cell.mcon(x_hold, y_hold)
+    cell.label(MET1, "HOLD", x_hold, y_hold)
+
+    # d1 and held from xhold2 up into the stack
+    for net in ("d1", "held"):
+        x = stack.region(net)
+        cell.rect(LI, x - 0.085, switch.y1 - 0.3, x + 0.085, y + 0.3)
+
+    # diode gates to VREF through a bar above, clear of the end of the HOLD gate
+    bar_low, bar_high = top + 0.36, top + 0.63
+    for index in (0, 2, 3):
+        x0, x1, _ = stack.gates[index]
+        cell.rect(POLY, x0, top, x1, bar_high)
+    cell.rect(POLY, stack.gates[0][0], bar_low, stack.gates[-1][1], bar_high)
     x_gate = stack.region("d1")
-    cell.rect(POLY, x_gate - 0.165, top + 0.13, x_gate + 0.165, top + 0.735)
-    cell.poly_contact(x_gate, top + 0.6)
+    y_gate = bar_high + 0.2
+    cell.rect(POLY, x_gate - 0.165, bar_low, x_gate + 0.165, y_gate + 0.135)
+    cell.poly_contact(x_gate, y_gate)
 
     # bypass gate from tm_b above
     g = bypass.gates[0]
@@ -614,32 +726,31 @@ def vref_replica():
     cell.rect(POLY, x_bypass - 0.165, top + 0.13, x_bypass + 0.165, top + 0.735)
     cell.poly_contact(x_bypass, top + 0.6)
 
-    # d2 below the row on li
+    # d2 below the upper row on li
     y_d2 = y - 0.45
     for x in (stack.region("d2"), bypass.region("d2")):
-        cell.rect(LI, x - 0.085, y_d2 - 0.085, x, y + 0.3)
         cell.rect(LI, x - 0.085, y_d2 - 0.085, x + 0.085, y + 0.3)
     cell.wire(LI, [(stack.region("d2"), y_d2), (bypass.region("d2"), y_d2)])
 
-    # RVGR and VREF above the row on met1
-    y_line = top + 1.1
+    # RVGR and VREF above the rows on met1
+    y_line = y_gate + 0.5
     for x in (stack.region("RVGR"), bypass.region("RVGR")):
         cell.rect(LI, x - 0.085, top - 0.3, x + 0.085, y_line + 0.085)
         cell.mcon(x, y_line)
     cell.wire(MET1, [(stack.region("RVGR"), y_line), (bypass.region("RVGR"), y_line)], 0.23)
     cell.label(MET1, "RVGR", bypass.region("RVGR"), y_line)
-    vref_columns = [x for x, net in dummy.regions if net == "VREF"] + [stack.region("VREF"), x_gate]
-    for x in vref_columns:
-        bottom = top + 0.6 if x == x_gate else top - 0.3
+    vref_columns = [(x, dummy.y1 - 0.3) for x, net in dummy.regions if net == "VREF"]
+    vref_columns += [(stack.region("VREF"), top - 0.3), (x_gate, y_gate)]
+    for x, bottom in vref_columns:
         cell.rect(LI, x - 0.085, bottom, x + 0.085, y_line + 0.085)
         cell.mcon(x, y_line)
-    cell.wire(MET1, [(vref_columns[0], y_line), (x_gate, y_line)], 0.23)
-    cell.label(MET1, "VREF", vref_columns[1], y_line)
+    cell.wire(MET1, [(vref_columns[0][0], y_line), (x_gate, y_line)], 0.23)
+    cell.label(MET1, "VREF", stack.region("VREF"), y_line)
 
     # PMOS ROW
-    y_p = top + 1.9
-    precharge = cell.mos(2.9, y_p, PRECHARGE_W, PRECHARGE_L, ["VREF", "VDD"], ["PCH_B"], kind="p", top=0.4)
-    inverter_p = cell.mos(6.1, y_p, INVERTER_W, INVERTER_L, ["VDD", "tm_b"], ["TM"], kind="p")
+    y_p = y_line + 0.8
+    precharge = cell.mos(x_stack, y_p, PRECHARGE_W, PRECHARGE_L, ["VREF", "VDD"], ["PCH_B"], kind="p", top=0.4)
+    inverter_p = cell.mos(x_inverter, y_p, INVERTER_W, INVERTER_L, ["VDD", "tm_b"], ["TM"], kind="p")
     y_vdd = y_p + PRECHARGE_W + 1.3
     cell.rail(y_vdd, 0.0, width, "n", "VDD")
     cell.rect(NWELL, -0.2, y_p - 0.4, width + 0.2, y_vdd + 0.6)
@@ -655,28 +766,28 @@ def vref_replica():
     cell.mcon(x_pch, y_pch)
     cell.label(MET1, "PCH_B", x_pch, y_pch)
 
-    # TM inverter: one gate poly from nMOS to pMOS, tm_b down one li column
-    gn, gp = inverter_n.gates[0], inverter_p.gates[0]
-    cell.rect(POLY, gn[0], y + INVERTER_W, gn[1], y_p)
-    y_tm = y_p - 0.6
-    x_tm = gn[1] + 0.55
-    cell.rect(POLY, gn[0], y_tm - 0.135, x_tm + 0.165, y_tm + 0.135)
+    # TM inverter: one gate poly from nMOS to pMOS with its contact under the
+    # bypass, tm_b up one li column
+    gn = inverter_n.gates[0]
+    cell.rect(POLY, gn[0], y_low + INVERTER_W, gn[1], y_p)
+    x_tm, y_tm = gn[0] - 0.43, y_d2 - 0.25
+    cell.rect(POLY, x_tm, y_tm - 0.135, gn[1], y_tm + 0.135)
     cell.poly_contact(x_tm, y_tm)
     cell.mcon(x_tm, y_tm)
     cell.label(MET1, "TM", x_tm, y_tm)
     x = inverter_n.region("tm_b")
-    cell.rect(LI, x - 0.085, y + 0.1, x + 0.085, y_p + 0.3)
+    cell.rect(LI, x - 0.085, y_low + 0.1, x + 0.085, y_p + 0.3)
     y_tmb = top + 0.6
     cell.mcon(x, y_tmb)
     cell.mcon(x_bypass, y_tmb)
     cell.wire(MET1, [(x_bypass, y_tmb), (x, y_tmb)], 0.23)
     x = inverter_n.region("VSS")
-    cell.rect(LI, x - 0.085, 0.0, x + 0.085, y + 0.3)
+    cell.rect(LI, x - 0.085, 0.0, x + 0.085, y_low + 0.3)
 
     # VDD: dummy sources, precharge and inverter sources up to the rail
-    columns = [x for x, net in dummy.regions if net == "VDD"]
-    for x in columns:
-        cell.rect(LI, x - 0.085, dummy.y1 - 0.3, x + 0.085, y_vdd)
+    for x, net in dummy.regions:
+        if net == "VDD":
+            cell.rect(LI, x - 0.085, dummy.y1 - 0.3, x + 0.085, y_vdd)
     for device in (precharge, inverter_p):
         x = device.region("VDD")
         cell.rect(LI, x - 0.085, y_p + 0.3, x + 0.085, y_vdd)
