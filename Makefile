@@ -92,12 +92,19 @@ setup-hold: venv
 	    cat build/setup_hold_$$corner.txt; \
 	done
 
-# read margins of one column less its slice offset, 200 mismatch samples at
-# tt, ss and fs, outside CI: make margin200 MARGIN_JOBS=4
+# read margins of one column less its slice offset, outside CI: 200 mismatch
+# samples at ss, fs and fs 0 C with the passives high, 40 at tt, ff and sf.
+# make margin200 MARGIN_JOBS=6
 MARGIN_JOBS ?= 4
+MARGIN_WIDE := ss,fs,fs_cold_passives_high
+MARGIN_NARROW := tt,ff,sf
 margin200: layout
-	-$(SIGNOFF) sim benches/margin200.toml margin200 -j $(MARGIN_JOBS) --out build/signoff/margin200
-	$(PYTHON) scripts/margin200_table.py build/signoff/margin200/spec doc/margin200.csv doc/margin200_summary.csv
+	-$(SIGNOFF) sim benches/margin200.toml margin200 --corner $(MARGIN_WIDE) --samples 200 -j $(MARGIN_JOBS) \
+	    --out build/signoff/margin200
+	-$(SIGNOFF) sim benches/margin200.toml margin200 --corner $(MARGIN_NARROW) --samples 40 -j $(MARGIN_JOBS) \
+	    --out build/signoff/margin200_40
+	$(PYTHON) scripts/margin200_table.py doc/margin200.csv doc/margin200_summary.csv \
+	    build/signoff/margin200/spec:$(MARGIN_WIDE):200 build/signoff/margin200_40/spec:$(MARGIN_NARROW):40
 
 # the margin200 column with seeded Vt shifts on one group of devices at a time
 # and the kit's mismatch off, 40 draws a group at ss and fs, outside CI:

@@ -745,13 +745,11 @@ while step lt $range[3]
   let split_v = v(rbl15) - v(vref)
   meas tran t_step when v(sae)=$&edge rise=1
   meas tran split find split_v at=$&t_step
-  meas tran t_half when v(sae)=$&half rise=1
-  meas tran split_half find split_v at=$&t_half
   let t_end = time[last]
   let dout_end = v(dout15)[last]
   let outn_end = v(xsa15.outn)[last]
   let outp_end = v(xsa15.outp)[last]
-  echo "step $keep[6] $keep[4] $&t_step $&split $&t_end $&dout_end $&outn_end $&outp_end $&t_half $&split_half" >> margin_steps.txt
+  echo "step $keep[6] $keep[4] $&t_step $&split $&t_end $&dout_end $&outn_end $&outp_end" >> margin_steps.txt
   let low = $keep[1]
   let high = $keep[2]
   if outp_end gt outn_end

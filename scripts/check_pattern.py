@@ -16,6 +16,10 @@ from waveform import MeasurementError, crossing, crossings, read_table, settled 
 SAMPLE_BEFORE_EDGE_NS = 0.5
 ACCESS_LIMIT_NS = 10.0  # every read bit is sampled here too
 LOW_SHARE, HIGH_SHARE = 0.3, 0.7  # a DOUT level between these is no logic level
+# The sense instant is SAE through a tenth of VDD. HOLD has stopped VREF by then,
+# the latch's threshold is the VREF of that instant (the offset testbench takes
+# its split there), and the slice's own dummies have not yet moved its inputs.
+SENSE_SHARE = 0.1
 EDGE_WINDOW_NS = 2.0  # a CLK edge this close to its nominal time belongs to the cycle
 VDD_SETTLED_V = 1e-3
 WWL_OFF_SHARE = 0.1
@@ -138,8 +142,8 @@ def evaluate(time, vectors, cycles, vdd, initial=None):
 
 
 def sense_instant(time, sae, start, stop, vdd):
-    """SAE rising through VDD/2 inside a cycle, which must happen exactly once."""
-    at, direction = crossings(time, sae, vdd / 2)
+    """SAE rising through SENSE_SHARE of VDD inside a cycle, which must happen exactly once."""
+    at, direction = crossings(time, sae, SENSE_SHARE * vdd)
     rises = at[(direction > 0) & (at > start) & (at <= stop)]
     if rises.size != 1:
         raise MeasurementError(f"SAE rises {rises.size} times between {start * 1e9:g} and {stop * 1e9:g} ns")

@@ -12,7 +12,7 @@ STEPS_FILE = "margin_steps.txt"
 LATCH_LOW = 0.5  # share of VDD below which the losing latch output of a decided search step lies
 LATCH_HIGH = 0.7  # and above which the winning one lies
 FIELDS = {"fight": 2, "read0": 12, "read1": 12, "range": 3}
-STEP_FIELDS = 10
+STEP_FIELDS = 8
 
 
 class MarginError(ValueError):
@@ -44,7 +44,6 @@ class Sample:
     high: float
     count: int
     steps: list
-    half_splits: list
 
 
 @dataclass
@@ -54,7 +53,6 @@ class Result:
     read_errors: list
     undecided: int = 0
     offset: float = None
-    offset_edge: float = None
     resolution: float = None
     offset_error: str = None
 
@@ -79,7 +77,6 @@ def parse(text):
     """The fight, the two reads, the range and the search steps, in that order."""
     found = {}
     steps = []
-    half_splits = []
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
@@ -88,9 +85,7 @@ def parse(text):
         if kind == "step":
             if "range" not in found:
                 raise MarginError(f"line {number}: a step before the 'range' line")
-            values = _numbers(words, STEP_FIELDS, number)
-            steps.append(Step(*values[:8]))
-            half_splits.append(values[9])
+            steps.append(Step(*_numbers(words, STEP_FIELDS, number)))
         elif kind in FIELDS:
             if kind in found:
                 raise MarginError(f"line {number}: a second '{kind}' line")
@@ -111,7 +106,7 @@ def parse(text):
     for bit, read in reads.items():
         if not read.vdd > 0:
             raise MarginError(f"read of {bit}: VDD of {read.vdd} V")
-    return Sample(*found["fight"], reads, low, high, int(count), steps, half_splits)
+    return Sample(*found["fight"], reads, low, high, int(count), steps)
 
 
 def read_error(read, bit):
@@ -141,41 +136,18 @@ def step_decision(step, vdd):
                       f"with VDD {vdd:.3f} V")
 
 
-def half_offset(sample):
-    """Offset at the sense instant: the bracket of the splits at SAE through VDD/2 of the same steps.
-
-    The decisions are those of the search, which works on the earlier split, so the bracket is
-    only found where every 1 lies above every 0 at the sense instant too.
-    """
-    vdd = sample.reads[1].vdd
-    ones, zeros = [], []
-    for index, (step, split) in enumerate(zip(sample.steps, sample.half_splits)):
-        try:
-            value = step_decision(step, vdd)
-        except OffsetError as error:
-            raise OffsetError(f"step {index}: {error}") from None
-        (ones if value else zeros).append(split)
-    if not ones or not zeros:
-        raise OffsetError("the search gave only one decision")
-    high, low = min(ones), max(zeros)
-    if not low < high:
-        raise OffsetError(f"at the sense instant a 0 at {low * 1e3:.2f} mV lies above a 1 at {high * 1e3:.2f} mV")
-    return (low + high) / 2, high - low
-
-
 def evaluate(sample):
     first, second = sample.reads[0], sample.reads[1]
     checks = [read_error(first, 0), read_error(second, 1)]
-    result = Result(margin0=first.vref - first.rbl, margin1=second.rbl - second.vref,
+    result = Result(margin0=first.vref_edge - first.rbl_edge, margin1=second.rbl_edge - second.vref_edge,
                     read_errors=[error for error, _ in checks if error],
                     undecided=sum(undecided for _, undecided in checks))
     bisection = Bisection(sample.low, sample.high, sample.count, sample.fight_v, sample.fight_ohm,
                           second.vdd, second.edge_s, second.vref_edge, sample.steps)
     try:
-        result.offset_edge, _ = offset(bisection, step_decision)
-        result.offset, result.resolution = half_offset(sample)
+        result.offset, result.resolution = offset(bisection, step_decision)
     except OffsetError as error:
-        result.offset = result.offset_edge = None
+        result.offset = None
         result.offset_error = str(error)
     return result
 
@@ -200,7 +172,6 @@ def main(argv):
         print(f"margin200: no offset, {result.offset_error}")
         return 1
     print(f"offset_mv = {result.offset * 1e3:.2f}")
-    print(f"offset_edge_mv = {result.offset_edge * 1e3:.2f}")
     print(f"resolution_mv = {result.resolution * 1e3:.2f}")
     print(f"net0_mv = {result.net0 * 1e3:.2f}")
     print(f"net1_mv = {result.net1 * 1e3:.2f}")

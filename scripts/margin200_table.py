@@ -10,19 +10,18 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 BENCH = "margin200"
-CORNERS = ("tt", "ss", "fs")
-SAMPLES = 200
+SIGMAS = 4  # least mean over sigma of each margin less offset
 FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 SEED = re.compile(r"^\.option\s+seed\s*=\s*(\d+)\s*$", re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 MESSAGE = "margin200: "
 FIGURES = ("margin0_mv", "margin1_mv", "dout_wrong", "dout_undecided", "fight_kohm",
-           "offset_mv", "offset_edge_mv", "resolution_mv", "net0_mv", "net1_mv")
+           "offset_mv", "resolution_mv", "net0_mv", "net1_mv")
 HEADER = ("seed", "corner", "margin0_mv", "margin1_mv", "offset_mv", "dout_right",
-          "raw_margin0_mv", "raw_margin1_mv", "offset_edge_mv", "note")
-SUMMARY = ("corner", "samples", "margin0_worst_mv", "margin0_mean_mv", "margin0_sigma_mv",
-           "margin1_worst_mv", "margin1_mean_mv", "margin1_sigma_mv", "offset_mean_mv",
-           "offset_sigma_mv", "dout_failing", "failing", "failing_seeds")
+          "raw_margin0_mv", "raw_margin1_mv", "note")
+SUMMARY = ("corner", "samples", "margin0_worst_mv", "margin0_mean_mv", "margin0_sigma_mv", "margin0_sigmas",
+           "margin1_worst_mv", "margin1_mean_mv", "margin1_sigma_mv", "margin1_sigmas", "offset_mean_mv",
+           "offset_sigma_mv", "dout_failing", "failing", "failing_seeds", "met")
 
 
 class TableError(ValueError):
@@ -97,7 +96,7 @@ def read_run(folder, corner):
     return row
 
 
-def collect(spec, corners=CORNERS, samples=SAMPLES):
+def collect(spec, corners, samples):
     """Every expected run, in corner and seed order. A missing run folder is an error."""
     bench = Path(spec) / BENCH
     if not bench.is_dir():
@@ -136,7 +135,6 @@ def table_rows(rows):
             "dout_right": "" if right is None else int(right),
             "raw_margin0_mv": _number(row.figures.get("margin0_mv")),
             "raw_margin1_mv": _number(row.figures.get("margin1_mv")),
-            "offset_edge_mv": _number(row.figures.get("offset_edge_mv")),
             "note": row.note,
         }
 
@@ -148,20 +146,27 @@ def _statistics(values):
     return min(values), statistics.fmean(values), sigma
 
 
-def summary(rows, corners=CORNERS):
+def summary(rows, corners):
+    """One line a corner. A corner meets the record when no seed fails and each margin's mean is at
+    least SIGMAS times its sigma over the seeds."""
     for corner in corners:
         corner_rows = [row for row in rows if row.corner == corner]
         line = {"corner": corner, "samples": len(corner_rows)}
+        ratios = []
         for name, figure in (("margin0", "net0_mv"), ("margin1", "net1_mv")):
             worst, mean, sigma = _statistics([row.figures[figure] for row in corner_rows if figure in row.figures])
             line[f"{name}_worst_mv"], line[f"{name}_mean_mv"], line[f"{name}_sigma_mv"] = \
                 _number(worst), _number(mean), _number(sigma)
+            ratio = None if mean is None or not sigma else mean / sigma
+            ratios.append(ratio)
+            line[f"{name}_sigmas"] = _number(ratio)
         _, mean, sigma = _statistics([row.figures["offset_mv"] for row in corner_rows if "offset_mv" in row.figures])
         line["offset_mean_mv"], line["offset_sigma_mv"] = _number(mean), _number(sigma)
         failing = [row.seed for row in corner_rows if row.failing]
         line["dout_failing"] = sum(not row.dout_right for row in corner_rows)
         line["failing"] = len(failing)
         line["failing_seeds"] = " ".join(str(seed) for seed in failing)
+        line["met"] = int(not failing and None not in ratios and min(ratios) >= SIGMAS)
         yield line
 
 
@@ -175,29 +180,47 @@ def write_csv(path, fields, lines):
         writer.writerows(lines)
 
 
+def point(text):
+    """SPEC:CORNER,CORNER:SAMPLES, one signoff run folder with its corners and sample count."""
+    try:
+        spec, corners, samples = text.rsplit(":", 2)
+        samples = int(samples)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not SPEC:CORNERS:SAMPLES") from None
+    corners = tuple(corner for corner in corners.split(",") if corner)
+    if not spec or not corners or samples < 2:
+        raise argparse.ArgumentTypeError(f"'{text}' is not SPEC:CORNERS:SAMPLES")
+    return spec, corners, samples
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("spec", help="the spec folder of the signoff run")
     parser.add_argument("table")
     parser.add_argument("summary")
-    parser.add_argument("--corners", default=",".join(CORNERS))
-    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("points", nargs="+", type=point, help="SPEC:CORNERS:SAMPLES")
     options = parser.parse_args(argv[1:])
-    corners = tuple(options.corners.split(","))
+    rows, corners = [], []
     try:
-        rows = collect(options.spec, corners, options.samples)
+        for spec, point_corners, samples in options.points:
+            rows += collect(spec, point_corners, samples)
+            corners += point_corners
     except (OSError, TableError) as error:
         print(f"margin200_table: {error}; no table written")
+        return 1
+    if len(set(corners)) != len(corners):
+        print("margin200_table: a corner named twice; no table written")
         return 1
     write_csv(options.table, HEADER, table_rows(rows))
     lines = list(summary(rows, corners))
     write_csv(options.summary, SUMMARY, lines)
     for line in lines:
         print(f"{line['corner']}: {line['samples']} samples, margin 0 less offset worst {line['margin0_worst_mv']} mV, "
-              f"mean {line['margin0_mean_mv']}, sigma {line['margin0_sigma_mv']}; margin 1 less offset worst "
-              f"{line['margin1_worst_mv']} mV, mean {line['margin1_mean_mv']}, sigma {line['margin1_sigma_mv']}; "
-              f"offset mean {line['offset_mean_mv']} mV, sigma {line['offset_sigma_mv']}; {line['failing']} failing, "
-              f"{line['dout_failing']} of them with DOUT wrong or undecided: {line['failing_seeds']}".rstrip(": "))
+              f"mean {line['margin0_mean_mv']}, sigma {line['margin0_sigma_mv']} ({line['margin0_sigmas']} sigma); "
+              f"margin 1 less offset worst {line['margin1_worst_mv']} mV, mean {line['margin1_mean_mv']}, "
+              f"sigma {line['margin1_sigma_mv']} ({line['margin1_sigmas']} sigma); offset mean "
+              f"{line['offset_mean_mv']} mV, sigma {line['offset_sigma_mv']}; {line['failing']} failing, "
+              f"{line['dout_failing']} of them with DOUT wrong or undecided; "
+              f"{'met' if line['met'] else 'not met'}: {line['failing_seeds']}".rstrip(": "))
     return 0
 
 

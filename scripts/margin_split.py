@@ -387,16 +387,16 @@ def figures(folder, shifts, search):
     undecided = 0
     for bit in (0, 1):
         read = reads[bit]
-        if not read.sense_s > clock[bit]:
-            raise SplitError(f"read of {bit}: SAE at {read.sense_s} s, before CLK at {clock[bit]} s")
-        lines += [f"rbl{bit}_mv = {read.rbl * 1e3:.2f}", f"vref{bit}_mv = {read.vref * 1e3:.2f}",
-                  f"sense{bit}_ns = {(read.sense_s - clock[bit]) * 1e9:.4f}"]
+        if not read.edge_s > clock[bit]:
+            raise SplitError(f"read of {bit}: SAE at {read.edge_s} s, before CLK at {clock[bit]} s")
+        lines += [f"rbl{bit}_mv = {read.rbl_edge * 1e3:.2f}", f"vref{bit}_mv = {read.vref_edge * 1e3:.2f}",
+                  f"sense{bit}_ns = {(read.edge_s - clock[bit]) * 1e9:.4f}"]
         error, was_undecided = read_error(read, bit)
         if error:
             errors.append(error)
         undecided += was_undecided
-    lines += [f"margin0_mv = {(reads[0].vref - reads[0].rbl) * 1e3:.2f}",
-              f"margin1_mv = {(reads[1].rbl - reads[1].vref) * 1e3:.2f}",
+    lines += [f"margin0_mv = {(reads[0].vref_edge - reads[0].rbl_edge) * 1e3:.2f}",
+              f"margin1_mv = {(reads[1].rbl_edge - reads[1].vref_edge) * 1e3:.2f}",
               f"dout_wrong = {len(errors)}", f"dout_undecided = {undecided}"]
     lines += [f"margin_split: {error}" for error in errors]
     if result is not None:
@@ -404,7 +404,6 @@ def figures(folder, shifts, search):
             lines.append(f"margin_split: no offset, {result.offset_error}")
         else:
             lines += [f"offset_mv = {result.offset * 1e3:.2f}",
-                      f"offset_edge_mv = {result.offset_edge * 1e3:.2f}",
                       f"resolution_mv = {result.resolution * 1e3:.2f}",
                       f"net0_mv = {result.net0 * 1e3:.2f}", f"net1_mv = {result.net1 * 1e3:.2f}"]
     return lines, result is None or result.offset is not None

@@ -28,6 +28,13 @@ def worst_column(time, vectors, at, stored):
     return margins[column], column
 
 
+def highest_one(time, vectors, at, vdd):
+    """The highest RBL at the sense instant of the read of 1s, less the settled VDD, and its column."""
+    levels = [value_at(time, vectors[f"v(xdut.rbl{column})"], at) for column in range(pattern.BITS)]
+    column = max(range(pattern.BITS), key=levels.__getitem__)
+    return levels[column] - vdd, column
+
+
 def check_reads(cycles, initial, rerun, written, zero, one):
     """The three reads must be those the figures are named after; the read of 1s is in the rerun."""
     reads = dict(pattern.expected_reads(cycles, initial))
@@ -68,11 +75,13 @@ def figures(first, second, cycles, initial, rerun, written, zero, one):
     margin0, column0 = worst_column(*first, zero_at, 0)
     written0, column_written = worst_column(*first, written_at, 0)
     margin1, column1 = worst_column(*second, one_at, 1)
+    lift, column_lift = highest_one(*second, one_at, vdd)
     return [("vdd_v", round(vdd, 5)),
             ("clk_to_sae_ns", round((zero_at - zero_start) * 1e9, 4)),
             ("margin0_mv", round(margin0 * 1e3, 2)), ("margin0_column", column0),
             ("margin1_mv", round(margin1 * 1e3, 2)), ("margin1_column", column1),
-            ("written0_mv", round(written0 * 1e3, 2)), ("written0_column", column_written)]
+            ("written0_mv", round(written0 * 1e3, 2)), ("written0_column", column_written),
+            ("rbl1_over_vdd_mv", round(lift * 1e3, 2)), ("rbl1_over_vdd_column", column_lift)]
 
 
 def main(argv=None):

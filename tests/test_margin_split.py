@@ -274,14 +274,14 @@ def test_figures_of_reads(tmp_path):
     lines, complete = figures(tmp_path, SHIFTS, False)
     values = printed(lines)
     assert complete
-    # read_line puts VREF at 0.93 V and the sense instant at 3.55 ns
+    # read_line puts VREF at 0.93 V and the sense instant at 3.3 ns
     assert values["rbl0_mv"] == pytest.approx(730.0)
     assert values["rbl1_mv"] == pytest.approx(1280.0)
     assert values["vref0_mv"] == pytest.approx(930.0)
     assert values["margin0_mv"] == pytest.approx(200.0)
     assert values["margin1_mv"] == pytest.approx(350.0)
-    assert values["sense0_ns"] == pytest.approx(3.14)
-    assert values["sense1_ns"] == pytest.approx(3.15)
+    assert values["sense0_ns"] == pytest.approx(2.89)
+    assert values["sense1_ns"] == pytest.approx(2.90)
     assert values["dout_wrong"] == 0 and "offset_mv" not in values
 
 
@@ -295,8 +295,8 @@ def test_wrong_read_counted(tmp_path):
 def test_figures_with_search(tmp_path):
     write_run(tmp_path, sample_text(0.0173))
     values = printed(figures(tmp_path, SHIFTS, True)[0])
-    assert values["offset_mv"] == pytest.approx(-17.7, abs=0.6)
-    assert values["net0_mv"] == pytest.approx(182.3, abs=0.6)
+    assert values["offset_mv"] == pytest.approx(17.3, abs=0.6)
+    assert values["net0_mv"] == pytest.approx(217.3, abs=0.6)
     assert values["margin0_mv"] == pytest.approx(200.0)
 
 

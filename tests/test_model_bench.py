@@ -65,7 +65,8 @@ def path_run(rvg_ns=None, sae_ns=None, dout_ns=None, zero=None, one=None, vref_m
         sense = edge + sae_ns.get(index, 2.5) * NS
         row = PATH_CYCLES[index].address
         rvg[row] += [(fall, 0.0), (edge + 6 * NS, VDD)]
-        sae += [(sense, VDD), (edge + 26 * NS, 0.0)]
+        # the ramp is placed so that SAE passes the sense instant's share of VDD at sense
+        sae += [(sense + (0.5 - model_bench.check_pattern.SENSE_SHARE) * EDGE_S, VDD), (edge + 26 * NS, 0.0)]
         vref += [(edge + 0.8 * NS, vref_mv.get(index, 900.0) * 1e-3), (edge + 27 * NS, VDD)]
         for bit in range(pattern.BITS):
             stored = (word >> bit) & 1

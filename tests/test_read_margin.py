@@ -64,6 +64,20 @@ def test_known_margins_and_their_columns():
     assert found["vdd_v"] == pytest.approx(VDD, abs=1e-4)
 
 
+@pytest.mark.parametrize("first, second", [(1.25, 1.22), (1.22, 1.25)])
+def test_highest_one_above_vdd_in_either_order(first, second):
+    # VDD is 1.2 V; columns 5 and 10 sit 50 and 20 mV above it, in either order
+    cycles, run_first, run_second = bench_run(one={5: first, 10: second})
+    found = figures(cycles, run_first, run_second)
+    assert found["rbl1_over_vdd_mv"] == pytest.approx(50, abs=0.1)
+    assert found["rbl1_over_vdd_column"] == (5 if first > second else 10)
+
+
+def test_ones_below_vdd_give_a_negative_lift():
+    cycles, first, second = bench_run(one={column: VDD - 0.012 for column in range(16)})
+    assert figures(cycles, first, second)["rbl1_over_vdd_mv"] == pytest.approx(-12, abs=0.1)
+
+
 def test_worst_column_in_either_order():
     for low, high in ((0.70, 0.65), (0.65, 0.70)):
         cycles, first, second = bench_run(zero={4: low, 11: high}, one={2: 0.85 + low - 0.6, 9: 0.85 + high - 0.6})
@@ -80,15 +94,16 @@ def test_a_one_below_vref_gives_a_negative_margin():
 
 
 def test_sense_instant_uses_the_settled_supply():
-    # SAE rises linearly over 2 ns, so it passes half of 1.2 V 1 ns after it starts
-    # and half of the 0.96 V of the first point 0.2 ns earlier
+    # SAE rises linearly over 2 ns from 1 ns after CLK, so it passes a tenth of
+    # 1.2 V 0.2 ns after it starts, and a tenth of the 0.96 V of the first point
+    # 0.04 ns earlier
     cycles, first, second = bench_run()
     time, vectors = first
     start = pattern.rising_edge_ns(ZERO) * NS
     ramp = np.clip((time - start - 1 * NS) / (2 * NS), 0, 1) * VDD
     inside = (time > start) & (time < start + 25 * NS)
     vectors["v(xdut.sae)"] = np.where(inside, ramp, vectors["v(xdut.sae)"])
-    assert figures(cycles, first, second)["clk_to_sae_ns"] == pytest.approx(2.0, abs=0.01)
+    assert figures(cycles, first, second)["clk_to_sae_ns"] == pytest.approx(1.2, abs=0.005)
 
 
 def test_supply_that_has_not_settled_fails():
