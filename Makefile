@@ -183,7 +183,7 @@ tables-check: venv
 comma := ,
 empty :=
 space := $(empty) $(empty)
-CROSSINGS ?= ff_hot_low ff_cold_high ss_hot ss_passives_low ff_passives_high
+CROSSINGS ?= ff_hot_low ff_cold_high ss_hot ss_passives_low ff_passives_high fs_cold_passives_high sf_hot
 CROSSING_BENCHES ?= macro_short path read_margin vref disturb write_recovery sense_decision vref_replicas leakage
 CROSSING_JOBS ?= 4
 crossings: layout

@@ -189,7 +189,7 @@ let fight_r = (v(fight) - $rbl0_s)/1e-6
 set fight_s = "$&fight_r"
 alter iprobe dc = 0
 alter rfight = $fight_s
-echo "range -0.24 0.24 9" > offset_steps.txt
+echo "range -0.04 0.04 5" > offset_steps.txt
 echo "fight $rbl0_s $fight_s" >> offset_steps.txt
 
 * VREF AT THE SENSE INSTANT
@@ -212,7 +212,12 @@ meas tran vref_edge find v(vref) at=$&t_edge
 echo "vref $&vdd_v $&t_sae $&vref_sense $&vref_edge" >> offset_steps.txt
 
 * BISECTION
-* On the split over the range of the first line. Each step moves the last
+* On the split over the range of the first line, +-40 mV in 5 steps for a
+* resolution of 2.5 mV, which adds about 0.7 mV rms to a sample and moves a
+* sigma near 6 mV by under 0.1 mV. HOLD and the channel charge return keep the
+* mean within 12 mV of zero and the sigma near 6 mV, so the range holds over
+* 4.5 sigma, and a sample outside it fails. Five steps in place of seven take
+* about a quarter off a sample. Each step moves the last
 * level by the distance from the last split to the new target, the middle of
 * the bracket, so that the split lands near it. A high DOUT narrows the
 * bracket from above and a low one from below, each only to a split inside
@@ -227,11 +232,11 @@ let dout_high = 0.9*vdd_v
 let tstop = t_sae + 20e-9
 let level_v = vref_edge - (rbl_edge - vdd_v)
 set limits = ( "$&rail_low" "$&rail_high" "$&tstop" "$&dout_low" "$&dout_high" )
-set keep = ( "-0.24" "0.24" "0" "$&level_v" "0" )
+set keep = ( "-0.04" "0.04" "0" "$&level_v" "0" )
 stop when v(xsa.outn) < $limits[1] when v(xsa.outp) > $limits[2] when v(dout) > $limits[5]
 stop when v(xsa.outp) < $limits[1] when v(xsa.outn) > $limits[2] when v(dout) < $limits[4]
 let step = 0
-while step lt 9
+while step lt 5
   let low = $keep[1]
   let high = $keep[2]
   let split = $keep[3]

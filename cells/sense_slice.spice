@@ -17,10 +17,14 @@ xinn n VREF tail VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.3 ad=2.436 as=2.436 pd=17
 * from the input, which pulls VREF, held still by HOLD, down with every slice
 * that senses. A dummy of the input's type with source and drain on SAE returns
 * a charge that follows the same gate overdrive, so the threshold stays at VREF
-* over the corners. Its width sets the offset mean (5.1 um: -11 to +16 mV over
-* seven corners and crossings, schematic). A MIM capacitor stepped both inputs
-* by a fixed charge and lifted a floating RBL of a 1 by 0.2 V above VDD.
-xdv SAE VREF SAE VSS sky130_fd_pr__nfet_01v8 w=5.1 l=0.3 ad=1.479 as=1.479 pd=10.78 ps=10.78
+* over the corners. Its width sets the offset mean, about 20 mV a micron with
+* the SAE timer's long detector. At 5.1 um the mean of 40 samples was -4.9 to
+* +7.7 mV over the five corners, fs at 0 C and sf at 70 C with the short
+* detector, and -11 (tt, ss, ff) to -19 mV (sf) with the long one; 5.7 um gave
+* -4.7 (sf) to +6.4 mV (ff) in 8 samples (extracted). A MIM capacitor stepped
+* both inputs by a fixed charge and lifted a floating RBL of a 1 by 0.2 V above
+* VDD.
+xdv SAE VREF SAE VSS sky130_fd_pr__nfet_01v8 w=5.7 l=0.3 ad=1.653 as=1.653 pd=11.98 ps=11.98
 * On RBL the dummy moves with SAE delayed by two stages, after the sense
 * instant, so that it restores a floating 1 once the tail has pulled it down and
 * never lifts it above VDD before. An RBL of 0 is below the dummy's threshold.

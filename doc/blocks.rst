@@ -40,16 +40,21 @@ Leaf blocks
      - ``RSEL_B RVG VDD VSS``
      - RVG follows RSEL_B: low while RSEL_B is low, VDD otherwise.
    * - rbl_precharge
-     - ``RBL PCH_B VDD``
-     - Holds RBL at VDD while PCH_B is low.
+     - ``RBL PCH_B PCH VDD``
+     - Holds RBL at VDD while PCH_B is low. A dummy on PCH, the complement,
+       takes back the charge that the precharge device leaves on RBL as it
+       turns off.
    * - vref_replica
-     - ``VREF RVGR PCH_B TM VDD VSS``
+     - ``VREF RVGR PCH_B TM HOLD VDD VSS``
      - One replica bitline with the load of an RBL, its own precharge and its
-       diode to RVGR. Sixteen are joined at VREF.
+       diode stack to RVGR, which a switch opens while HOLD is low. Sixteen
+       are joined at VREF.
    * - sense_slice
      - ``RBL VREF SAE DOUT VDD VSS``
      - StrongARM with an nMOS input pair, SR latch and DOUT driver. RBL and
-       VREF are the input gates themselves.
+       VREF are the input gates themselves. A dummy on each input returns
+       the input device's channel charge, on SAE for VREF and on SAE delayed
+       by two stages for RBL.
 
 Control stages that are custom transistors (input latches, latch enable, cycle
 decode, clock buffer, SAE timing, PCH_B driver) are leaf blocks too, with their

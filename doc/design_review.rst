@@ -242,3 +242,165 @@ and T10 while plotting the sense instant for the datasheet.
      - vref and read_margin at every corner; test_sense_window (a corner
        every 40 ps, windows on the measured cycles); the design note on
        the VREF shift and the step limit.
+
+Review of the read path under mismatch
+--------------------------------------
+
+The read path was reviewed against the kit's mismatch at every legal
+operating point, with block runs at points the corners leave out, and the
+CI run was reviewed for its CPU time. The findings are U1 to U7. U8 to U17
+were found while repairing them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - make margin200: a read of 0 wrong or undecided in 12 of 200 seeds at
+       ss and 17 at fs, the 0 level at the sense instant spread by a sigma of
+       129 to 185 mV. A macro has 16 such columns.
+     - fatal
+     - make margin-split traced 76 to 81% of the margin 0 variance to the
+       selected read device (0.42/0.15, 55 mV of Vt sigma). MR is 0.84/0.3
+       (12 mV), and the SAE timer's read devices follow it.
+     - make margin200 at six points, the design note on the read device size.
+   * - U2
+     - The offset testbench's mean was -15 mV (ss) to -138 mV (ff): the
+       latch's threshold was not VREF and moved with the corner, so the
+       margin rows measured against a threshold the latch did not use.
+     - serious
+     - VREF is held by a switch in every replica from HOLD, a stage before
+       SAE rises, and the slice returns its inputs' channel charge through
+       dummies of the input's type in place of the MIM capacitors.
+     - project row sa_offset_mean (within 20 mV of zero, five corners) in
+       the sense core configuration; the design notes on HOLD and on the
+       channel charge.
+   * - U3
+     - fs at 0 C is the worst read point (margin 0 of the read path 118.9 mV
+       against 140.2 mV at fs 70 C), and no run covered it.
+     - serious
+     - fs at 0 C with the passives high and sf at 70 C are crossings, and
+       fs at 0 C with the passives high is a margin200 point with 200 seeds.
+     - make crossings; make margin200.
+   * - U4
+     - The SAE timer's dummy bitline carried the earlier 6.72/0.15 input
+       device and no kickback element, while an RBL carried an 8.4/0.3 input
+       and a MIM capacitor, so the sense instant did not follow the RBL's
+       load.
+     - serious
+     - The dummy bitline carries a slice's input device and its RBL dummy,
+       both in inversion as on an RBL, and discharges through read devices
+       of the new MR size.
+     - read_margin and vref at every corner; make crossings.
+   * - U5
+     - At fs 0 C with the capacitors high, offset sample 19 decided 2.58 ns
+       after SAE and DOUT reached only 0.972 of 1.080 V by the deadline, so
+       the offset could not be measured there.
+     - serious
+     - The threshold fix of U2 shortens the decision near the threshold
+       (slowest 2.3 ns at fs 0 C on the schematic without mismatch).
+     - offset testbench at fs 0 C with the passives high, 40 samples.
+   * - U6
+     - .ci/run took about 12,300 CPU s, about 105 of CI's 120 minutes on a
+       machine with two cores.
+     - serious
+     - The run-time design note: inputs that change with the clock edges,
+       sense windows cut after the sense instant, the model command's offset
+       run on breakpoints, faults aimed at short benches, the offset copy
+       dropped, job counts from the cores and memory.
+     - .ci/run prints its CPU time; the run-time design note.
+   * - U7
+     - make sim on a fresh clone stopped at once with ModuleNotFoundError
+       for gdstk, because only .ci/run made the virtual environment.
+     - moderate
+     - make venv builds build/venv with the Python packages, every target
+       that runs Python depends on it, and .ci/run uses it.
+     - make sim in a fresh clone; .ci/run.
+   * - U8
+     - With the offset testbench's RBL held by the fight, VREF kept falling
+       for 0.3 to 1 ns after the sense instant while the latch decided near
+       its threshold, so the threshold was the VREF of a later time.
+     - serious
+     - HOLD (U2). Ending the replica row's read pulse from SAE stopped VREF
+       0.5 to 1 ns too late; a switch at the foot of the stack let VREF
+       charge the stack's inner nodes.
+     - offset testbench; the design note on HOLD.
+   * - U9
+     - A floating RBL of a 1 sat 0.2 V above VDD at the sense instant (the
+       MIM capacitors), and 13 to 23 mV above it without them (precharge
+       turn-off).
+     - moderate
+     - No capacitor on RBL, the RBL dummy on SAE delayed by two stages, and
+       an injection dummy on PCH in every column precharge.
+     - project row rbl1_at_vdd on read_margin at every corner.
+   * - U10
+     - control with a 101st port powered up with its supply unconnected in
+       ngspice, every node between 0.2 and 0.45 V.
+     - serious
+     - control keeps 100 ports; PCH is made at the macro's top level.
+     - macro_short and checkerboard from a supply ramp.
+   * - U11
+     - With VREF held and the dummies in place, VREF between SAE through 0.1
+       VDD and VDD/2 rises by the dummy's return (60 to 90 mV), so margins
+       taken at VDD/2 would again use a VREF that the latch does not compare
+       against.
+     - serious
+     - The sense instant is SAE through 0.1 VDD in every measurement, where
+       the offset testbench takes its split.
+     - test_read_margin, test_margin200, test_model_bench (the instant's
+       share of VDD).
+   * - U12
+     - A low-Vt tail decided sooner but shortened the integration, and the
+       offset sigma rose from 9.4 to 15.9 mV at ss (schematic, 40 samples).
+     - serious
+     - The tail stays nfet_01v8 6/0.3.
+     - offset sigma row at five corners.
+   * - U13
+     - With MR resized and VREF held, margin 0 less the offset at fs 0 C
+       with the passives high had 3.50 sigma over 40 seeds (371.6 mV mean,
+       106.2 mV sigma): the sense instant spread by 77 to 94 ps through the
+       SAE timer's minimum detector.
+     - serious
+     - The detector is 1.26/0.45 and 4/0.7, and the dummy bitline
+       discharges through three read devices in place of four (6.51 sigma
+       over the same 40 seeds).
+     - make margin200 at six points; the design note on the sense instant
+       spread.
+   * - U14
+     - The long detector moved the offset mean to -11 mV (tt, ss, ff) and
+       -18.8 mV (sf), close to the offset mean row's 20 mV.
+     - moderate
+     - The VREF channel charge dummy xdv is 5.7 um in place of 5.1 um.
+     - sa_offset_mean at five corners; the design note on the sense instant
+       spread.
+   * - U15
+     - In the CI run of the commit that added HOLD, vref_test_shift gave
+       17.865 mV at sf and model_tm_shift 18.2245 mV, under their 20 mV.
+     - serious
+     - The replica's TM bypass is 1.5/0.2 in place of 1.5/0.25.
+     - vref and model at every corner; make crossings; the design note on
+       the TM shift under HOLD.
+   * - U16
+     - The planted fault early_sae, the detector wired to RVGR, no longer
+       failed path_margin_0 in that CI run: SAE came 0.34 ns early, and
+       margin 0 stayed at 270.8 (ss) and 286.6 mV (fs), every bit right.
+     - moderate
+     - The design tolerates that fault. The planted bug is now a detector
+       input tied to VSS, which fires SAE as precharge ends (36.5 and
+       36.8 mV in path_margin).
+     - faults check of sram16x16; the model note's section on the planted
+       fault.
+   * - U17
+     - The same CI run took 29,164 s of CPU and 4654 s of wall time: the
+       sense core's 200 offset samples 12,565 s and the checkerboard
+       10,229 s, about twice what the same runs take on this machine.
+     - serious
+     - The offset testbench bisects in five steps over +-40 mV, and the
+       margin200 seed in six over +-60 mV. The rest is left open in
+       signoff/pending.
+     - .ci/run's CPU line; the run-time design note.

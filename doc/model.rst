@@ -251,11 +251,28 @@ T_SAE_DOUT_NS 1.470 in place of
 4.06 mV with a mean of -4.52 mV in place of 4.02 and -4.77 mV. It took 224 s
 of CPU against 263 s for the same run before, with other runs on the machine.
 
+.. rubric:: The current read path at ss
+
+The table above predates HOLD, the channel charge dummies, the 0.84/0.3 read
+device and the present SAE timer. ``signoff sim signoff/sram16x16.toml model
+--corner ss`` on the working tree of 2026-12-23 (timer with the long
+detector and three discharge devices, xdv 5.7 um, TM bypass 1.5/0.2, sense
+instant at SAE through 0.1 VDD) gave: model access 5.842 ns against 5.828 ns
+for the transistors (+0.24%); T_CLK_RVG_NS 1.953, T_RVG_SENSE_NS 1.575,
+T_SAE_DOUT_NS 2.314; RBL0_MV 285.4, RBL1_MV 1072.5, VREF_TM0_MV 830.4,
+VREF_TM1_MV 853.5 (TM shift 23.1 mV); margin 0 545.0 mV and margin 1
+242.1 mV; OFFSET_SIGMA_MV 4.11 with a mean of 30.9 mV in the model's static
+offset run (fixed input levels, no HOLD, which the offset testbench has);
+66, 69 and 58 s of CPU for the read path, the offsets and the whole macro.
+These are the model's defaults. The other corners were not run outside CI.
+
 The Icarus run takes under a second. The whole-macro run holds about 3.4 GB
 and the read path run about 1.6 GB.
 
-RBL1 lies above VDD at the sense instant because SAE steps both inputs up
-through the slices' MIM capacitors while a read-1 RBL floats.
+In the runs above RBL1 lay above VDD at the sense instant, because SAE then
+stepped both inputs up through MIM capacitors while a read-1 RBL floated. The
+slice now returns its inputs' channel charge through dummies instead (the
+design note on the channel charge of the input pair).
 
 Before the bypass was lengthened (1.5/0.15) the same runs gave a TM shift of
 42.9 mV at ff, over the specification's 40 mV, and 27.7 to 35.3 mV at the
@@ -266,51 +283,33 @@ which the vref testbench needed too.
 Planted fault
 -------------
 
-The fault early_sae (tests/faults/early_sae.patch) wires the SAE timer's
-detector to RVGR in place of the dummy bitline, so SAE fires once the replica
-row's ground has fallen. In CI it is aimed at the project row
-``path_margin_0``, margin 0 of a word of 0s in the short path_margin
-testbench at ss and fs, which runs on this read path netlist with the other
-real row at 0 too. A fault reruns its row's testbench at each of the row's
-corners, and the model testbench took about 150 s a corner.
+The fault early_sae (tests/faults/early_sae.patch) ties the input of the SAE
+timer's detector to VSS, so SAE fires, and HOLD stops VREF, as soon as
+precharge ends. In CI it is aimed at the project row ``path_margin_0``,
+margin 0 of a word of 0s in the short path_margin testbench at ss and fs,
+which runs on this read path netlist with the other real row at 0 too. A
+fault reruns its row's testbench at each of the row's corners.
+
+The earlier form of the fault, the detector wired to RVGR in place of the
+dummy bitline, no longer fails any row: with the present timer it moves SAE
+0.34 ns early at fs, and path_margin gave margin 0 of 270.8 mV at ss and
+286.6 mV at fs with it, against 395.9 and 416.0 mV without it, with every bit
+read right (``signoff sim`` on scratch copies, 2026-12-23, the timer with the
+short detector and four discharge devices). The read device's steeper
+fall since it is 0.84/0.3 leaves margin 0 far from its limit even then, and
+the fault was made a plain wiring error that fires SAE before any RBL has
+moved. With the present timer it gives margin 0 of 36.5 mV at ss and
+36.8 mV at fs in path_margin, under the row's 60 mV.
 
 The fault also moves the model's own figures. ``signoff sim
-signoff/sram16x16.toml model --corner fs`` on a scratch copy with the patch
-applied, 2026-12-23, outside CI, with the read path's window cuts and the
-offset run's breakpoints, against the figures without the fault in the
-table above (revision 07a0227):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Without the fault
-     - With the fault
-   * - T_RVG_SENSE_NS
-     - 0.956
-     - 0.594
-   * - RBL0_MV
-     - 799.1
-     - 985.7
-   * - VREF_TM0_MV
-     - 939.3
-     - 989.8
-   * - Margin 0, mV
-     - 140.2
-     - 4.1
-   * - TM shift, mV
-     - 24.6
-     - 20.3
-   * - Model bit errors
-     - 0
-     - 7
-
-``model_margin0`` misses its 60 mV, and the model reads 7 of the 48 bits of
-its three reads wrong, while the read path and the whole macro read every bit
-right. Note that this close to VREF the levels at the sense instant no longer
-decide what the transistor slice reads. An earlier run of the five corners,
-made before the TM bypass was lengthened, gave margin 0 of 244.8, 23.2, 369.2,
-435.3 and -1.8 mV with the fault at tt, ss, ff, sf and fs.
+signoff/sram16x16.toml model --corner ss`` on a scratch copy with the patch
+applied, 2026-12-23, outside CI: the read path gave T_RVG_SENSE_NS -1.003
+(SAE before RVG is down; 1.575 without the fault), RBL0_MV 1087.1 (285.4),
+VREF_TM0_MV 1123.2 (830.4) and 24 wrong bits in its reads (0), and the
+command then stopped without figures, because the offset run, centred on
+that VREF, found slice 12 never turning over between -63.9 and 17.3 mV. The
+read path figures were taken from the run's path.dat with the command's own
+path_result.
 
 Comparison with other testbenches
 ---------------------------------

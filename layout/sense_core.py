@@ -7,10 +7,9 @@ from pathlib import Path
 import gdstk
 
 # CHANNEL CHARGE DUMMIES
-# Widths of xdv and xdr in the sense slice, still being tuned against the offset
-# mean. Each is drawn as one finger beside the input pair, so a new width needs
+# Widths of xdv and xdr in the sense slice, which set the offset mean. Each is drawn as one finger beside the input pair, so a new width needs
 # only its line here and make layout.
-VREF_DUMMY_W = 5.1      # xdv: gate VREF, source and drain SAE
+VREF_DUMMY_W = 5.7      # xdv: gate VREF, source and drain SAE
 RBL_DUMMY_W = 4.2       # xdr: gate RBL, source and drain sae_late
 
 # LAYERS
@@ -652,7 +651,8 @@ PRECHARGE_W, PRECHARGE_L = 2.0, 0.15
 READ_DUMMY_W, READ_DUMMY_L = 13.44, 0.3    # four fingers
 DIODE_W, DIODE_L = 1.5, 0.15
 HOLD_W = 1.5                               # xhold1 and xhold2, at the diode length
-BYPASS_L = 0.25
+BYPASS_L = 0.2
+BYPASS_SLOT = 0.25                         # room left for the bypass gate, which keeps the TM inverter's li clear
 INVERTER_W, INVERTER_L = 0.42, 0.15
 
 
@@ -685,7 +685,7 @@ def vref_replica():
     hold = stack.gates[1]
     switch = cell.mos(hold[0] - SD, y_low, HOLD_W, DIODE_L, ["d1", "held"], ["HOLD"], top=y - y_low - HOLD_W,
                       bottom=y_low - y_hold)
-    x_inverter = stack_end + 0.4 + 2 * SD + BYPASS_L + 0.1 - SD
+    x_inverter = stack_end + 0.4 + 2 * SD + BYPASS_SLOT + 0.1 - SD
     inverter_n = cell.mos(x_inverter, y_low, INVERTER_W, INVERTER_L, ["VSS", "tm_b"], ["TM"])
     top = y + DIODE_W
     cell.rect(NSDM, 0.4 - IMPLANT, y_low - IMPLANT, x_inverter + 2 * SD + INVERTER_L + IMPLANT, top + IMPLANT)

@@ -3,15 +3,17 @@
 
 module sram16x16 #(
     // READ PATH
-    // Defaults are the model testbench's figures at ss (CI run d030573).
-    parameter real T_CLK_RVG_NS = 1.950,       // CLK to the selected RVG, both at VDD/2
-    parameter real T_RVG_SENSE_NS = 1.258,     // RVG to SAE at VDD/2, the sense instant
-    parameter real T_SAE_DOUT_NS = 2.264,      // SAE to DOUT, slowest bit and edge
-    parameter real RBL0_MV = 744.0,            // highest RBL of a 0 at the sense instant
-    parameter real RBL1_MV = 1276.2,           // lowest RBL of a 1 at the sense instant
-    parameter real VREF_TM0_MV = 930.2,
-    parameter real VREF_TM1_MV = 953.8,
-    parameter real OFFSET_SIGMA_MV = 3.93,
+    // Defaults are the model testbench's figures at ss (signoff sim of the model
+    // testbench at ss, 2026-12-23, timer with the long detector and three
+    // discharge devices, extracted sense core).
+    parameter real T_CLK_RVG_NS = 1.953,       // CLK to the selected RVG, both at VDD/2
+    parameter real T_RVG_SENSE_NS = 1.575,     // RVG at VDD/2 to the sense instant, SAE at 0.1 VDD
+    parameter real T_SAE_DOUT_NS = 2.314,      // SAE to DOUT, slowest bit and edge
+    parameter real RBL0_MV = 285.4,            // highest RBL of a 0 at the sense instant
+    parameter real RBL1_MV = 1072.5,           // lowest RBL of a 1 at the sense instant
+    parameter real VREF_TM0_MV = 830.4,
+    parameter real VREF_TM1_MV = 853.5,
+    parameter real OFFSET_SIGMA_MV = 4.11,
     parameter integer OFFSET_SEED = 1,
     parameter real T_DOUT_HOLD_NS = 1.35,      // old word still on DOUT after CLK rises
 

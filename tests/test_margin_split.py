@@ -123,7 +123,7 @@ def test_devices_refused(text, cell):
     ("unselected", 15, "xr1c15.xmr", "xr15c15.xmr"),
     ("replicas", 16 * 10, "xrep0.xpc", "xrep15.xtin"),
     ("slice", 27, "xsa15.xtail", "xsa15.xdn"),
-    ("timer", 23, "xtimer.xslice_input", "xtimer.xnsb"),
+    ("timer", 22, "xtimer.xslice_input", "xtimer.xnsb"),
 ])
 def test_group_devices(group, count, first, last):
     devices = group_devices(group, TEMPLATE, SCHEMATICS)

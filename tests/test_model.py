@@ -30,12 +30,12 @@ def run(tmp_path, scenario, **parameters):
 def test_good_read_holds_then_settles_at_the_sum_of_the_stages(tmp_path):
     changes, messages = run(tmp_path, "good")
     assert messages == []
-    assert changes == [(1.35, "xxxx"), (5.472, "5a5a")]
+    assert changes == [(1.35, "xxxx"), (5.842, "5a5a")]
 
 
 def test_access_follows_each_stage_parameter(tmp_path):
     changes, _ = run(tmp_path, "good", T_CLK_RVG_NS=3.0)
-    assert changes[-1] == (pytest.approx(6.522), "5a5a")
+    assert changes[-1] == (pytest.approx(6.889), "5a5a")
 
 
 @pytest.mark.parametrize("scenario, reason", [
@@ -57,14 +57,14 @@ def test_write_with_late_data_leaves_the_word_unknown(tmp_path):
 
 
 def test_a_zero_above_vref_reads_as_one(tmp_path):
-    # word 3 holds 5a5a; with RBL0 above VREF (930.2 mV) every 0 reads as 1
-    changes, _ = run(tmp_path, "good", RBL0_MV=940.0, OFFSET_SIGMA_MV=0.0)
+    # word 3 holds 5a5a; with RBL0 above VREF (830.4 mV) every 0 reads as 1
+    changes, _ = run(tmp_path, "good", RBL0_MV=840.0, OFFSET_SIGMA_MV=0.0)
     assert changes[-1][1] == "ffff"
 
 
 def test_offset_turns_only_bits_with_margin_under_it(tmp_path):
     # 4 mV of 0 margin against an 8.35 mV sigma: some zeros, never the ones, read wrong
-    changes, _ = run(tmp_path, "good", RBL0_MV=926.2, OFFSET_SIGMA_MV=8.35)
+    changes, _ = run(tmp_path, "good", RBL0_MV=826.4, OFFSET_SIGMA_MV=8.35)
     word = int(changes[-1][1], 16)
     assert word & 0x5a5a == 0x5a5a
     assert word != 0x5a5a

@@ -28,3 +28,7 @@ Fix
    dummy's threshold and takes nothing. A low-Vt tail was tried first and
    decided sooner, but it shortened the integration and the offset sigma
    rose from 9.4 to 15.9 mV at ss (schematic, 40 samples).
+
+Later
+   With the SAE timer's long detector the VREF dummy is 5.7 um (the design
+   note on the sense instant spread).

@@ -20,10 +20,14 @@ Read cycle
 * ``pch_driver`` raises PCH_B from the same edge, ahead of every RVG.
 * A replica row (a nand3_2 with its other inputs tied high and an rd_driver)
   pulls RVGR low for the 16 VREF replicas and for the dummy bitline in
-  ``sae_timer``. Four devices of the bitcell's MR size discharge the dummy
-  line, which carries the 16 drains, the wire and a sense input gate of an
-  RBL. A detector sets SAE, and a keeper holds it until PCH_B falls, because
-  the dummy line creeps back up once RVGR rises.
+  ``sae_timer``. Three devices of the bitcell's MR size discharge the dummy
+  line, which carries the 16 drains, the wire, a sense input gate and the
+  slice's RBL dummy of an RBL. A detector of long devices (n 1.26/0.45, lvt p
+  4/0.7, for their threshold spread) sets SAE, and a keeper holds it
+  until PCH_B falls, because the dummy line creeps back up once RVGR rises.
+  The detector also drives HOLD low through its own inverter, a stage before
+  SAE rises, which stops the replicas' discharge so that VREF stands still
+  while the slices decide.
 * SAE drops ARM, which ends RWE. SAE stays high until the next precharge, so
   RWE cannot start again in the cycle.
 * Precharge restarts once CLK is low and RVGR is back high, and then the
@@ -127,13 +131,15 @@ in the last 0.2 V of its gate's fall.
      - ``CLK ARM RWE VDD VSS``
      - NAND2 with 4 um nMOS, output pMOS 12 um for about 95 fF
    * - pch_driver
-     - ``CLK ACTIVE WWL_ANY RVGR PCH_B VDD VSS``
-     - Complex gate with 6 um nMOS on CLK, output pMOS 30 um for about 430 fF
+     - ``CLK ACTIVE WWL_ANY RVGR PCH_B PCH VDD VSS``
+     - Complex gate with 6 um nMOS on CLK, output pMOS 30 um for about 430 fF;
+       PCH is the gate's own output, which also drives the dummy bitline's
+       injection dummy
    * - sae_timer
-     - ``DBL RVGR PCH_B SAE VDD VSS``
-     - Four MR-size discharge devices, detector, set-reset keeper, output pMOS
-       30 um, sized for about 200 fF (the slices' MIM capacitors have since
-       raised the load to about 300 fF)
+     - ``DBL RVGR PCH_B SAE HOLD VDD VSS``
+     - Three MR-size discharge devices, detector n 1.26/0.45 and lvt p 4/0.7, set-reset keeper, output pMOS
+       30 um for the slices' tails, resets and VREF dummies, HOLD inverter
+       (8 um nMOS) for the 32 switch gates of the replicas
    * - wordline_sense
      - ``WWL0..15 WWL_ANY VDD VSS``
      - Four NOR4 with 2 um pfet_01v8 stacks, then a NAND4

@@ -29,15 +29,17 @@ Blocks
      - ``RBL PCH_B VDD``
      - p 2/0.15
    * - vref_replica
-     - ``VREF RVGR PCH_B TM VDD VSS``
-     - the 16 dummy MR drains as one off n 6.72/0.15 (gate VSS, source VDD),
+     - ``VREF RVGR PCH_B TM HOLD VDD VSS``
+     - the 16 dummy MR drains as one off n 13.44/0.3 (gate VSS, source VDD),
        precharge p 2/0.15, diode stack of three n 1.5/0.15 with the lowest
-       bypassed unless TM is set, TM inverter. Its 9 fF of bitline wire is
-       placed at the level above.
+       bypassed by n 1.5/0.2 unless TM is set and two n 1.5/0.15 HOLD switches below the
+       top one, TM inverter. Its 9 fF of bitline wire is placed at the level
+       above.
    * - sense_slice
      - ``RBL VREF SAE DOUT VDD VSS``
      - input pair n 8.4/0.3, tail n 6/0.3, latch n 4/0.3 and lvt p 2/0.35,
-       MIM 1.3 x 1.3 um from SAE to each input, SR latch of NAND gates with lvt
+       dummies n 5.7/0.3 (VREF, on SAE) and n 4.2/0.3 (RBL, on SAE delayed by
+       two inverters), SR latch of NAND gates with lvt
        pull-ups and outn, outp on the lower nMOS, DOUT driver lvt p 5/0.35 and
        n 1.68/0.15
 
@@ -67,8 +69,8 @@ worst of the 16 columns. In the testbench SAE comes from a stand-in, an RC delay
 from the dummy RVGR with three inverters, so the margins below are those of the
 stand-in's sense instant.
 
-Note that the slices load SAE with about 16 x 6.8 fF of MIM capacitance on top
-of their tail and reset gates.
+Note that the slices load SAE with their VREF dummies (about 13 fF each in
+inversion) on top of their tail and reset gates.
 
 Results
 -------

@@ -462,3 +462,38 @@ Tried and left out
    400 s; vref reads no word that it writes and could run on the read path
    netlist with the unselected rows lumped, as the model does, for about
    300 s more.
+
+What failed next
+   The CI run of the commit that put HOLD in the replicas (2026-12-23) took
+   29,164 s of CPU (user 28,765 s) and 4654 s of wall time on eight cores,
+   with six whole-macro jobs beside the sense core's three. Its runs took
+   (bench_times): checkerboard 10,229 s over five corners (2,139 s at ff),
+   sense core offsets 12,565 s for 200 samples (63 s a sample, nine steps),
+   read_margin 1,994 s, vref 1,688 s, disturb 1,342 s, alternating 599 s,
+   path_margin 97 s and leakage 65 s. The sense core's spec check (4,239 s)
+   set the wall time.
+
+Cause
+   The same runs are about half as long here: a checkerboard at tt took
+   942 s of CPU with three to eight other runs on the machine (``signoff
+   sim``, 2026-12-23), against 2,046 s a corner in that CI run, and an
+   offset sample with seven steps about 19 s against 63 s with nine. The
+   testbenches themselves did not grow by that much; the CI machine ran
+   each of them slower, most likely because nine runs of up to 3.5 GB share
+   its memory bandwidth. The checkerboard at five corners alone then takes
+   more than the 7,000 s aimed at.
+
+Fix
+   * With HOLD and the channel charge dummies the offset means lie within
+     about 10 mV of zero (the design note on the sense instant spread), so
+     the offset testbench bisects over +-40 mV in five steps (2.5 mV
+     resolution, about 0.7 mV rms on a sample) in place of +-240 mV in
+     nine. Under the same load a sample took 18.7 s of wall time in place
+     of 25 s with seven steps.
+   * The margin200 seed searches its offset over +-60 mV in six steps in
+     place of +-120 mV in eight: 49 s a seed in place of 50 to 55 s.
+
+   The checkerboard, read_margin, vref, disturb and alternating are as
+   they were. Every cut tried on them (this note, above) moved their
+   figures or lost coverage, so CI stays over its 7,000 s aim, which
+   signoff/pending holds.

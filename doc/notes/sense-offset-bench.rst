@@ -100,3 +100,8 @@ Systematic part at the sense instant
 
    The figures come from ``signoff sim`` on a copy of the testbench with a
    range of +-320 mV, 2026-12-22.
+
+Later
+   The MIM capacitors were replaced by dummy devices on the inputs, and
+   HOLD now stops VREF before SAE rises (the design notes on the channel
+   charge of the input pair and on VREF held through the decision).

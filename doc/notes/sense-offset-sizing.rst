@@ -116,3 +116,8 @@ Result
    the note on the offset testbench: a 0 needs RBL that much below VREF at
    the start of SAE. The read margins are taken at SAE through VDD/2 and do
    not show this.
+
+Later
+   The MIM capacitors were replaced by dummy devices on the inputs, and
+   HOLD now stops VREF before SAE rises (the design notes on the channel
+   charge of the input pair and on VREF held through the decision).

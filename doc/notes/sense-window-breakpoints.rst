@@ -36,3 +36,8 @@ Fix
    Gaussian was also tried, to make the step control shorten the steps
    there. It did not shorten them in the read path run, and in a small deck
    the solver stepped over the whole pulse.
+
+Later
+   The MIM capacitors were replaced by dummy devices on the inputs, and
+   HOLD now stops VREF before SAE rises (the design notes on the channel
+   charge of the input pair and on VREF held through the decision).

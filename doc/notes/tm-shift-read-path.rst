@@ -38,3 +38,7 @@ Result
    The read path run gives 28.6, 23.7, 33.2, 22.0 and 24.6 mV at tt, ss, ff,
    sf and fs (``signoff sim signoff/sram16x16.toml model --corner C``,
    revision 07a0227, 2026-12-23), inside 20 to 40 mV at every corner.
+
+Later
+   Once HOLD stopped VREF, 1.5/0.25 left the shift at sf under 20 mV, and
+   the bypass is 1.5/0.2 (the design note on the TM shift under HOLD).

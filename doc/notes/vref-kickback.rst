@@ -22,3 +22,8 @@ Fix
    0.79 V then decided in 0.46 ns instead of 3 ns. The testbench inputs now
    stay in place until DOUT is checked at the end of each run, and read_window
    also prints the margins at SAE through 0.1 VDD, before the step.
+
+Later
+   The MIM capacitors were replaced by dummy devices on the inputs, and
+   HOLD now stops VREF before SAE rises (the design notes on the channel
+   charge of the input pair and on VREF held through the decision).

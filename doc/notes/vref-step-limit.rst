@@ -140,3 +140,8 @@ Result
 
    The shift now spans 22.1 to 32.7 mV. The low side, sf, is 2.1 mV above
    its limit.
+
+Later
+   The MIM capacitors were replaced by dummy devices on the inputs, and
+   HOLD now stops VREF before SAE rises (the design notes on the channel
+   charge of the input pair and on VREF held through the decision).

@@ -2,9 +2,9 @@
 `timescale 1ns / 1ps
 
 module model_timing_tb;
-    parameter real RBL0_MV = 744.0;
-    parameter real OFFSET_SIGMA_MV = 3.93;
-    parameter real T_CLK_RVG_NS = 1.950;
+    parameter real RBL0_MV = 285.4;
+    parameter real OFFSET_SIGMA_MV = 4.11;
+    parameter real T_CLK_RVG_NS = 1.953;
 
     logic clk = 0, cen = 1, we = 0, tm = 0;
     logic [3:0] addr = 0;
