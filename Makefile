@@ -127,13 +127,13 @@ standby: layout
 	$(SIGNOFF) sim signoff/sram16x16.toml standby --corner ff --at dout_level=1 --out build/signoff/standby_ff_high
 
 # input-referred noise of the extracted sense slice at tt and ss, outside CI.
-# Each corner's VREF level is that of its sense instant in the vref bench of
-# CI run 4430f7a.
-NOISE_RUNS := build/signoff/slice_noise_tt/spec/slice_noise/tt_vref_level_0.928 \
-	build/signoff/slice_noise_ss/spec/slice_noise/ss_vref_level_0.914
+# Each corner's VREF level is that of its sense instant in the vref bench
+# (signoff sim of vref at tt and ss, 2026-12-23).
+NOISE_RUNS := build/signoff/slice_noise_tt/spec/slice_noise/tt_vref_level_0.846 \
+	build/signoff/slice_noise_ss/spec/slice_noise/ss_vref_level_0.828
 slice-noise: layout
-	$(SIGNOFF) sim signoff/sram16x16.toml slice_noise --corner tt --at vref_level=0.928 --out build/signoff/slice_noise_tt
-	$(SIGNOFF) sim signoff/sram16x16.toml slice_noise --corner ss --at vref_level=0.914 --out build/signoff/slice_noise_ss
+	$(SIGNOFF) sim signoff/sram16x16.toml slice_noise --corner tt --at vref_level=0.846 --out build/signoff/slice_noise_tt
+	$(SIGNOFF) sim signoff/sram16x16.toml slice_noise --corner ss --at vref_level=0.828 --out build/signoff/slice_noise_ss
 
 # whole-macro runs that the datasheet's waveform plots read, outside CI
 datasheet-runs: layout

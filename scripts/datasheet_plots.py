@@ -28,7 +28,7 @@ READ_MARGIN = {"written": 2, "zero": 3, "one": 0}  # the read of 1s is in the re
 VREF_READS = {"off": 0, "on": 5}
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-MARGIN_CORNERS = ("tt", "ss", "fs")
+MARGIN_CORNERS = ("ss", "fs", "fs_cold_passives_high", "tt", "ff", "sf")  # 200 seeds at the first three, 40 at the others
 BIN_MV = 20.0
 BEFORE_NS, AFTER_NS = 2.0, 1.5
 TITLE = re.compile(r"^\*\s*run at (?P<corner>[^,]+), (?P<vdd>[\d.]+) V, (?P<temp>-?[\d.]+) C")
@@ -125,7 +125,7 @@ def read_access(path):
 
 
 def read_margins(path):
-    """Margins less offset and the DOUT verdict of every seed at each corner of the 200-seed table."""
+    """Margins less offset and the DOUT verdict of every seed at each point of the margin200 table."""
     try:
         with open(path, newline="") as handle:
             lines = handle.read().splitlines()
@@ -244,17 +244,19 @@ def plot_access(plt, path, table, out):
 
 def plot_margin200(plt, path, table, out):
     figure, (zero_axes, one_axes) = plt.subplots(1, 2, figsize=(6.4, 3.6), dpi=100, sharey=True)
-    figure.text(0.01, 0.01, f"Table: {path} (make margin200, 200 seeds a corner).\nOne column's read path "
+    figure.text(0.01, 0.01, f"Table: {path} (make margin200: 200 seeds at ss, fs, fs_cold_passives_high; 40 at tt, "
+                "ff, sf).\nOne column's read path "
                 "with mismatch on every device, sense slice and VREF replica extracted, other blocks schematic.",
                 fontsize=6.5)
-    colours = {"tt": "tab:green", "ss": "tab:blue", "fs": "tab:orange"}
+    colours = {"tt": "tab:green", "ss": "tab:blue", "fs": "tab:orange", "fs_cold_passives_high": "tab:red",
+               "ff": "tab:purple", "sf": "tab:brown"}
     for axes, name, label in ((zero_axes, "margin0_mv", "0"), (one_axes, "margin1_mv", "1")):
         for corner in MARGIN_CORNERS:
             values = table[corner][name]
             edges, counts = histogram(values)
             mean, sigma = spread(values)
             axes.stairs(counts, edges, color=colours[corner],
-                        label=f"{corner}: mean {mean:.0f}, sigma {sigma:.0f}")
+                        label=f"{corner} ({len(values)}): mean {mean:.0f}, sigma {sigma:.0f}")
         axes.axvline(0, color="grey", linewidth=0.8)
         axes.set_xlabel(f"margin {label} less offset, mV")
         axes.legend(fontsize=6)
@@ -266,7 +268,7 @@ def plot_margin200(plt, path, table, out):
     zero_axes.plot([], [], "x", color="black", markersize=4, label=f"read of 0 wrong or undecided: {counts}")
     zero_axes.legend(fontsize=6)
     zero_axes.set_ylabel(f"seeds in {BIN_MV:.0f} mV bins")
-    figure.suptitle("Read margins less the slice's own offset over 200 mismatch seeds", fontsize=10)
+    figure.suptitle("Read margins less the slice's own offset over the mismatch seeds", fontsize=10)
     return _save(figure, out, "margin200")
 
 

@@ -178,3 +178,18 @@ def test_search_on_latch_decisions():
         lines.append(" ".join(words))
     result = evaluate(parse("\n".join(lines)))
     assert result.offset == pytest.approx(0.0173, abs=result.resolution / 2 + 1e-9)
+
+
+def test_captured_seed_of_the_six_step_deck(tmp_path, capsys):
+    # seed 1 at ss of make margin200, 2026-12-23: margin 0 568.07, margin 1
+    # 249.05 and offset -9.98 mV at SAE through 0.1 VDD, both reads right
+    (tmp_path / margin200.STEPS_FILE).write_text((CASES / "ss_seed1.txt").read_text())
+    assert main(["margin200.py", str(tmp_path)]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["margin0_mv"] == pytest.approx(568.07)
+    assert figures["margin1_mv"] == pytest.approx(249.05)
+    assert figures["offset_mv"] == pytest.approx(-9.98)
+    assert figures["resolution_mv"] == pytest.approx(1.96)
+    assert figures["net0_mv"] == pytest.approx(558.08)
+    assert figures["net1_mv"] == pytest.approx(259.03)
+    assert figures["dout_wrong"] == 0 and figures["dout_undecided"] == 0
