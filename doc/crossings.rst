@@ -40,25 +40,38 @@ cold, at 1.08 V is the corner ss itself.
      - 1.32
      - 70
      - high
+   * - fs_cold_passives_high
+     - fs
+     - 1.08
+     - 0
+     - high
+   * - sf_hot
+     - sf
+     - 1.08
+     - 70
+     - nominal
 
-Each block's shortest testbench ran once at each crossing with
-``make crossings`` (benches/crossings.toml, ``signoff sim`` with three runs at
-a time), outside CI, on 2026-12-22 and 2026-12-23. The drawn sense_slice and
-vref_replica are simulated extracted with capacitance in every whole-macro
-testbench, and the hd cells extracted from the kit's layouts; everything else
-is the schematic with its wire capacitors. The macro_short, read_margin and
-disturb runs were made with the decks that carry ``.option bypass=1`` (disturb
-still with a 1 ns step limit, which at ff gave the same fractions as the
-present 2 ns), the others with the decks as they stand.
+fs at 0 C is the worst read point that the design review found (margin 0 of
+the read path was least there), and sf at 70 C the other pairing of a mixed
+process with a temperature that the corners leave out.
+
+Each block's shortest testbench ran once at each crossing with ``make
+crossings CROSSING_JOBS=2`` (benches/crossings.toml, ``signoff sim``), outside
+CI, on a clean clone of revision 34100f8, 2026-12-23 from 20:52 to about
+22:15, beside the margin200 record and then the CI run. The drawn sense_slice
+and vref_replica are simulated extracted with capacitance in every
+whole-macro testbench, and the hd cells extracted from the kit's layouts;
+everything else is the schematic with its wire capacitors.
 
 Results
 -------
 
-Every whole-macro run read and wrote without a bit error or an SAE fault.
-Every row of the configuration that these testbenches measure is met at every
-crossing. The TM shift was first over its limit at the three fast crossings,
-and is inside it since the sense windows and the replica's bypass were
-repaired (below).
+Every whole-macro run read and wrote without a bit error or an SAE fault, and
+every row of the configurations that these testbenches measure is met at
+every crossing: rbl_margin_0 384.1 to 556.7 mV, rbl_margin_1 202.8 to
+433.6 mV, written_margin_0 383.0 to 534.8 mV, rbl1_at_vdd -20.7 to -6.7 mV,
+vref_test_shift 22.2 to 32.9 mV, disturb_column 0.0159 to 0.0244 VDD and
+disturb_row 0.00027 to 0.00070 VDD.
 
 .. list-table:: Whole macro
    :header-rows: 1
@@ -69,66 +82,96 @@ repaired (below).
      - ss_hot
      - ss_passives_low
      - ff_passives_high
+     - fs_cold_passives_high
+     - sf_hot
    * - macro_short access, ns
-     - 3.62
-     - 2.15
-     - 4.97
-     - 5.76
-     - 2.08
+     - 3.74
+     - 2.10
+     - 5.26
+     - 5.79
+     - 2.22
+     - 4.77
+     - 4.63
    * - read_margin margin 0, mV
-     - 416.6
-     - 418.7
-     - 211.4
-     - 223.5
-     - 392.6
+     - 460.6
+     - 438.5
+     - 513.2
+     - 551.7
+     - 384.1
+     - 556.7
+     - 399.6
    * - read_margin margin 1, mV
-     - 388.9
-     - 557.2
-     - 378.3
-     - 349.8
-     - 582.9
+     - 282.9
+     - 425.0
+     - 259.2
+     - 241.2
+     - 433.6
+     - 202.8
+     - 333.5
    * - read_margin written 0, mV
-     - 414.5
-     - 422.4
-     - 205.7
-     - 204.7
-     - 394.8
+     - 458.3
+     - 437.3
+     - 509.1
+     - 509.4
+     - 383.0
+     - 534.8
+     - 396.1
+   * - read_margin RBL of a 1 less VDD, mV (limit 0)
+     - -12.8
+     - -16.9
+     - -9.1
+     - -6.7
+     - -20.7
+     - -8.4
+     - -10.7
    * - read_margin CLK to SAE, ns
-     - 1.62
-     - 0.96
-     - 2.78
-     - 3.23
-     - 1.06
+     - 1.94
+     - 1.12
+     - 3.01
+     - 3.53
+     - 1.20
+     - 2.91
+     - 2.37
    * - vref VREF at the sense instant, mV
-     - 842.9
-     - 937.3
-     - 898.6
-     - 885.1
-     - 952.3
+     - 780.7
+     - 875.7
+     - 808.8
+     - 828.3
+     - 863.4
+     - 864.8
+     - 733.6
    * - vref TM shift, mV (limit 20 to 40)
-     - 40.8
-     - 40.2
-     - 24.2
-     - 26.8
-     - 43.8
+     - 25.6
+     - 31.6
+     - 24.5
+     - 22.8
+     - 32.9
+     - 22.2
+     - 25.6
    * - disturb column, VDD
-     - 0.0218
-     - 0.0172
-     - 0.0174
+     - 0.0216
+     - 0.0212
+     - 0.0220
      - 0.0159
      - 0.0244
+     - 0.0178
+     - 0.0174
    * - disturb row, VDD
-     - 0.00040
-     - 0.00069
-     - 0.00021
-     - 0.00016
+     - 0.00056
      - 0.00068
+     - 0.00036
+     - 0.00027
+     - 0.00070
+     - 0.00034
+     - 0.00044
    * - leakage, nA a bit
      - 0.0236
      - 0.0108
-     - 0.0099
+     - 0.0100
      - 0.0086
-     - 0.0296
+     - 0.0297
+     - 0.0086
+     - 0.0272
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -139,103 +182,102 @@ repaired (below).
      - ss_hot
      - ss_passives_low
      - ff_passives_high
+     - fs_cold_passives_high
+     - sf_hot
    * - path CLK to RVG, ns
-     - 0.89
+     - 0.90
      - 0.52
-     - 1.48
-     - 1.86
+     - 1.53
+     - 1.88
      - 0.54
+     - 1.63
+     - 1.07
    * - path CLK to DOUT falling, ns
-     - 3.62
+     - 3.53
      - 2.10
-     - 4.91
-     - 5.69
-     - 2.08
+     - 5.18
+     - 5.70
+     - 2.26
+     - 4.79
+     - 4.45
    * - path split at SAE, 0 and 1, mV
-     - 423, 382
-     - 427, 557
-     - 197, 373
-     - 238, 341
-     - 399, 581
-   * - path WWL fall to precharge, ns
-     - 2.90
-     - 1.73
-     - 4.23
-     - 5.22
-     - 1.81
+     - 543, 217
+     - 497, 356
+     - 588, 190
+     - 645, 184
+     - 449, 367
+     - 676, 145
+     - 458, 262
    * - write_recovery, write of 0 and its recovery, ns
-     - 0.74, 2.68
-     - 0.36, 1.44
-     - 1.16, 4.47
-     - 2.31, 11.1
-     - 0.29, 1.15
+     - 0.75, 3.02
+     - 0.37, 1.61
+     - 1.18, 4.98
+     - 2.32, 12.53
+     - 0.30, 1.25
+     - 1.44, 4.94
+     - 0.86, 5.95
    * - sense_decision, SAE to decision of a 1, ns
-     - 0.45
-     - 0.25
-     - 0.56
-     - 0.52
-     - 0.29
-   * - sense_decision, SAE to decision of a 0, VREF 0.78 V, ns
-     - 0.62
+     - 0.46
+     - n/a
      - 0.57
-     - 0.86
-     - 1.03
-     - 0.47
+     - 0.54
+     - n/a
+     - 0.57
+     - 0.46
+   * - sense_decision, SAE to decision of a 0, VREF 0.78 V, ns
+     - 0.64
+     - 0.63
+     - 0.90
+     - 1.06
+     - 0.56
+     - 1.32
+     - 0.56
+   * - sense_decision, SAE to decision of a 0, VREF 0.70 V, ns
+     - 1.08
+     - 1.49
+     - 1.69
+     - n/a
+     - 1.04
+     - n/a
+     - 0.87
    * - vref_replicas TM shift, one replica set, mV
-     - 31.5
-     - 34.3
-     - 30.1
-     - 26.6
-     - 39.0
+     - 30.8
+     - 35.6
+     - 29.1
+     - 26.7
+     - 38.4
+     - 26.7
+     - 30.7
 
-The slow crossings give nothing new. ss_passives_low differs from ss only in
-its passives and gave the figures of ss within a few percent: the path run at
-ss (``signoff sim signoff/sram16x16.toml path --corner ss``, 2026-12-23) gave
-1.88 ns from CLK to RVG and 5.48 ns from CLK to a falling DOUT, and the
-write_recovery run at ss gave the same 2.31 ns write and 11.1 ns recovery
-of a 0. ss_hot is faster than ss, as the temperature inversion of the kit's devices
-at 1.08 V would make it. In sense_decision, a 0 with VREF held
-at 0.70 V did not decide within the run at ss_passives_low, and did not at ss
-either. VREF at the sense instant lies at 0.80 V or above at every corner and
-crossing, so that case lies outside the operating range.
+The kit's resistor and capacitor corners no longer move anything: the slice
+lost its MIM capacitors, so no kit passive is left in the macro, and
+ss_passives_low gives the read_margin and vref figures of ss, and
+ff_passives_high those of ff, to the last digit (``signoff sim
+signoff/sram16x16.toml read_margin`` and ``vref`` at ss and ff on the same
+design, 2026-12-23). fs_cold_passives_high therefore stands for fs at 0 C.
+ss_hot is faster than ss, as the temperature inversion of the kit's devices
+at 1.08 V makes it. In sense_decision a 0 with VREF held at 0.70 V did not
+decide within the run at ss_passives_low and fs_cold_passives_high. VREF at
+the sense instant lies at 0.73 V (sf_hot) or above at every crossing, and at
+0.74 V at sf (vref, 2026-12-23), so that case lies below the operating range
+by 30 mV or more; the case at 0.78 V decides in 0.56 to 1.32 ns everywhere.
 
-TM shift at the fast crossings
-------------------------------
+Case one of sense_decision, RBL at VDD and VREF 60 mV below it, printed "no
+decision within the run" at the two crossings at 1.32 V (ff_cold_high and
+ff_passives_high), where it decided in 0.25 and 0.29 ns before the slice
+lost its MIM capacitors. Both inputs then sit at 1.26 V and above, far over
+the VREF of 0.86 to 0.96 V that any read at 1.32 V presents, and the whole
+macro reads every 1 right at those crossings (macro_short, read_margin,
+vref, disturb). We have not found why the slice does not resolve that input
+pair; it is open in the design review (U18).
 
-The table above gave the shift as 40.8 mV at ff_hot_low, 40.2 mV at
-ff_cold_high and 43.8 mV at ff_passives_high, over the 40 mV limit. Those
-runs read VREF between saved points 150 to 300 ps apart, because the pulse
-trains meant to place a point every 20 ps set one only at their first pulse
-(the design note on the VREF shift and the step limit). With PWL windows that
-do place the points, the shift at ff itself was 42.1 mV, and the replica's TM
-bypass was lengthened from 0.15 to 0.25 um to take about an eighth off it.
+Earlier runs
+------------
 
-``make crossings CROSSING_BENCHES=vref`` with both changes, extracted core,
-windows at 20 ps (2026-12-23), gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ff_hot_low
-     - ff_cold_high
-     - ss_hot
-     - ss_passives_low
-     - ff_passives_high
-   * - vref TM shift, mV (limit 20 to 40)
-     - 24.9
-     - 31.2
-     - 25.5
-     - 23.0
-     - 34.1
-   * - vref VREF at the sense instant, mV
-     - 863.6
-     - 959.4
-     - 909.0
-     - 899.2
-     - 977.7
-
-The shift now lies inside its limit at every crossing, from 23.0 to 34.1 mV,
-and at the five corners from 22.1 (sf) to 32.6 mV (ff) with the windows at
-40 ps (CI run d030573). The other benches of
-the table above were not run again after the two changes.
+The crossings were first run on 2026-12-22 and 23 at the five crossings
+before fs_cold_passives_high and sf_hot were added, on the design before
+HOLD, the 0.84/0.3 read device and the present SAE timer, with every row met
+except the TM shift at the three fast crossings (40.8, 40.2 and 43.8 mV),
+which the sense windows and a longer bypass brought to 24.9 to 34.1 mV. Those
+figures are in this file's history. The TM shift under HOLD is in its own
+design note.

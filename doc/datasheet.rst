@@ -161,11 +161,11 @@ windows, at every corner.
      - fs
      - Stated
    * - Access, CLK to DOUT, worst bit (CI)
-     - 3.05
-     - 5.55
-     - 2.19
-     - 5.20
-     - 4.41
+     - 3.33
+     - 5.80
+     - 2.27
+     - 5.71
+     - 4.66
      - at most 10
    * - DOUT hold, CLK to the first DOUT change (setup-hold)
      - 2.06
@@ -233,7 +233,7 @@ gives each class and the grid each was measured on.
 
 .. figure:: datasheet_access.png
 
-   Access time of the checkerboard at each corner (CI run d030573, whole macro
+   Access time of the checkerboard at each corner (CI run 53f2a07, whole macro
    with the extracted sense core).
 
 Supply current
@@ -250,7 +250,7 @@ Supply current
    * - Alternating reads and bit-masked writes at 20 MHz, inputs driven as
        registers drive them
      - tt
-     - 85.0 uA
+     - 98.2 uA
      - at most 150 uA
      - CI
    * - Standby, CEN high, CLK stopped low after a read of 0x0000 (every DOUT
@@ -270,7 +270,9 @@ Supply current
      - at most 1 nA (stretch)
      - CI
 
-The standby figures are the whole macro's, with the row drivers, write
+The standby figures were measured before HOLD, the channel charge dummies,
+the 0.84/0.3 read device and the present SAE timer, and were not run again.
+They are the whole macro's, with the row drivers, write
 drivers, slices, replicas, control and decoder included. The array itself
 leaks 7.6 nA of them. The rest is subthreshold leakage of the low-Vt pMOS
 pull-ups that the control and the slices use on their timed edges, and a DOUT
@@ -282,16 +284,17 @@ Read margins and sense offset
 -----------------------------
 
 The margins are taken at the latch input gates at the sense instant, SAE
-rising through VDD/2. The 0 margin is VREF less RBL reading a word of zeros
-with every unselected row at 0, and the 1 margin RBL less VREF reading ones
-with every unselected row at 1. The written margin reads a 0 in the cycle after
-it was written over a 1, with the pull-up of the rising node 3 sigma slow.
-None of these include mismatch.
+rising through 0.1 VDD, where HOLD has stopped VREF and before the slice's
+input pair draws its channel charge. The 0 margin is VREF less RBL reading a
+word of zeros with every unselected row at 0, and the 1 margin RBL less VREF
+reading ones with every unselected row at 1. The written margin reads a 0 in
+the cycle after it was written over a 1, with the pull-up of the rising node 3
+sigma slow. None of these include mismatch; the next section does.
 
-.. list-table:: Read path at the sense instant, CI run d030573
+.. list-table:: Read path at the sense instant, CI run 53f2a07
    :header-rows: 1
 
-   * - Figure, mV
+   * - Figure
      - tt
      - ss
      - ff
@@ -299,71 +302,75 @@ None of these include mismatch.
      - fs
      - Limit
    * - Margin 0, worst column
-     - 393.6
-     - 167.3
-     - 394.6
-     - 468.3
-     - 122.5
+     - 487.0
+     - 551.7
+     - 384.1
+     - 447.4
+     - 535.5
      - at least 60
    * - Margin 1, worst column
-     - 451.1
-     - 343.4
-     - 564.6
-     - 415.2
-     - 319.6
+     - 338.8
+     - 241.2
+     - 433.6
+     - 324.4
+     - 219.4
      - at least 60
    * - Margin 0 in the cycle after its write
-     - 389.4
-     - 156.1
-     - 393.6
-     - 461.4
-     - 122.3
+     - 485.9
+     - 509.4
+     - 383.0
+     - 431.9
+     - 530.1
      - at least 60
+   * - Highest RBL of a 1 less VDD
+     - -12.2
+     - -6.7
+     - -20.7
+     - -8.4
+     - -11.5
+     - at most 0
    * - VREF at the sense instant, TM 0
-     - 939
-     - 926
-     - 948
-     - 832
-     - 938
-     -
+     - 846
+     - 828
+     - 863
+     - 745
+     - 845
+     - 
    * - VREF shift with TM 1
-     - 28.4
-     - 23.7
-     - 32.6
-     - 22.1
-     - 24.4
+     - 28.2
+     - 22.8
+     - 32.9
+     - 23.1
+     - 24.0
      - 20 to 40
    * - CLK to SAE, ns
-     - 1.55
-     - 3.23
-     - 1.00
-     - 2.54
-     - 2.36
-     -
+     - 1.79
+     - 3.53
+     - 1.20
+     - 2.91
+     - 2.68
+     - 
 
 The read_margin and vref testbenches place a time point every 40 ps from 0.3
-to 3.8 ns after each measured CLK edge, because VREF and RBL move by up to
-2 mV/ps as SAE rises. Before revision d030573 their window sources set points
-only at their first pulse, and the levels at the sense instant were
-interpolated between points up to 0.3 ns apart. The dots in the plots below
-are the saved points.
+to 3.8 ns after each measured CLK edge, because RBL moves by up to 2 mV/ps as
+SAE rises. The dots in the plots below are the saved points.
 
 .. figure:: datasheet_read_margin.png
 
    RBL of the worst column and VREF around the sense instant, reading 0 and
-   reading 1 at ss (``signoff sim signoff/sram16x16.toml read_margin --corner
-   ss``, 2026-12-23, whole macro with the extracted sense core). The margins
-   are those of the CI run.
+   reading 1 at ss (``make datasheet-runs``, 2026-12-23, whole macro with the
+   extracted sense core, present design).
 
 The sense slice has no trim. Its input offset is the RBL less VREF split, taken
-as SAE starts to rise, at which the decision turns over. It is measured with the
-slice inside its own read path: VREF from the 16 replicas and the SAE timer,
-all 16 slices on VREF, and RBL through the fight resistance of a real column.
+as SAE rises through 0.1 VDD, at which the decision turns over. It is measured
+with the slice inside its own read path: VREF from the 16 replicas and the SAE
+timer, all 16 slices on VREF, and RBL through the fight resistance of a real
+column, by bisection over +-40 mV in five steps (2.5 mV).
 
-.. list-table:: Sense offset over 40 fixed-seed mismatch samples, extracted slice, CI run d030573
+.. list-table:: Sense offset over 40 fixed-seed mismatch samples, extracted slice, CI run 53f2a07
    :header-rows: 1
 
-   * - Figure, mV
+   * - Figure
      - tt
      - ss
      - ff
@@ -371,83 +378,104 @@ all 16 slices on VREF, and RBL through the fight resistance of a real column.
      - fs
      - Limit
    * - Sigma
-     - 7.27
-     - 8.61
-     - 7.69
-     - 7.13
-     - 8.50
+     - 5.03
+     - 5.29
+     - 4.87
+     - 4.99
+     - 5.00
      - at most 10
    * - Mean
-     - -69.9
-     - -15.0
-     - -138.4
-     - -91.4
-     - -32.6
-     -
+     - +2.44
+     - +0.93
+     - +5.25
+     - -5.42
+     - -1.87
+     - -20 to 20 (project row)
    * - Least and greatest
-     - -81.0, -48.9
-     - -30.7, +7.7
-     - -151.9, -117.1
-     - -104.8, -69.7
-     - -47.0, -9.6
+     - -5.4, +16.7
+     - -7.2, +17.6
+     - -1.6, +20.2
+     - -12.5, +9.4
+     - -9.5, +13.3
      -
 
-The sigma row is the specification's, from the sense_core configuration at five
-corners (the sram16x16 configuration runs the same 40 samples at tt and gives
-the same 7.27 mV). The means were computed from the 40 per-sample figures of the
-same run. They lie below zero because VREF is still falling when SAE fires and
-every slice's VREF-side input pulls it further down while it integrates, so a
-read of 0 needs RBL that far below VREF as SAE starts. A read of 1 gains the
-same amount.
+The sigma row is the specification's and the mean row the project's, both from
+the sense_core configuration at five corners; the least and greatest come from
+the 40 per-sample figures of the same run. HOLD keeps VREF still from a stage
+before SAE, and a dummy of the input's type on each input returns the charge
+that the input pair draws when the tail turns on, so the latch's threshold
+sits at VREF within a few mV at every corner.
 
 Read margin over 200 mismatch seeds
 -----------------------------------
 
 ``make margin200`` reads one column with mismatch on every device of its read
-path and takes each margin less the offset of that seed's own slice. It ran on
-2026-12-22 and 23 with the extracted sense core (doc/margin200.csv, and the
-design note on the 200-seed read margin).
+path and takes each margin less the offset of that seed's own slice, all at
+SAE rising through 0.1 VDD, the instant at which HOLD has stopped VREF and
+the offset is referenced (doc/margin200.rst gives the definition). It ran on
+2026-12-23 on the present design with the extracted sense core
+(doc/margin200.csv).
 
-.. list-table:: 200 seeds a corner, mV
+.. list-table:: Margins less offset, mV (margin200)
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss
-     - fs
-   * - Margin 0 less offset, worst, mean, sigma
-     - -127.8, 262.3, 130.2
-     - -275.2, 154.6, 187.2
-     - -279.3, 80.9, 159.5
-   * - Margin 1 less offset, worst, mean, sigma
-     - 524.5, 565.0, 10.5
-     - 349.6, 398.0, 19.9
-     - 337.0, 376.9, 18.4
-   * - Slice offset, mean, sigma
-     - -101.2, 9.8
-     - -45.4, 19.7
-     - -47.8, 18.2
-   * - Seeds whose read of 0 was wrong or undecided
+   * - Point
+     - Seeds
+     - Margin 0: worst, mean, sigma
+     - Margin 1: worst, mean, sigma
+     - Slice offset: mean, sigma
+     - Failing seeds
+   * - ss
+     - 200
+     - 417.9, 540.7, 33.1
+     - 235.0, 250.4, 5.9
+     - -8.5, 4.4
      - 0
-     - 12
-     - 17
+   * - fs
+     - 200
+     - 355.4, 513.6, 39.5
+     - 215.2, 232.6, 5.7
+     - -10.7, 4.2
+     - 0
+   * - fs, 0 C, passives high
+     - 200
+     - 290.8, 524.3, 72.7
+     - 194.6, 211.4, 5.8
+     - -7.7, 4.4
+     - 0
+   * - tt
+     - 40
+     - 473.1, 483.7, 5.6
+     - 337.6, 350.2, 4.9
+     - -6.6, 3.7
+     - 0
+   * - ff
+     - 40
+     - 373.2, 383.4, 5.5
+     - 438.7, 450.5, 5.0
+     - -4.4, 3.7
+     - 0
+   * - sf
+     - 40
+     - 427.4, 442.4, 7.6
+     - 324.4, 337.0, 5.0
+     - -11.8, 3.8
+     - 0
 
-The macro does not hold its reads of 0 under mismatch at ss and fs. In 12 of
-200 seeds at ss and 17 at fs the read of 0 returned 1 or left the slice
-undecided, and every seed that failed at ss failed at fs too. Every failure is
-a read of 0, and none occurred at tt. The spread comes from the column's own
-cells: the 0 level of RBL has a sigma of 129 to 185 mV over the seeds, against
-3 to 6 mV for VREF, because the selected cell's minimum read device sets the
-point at which it balances the 15 unselected ones. This is the macro's most
-serious open problem. It stands in the pending list of the signoff
-configuration, and the read device has not yet been resized for it. The read of
-1 holds with at least 337 mV less offset in every seed.
+No seed read a 0 or a 1 wrong or left it undecided, and at every point each
+margin's mean is at least 7.2 times its sigma (margin 0 at fs, 0 C). A bit at
+4 sigma fails about once in 30,000, so at 4 sigma the 256 bits of a macro
+would yield about 99%, and every point lies well beyond that. The 200 and 40
+seeds show the spread, not the tails: the figure assumes that the margins
+stay near normal beyond the seeds. The spread of margin 0 comes from the read
+device's threshold and from the sense instant, which the SAE timer sets for
+every column at once; at fs and 0 C both are widest.
 
 .. figure:: datasheet_margin200.png
 
-   Margins less the slice's own offset over 200 seeds at tt, ss and fs, with
-   the seeds whose read of 0 failed (doc/margin200.csv, ``make margin200``,
-   2026-12-22 and 23, one column's read path with the extracted sense core).
+   Margins less the slice's own offset over the seeds of each point
+   (doc/margin200.csv, ``make margin200``, 2026-12-23, one column's read path
+   with the extracted sense core).
 
 Sense noise
 -----------
@@ -464,7 +492,7 @@ the shorter of the times from SAE to a decided latch output for a 1 and a 0
 with 100 mV at the inputs. A weaker input decides later, so the band and the
 figure are upper bounds.
 
-.. list-table:: Input-referred noise of the sense slice, ``make slice-noise``, 2026-12-23, extracted slice
+.. list-table:: Input-referred noise of the sense slice, ``make slice-noise``, 2026-12-23, extracted slice, present design
    :header-rows: 1
 
    * - Corner
@@ -474,19 +502,22 @@ figure are upper bounds.
      - Density at 100 MHz, nV/rtHz
      - Noise, uV rms
    * - tt
-     - 928
-     - 0.317
-     - 1.58
-     - 9.9
-     - 422
+     - 846
+     - 0.358
+     - 1.40
+     - 10.3
+     - 395
    * - ss
-     - 914
-     - 0.471
-     - 1.06
-     - 12.5
-     - 426
+     - 828
+     - 0.528
+     - 0.95
+     - 10.9
+     - 344
 
-The noise is a sixteenth (tt) to a twentieth (ss) of the offset sigma, so it
+The VREF levels are those of the sense instant in the vref testbench at tt
+and ss (2026-12-23).
+
+The noise is about a thirteenth (tt) to a fifteenth (ss) of the offset sigma, so it
 moves no decision that the offset leaves clear. In the held state the input pair is still close
 to triode, so we expect the estimate to be high rather than low. The design
 note on the slice's noise gives the operating point.
@@ -503,25 +534,25 @@ With TM high the lowest device of each replica's diode stack is no longer
 bypassed, so VREF settles higher and lies closer to the level of a read 1. A
 read of 1 then has less margin by the shift, and a read of 0 gains as much. The
 mode therefore screens the read of 1 only. The specification holds the shift to
-20 to 40 mV at every corner, and CI run d030573 gave 22.1 mV (sf) to 32.6 mV
-(ff). TM is static and may change only while CEN is high.
+20 to 40 mV at every corner, and CI run 53f2a07 gave 22.8 mV (ss) to
+32.9 mV (ff). TM is static and may change only while CEN is high.
 
 .. figure:: datasheet_vref_tm.png
 
    VREF in a read of zeros with TM 0 and with TM 1 at ss, from the CLK edge of
-   each read, with the sense instants circled (``signoff sim
-   signoff/sram16x16.toml vref --corner ss``, 2026-12-23, whole macro with the
-   extracted sense core). The shift at the sense instant is 23.7 mV, as in CI.
+   each read, with the sense instants circled (``make datasheet-runs``,
+   2026-12-23, whole macro with the extracted sense core, present design).
 
 Tester procedure
 ~~~~~~~~~~~~~~~~
 
 Run the pattern below at VDD = 1.08 V, the lowest supply, where the 1 margin
-is least (319.6 mV at fs and 343.4 mV at ss against 564.6 mV at ff), with the
-20 MHz clock of the operating conditions and every input inside its stated
-setup and hold. Sample DOUT at CLK plus 10 ns or later in each read. Every
-word holds ones, because a read of 1 is weakest with every read device on its
-bitline off. A 0 in another row would pull RBL up and hide a weak 1.
+is least (219.4 mV at fs and 241.2 mV at ss in CI, and
+202.8 mV at fs and 0 C in the crossings, against 433.6 mV at ff),
+with the 20 MHz clock of the operating conditions and every input inside its
+stated setup and hold. Sample DOUT at CLK plus 10 ns or later in each read.
+Every word holds ones, because a read of 1 is weakest with every read device
+on its bitline off. A 0 in another row would pull RBL up and hide a weak 1.
 
 .. list-table::
    :header-rows: 1
@@ -567,11 +598,11 @@ testbench, which raises TM 2 ns after CLK falls in an idle cycle and reads one
 idle cycle later.
 
 A bit that fails the reads with TM 0 has failed a functional read. A bit that
-passes them and reads 0 with TM 1 fails the screen. Its 1 margin less its own
+passes them and reads 0 with TM 1 fails the screen: its 1 margin less its own
 slice's offset, the figure of the 200-seed table, is below the VREF shift at
-the part's process and temperature:
+the part's process and temperature.
 
-.. list-table:: What a bit that fails only with TM 1 means, mV
+.. list-table:: What a bit that fails only with TM 1 means, mV (CI run 53f2a07)
    :header-rows: 1
 
    * - Figure
@@ -580,50 +611,48 @@ the part's process and temperature:
      - ff
      - sf
      - fs
-   * - VREF shift with TM 1 (CI)
-     - 28.4
-     - 23.7
-     - 32.6
-     - 22.1
-     - 24.4
-   * - Slice offset, mean and sigma (CI, 40 samples)
-     - -69.9, 7.27
-     - -15.0, 8.61
-     - -138.4, 7.69
-     - -91.4, 7.13
-     - -32.6, 8.50
+   * - VREF shift with TM 1
+     - 28.2
+     - 22.8
+     - 32.9
+     - 23.1
+     - 24.0
+   * - Slice offset, mean and sigma (40 samples)
+     - +2.4, 5.03
+     - +0.9, 5.29
+     - +5.3, 4.87
+     - -5.4, 4.99
+     - -1.9, 5.00
    * - 1 margin below which the bit fails, mean offset and 3 sigma
-     - -41 +- 22
-     - 9 +- 26
-     - -106 +- 23
-     - -69 +- 21
-     - -8 +- 26
+     - 31 +- 15
+     - 24 +- 16
+     - 38 +- 15
+     - 18 +- 15
+     - 22 +- 15
 
 The last row gives the screen's threshold on the 1 margin as the read_margin
-testbench measures it (RBL less VREF at the sense instant), which is the shift
-plus the column's own offset. The offset varies from slice to slice with the
-sigma above, so a bit fails within about 3 sigma (21 to 26 mV) of the shift
-plus the mean offset. The offset is taken as SAE starts and the margins at SAE
-through VDD/2, so the two are not exactly on the same footing, and the
-200-seed note finds the margin less offset pessimistic. The slice's noise
-(0.42 mV rms) adds less than 1.3 mV at 3 sigma.
+testbench measures it (RBL less VREF at the sense instant): the shift plus
+the column's own offset. The offset varies from slice to slice with the sigma
+above, so a bit fails within about 3 sigma (15 to 16 mV) of the shift plus the
+mean offset. The offset and the margins are taken at the same instant, SAE
+through 0.1 VDD. The slice's noise (0.34 to 0.39 mV rms) adds less than
+1.2 mV at 3 sigma.
 
-The shift depends on where the part sits in process and temperature. At 1.08 V
-it ran from 22.1 mV (sf) to 25.5 mV (ss_hot, slow process at 70 C) over the
-corners and the crossings of the operating range (CI run d030573 and ``make
-crossings CROSSING_BENCHES=vref``, 2026-12-23), and up to 34.1 mV at 1.32 V.
-A tester that does not know the part's corner should read a failure at
-1.08 V as a 1 margin less offset below 22 to 26 mV.
+The shift depends on where the part sits in process and temperature. Over the
+corners and the seven crossings it ran from 22.2 to 32.9 mV (CI run 53f2a07
+and ``make crossings``, 2026-12-23). A tester that does not know the part's
+corner should read a failure at 1.08 V as a 1 margin less offset below about
+20 to 30 mV.
 
-In the 200-seed run (made before the TM bypass was lengthened) the 1 margin
-less offset was at least 337 mV in every seed, more than ten times the largest
-shift at 1.08 V, so mismatch alone does not fail the screen. A failure points to a defect that costs a read of 1 some hundreds of
-millivolts, for instance leakage onto the bitline or a weak precharge.
+In the margin200 record the 1 margin less offset was at least 194.6 mV in
+every seed at every point, more than five times the largest shift, so
+mismatch alone does not fail the screen. A failure points to a defect that
+costs a read of 1 well over a hundred millivolts, for instance leakage onto
+the bitline or a weak precharge.
 
-The mode cannot screen the read of 0, whose margin it raises. The 0 reads that
-failed under mismatch in the 200-seed run (12 of 200 seeds at ss, 17 at fs)
-would show only as functional failures of a read of 0, and then only at a
-process and temperature at which the bit fails. No screen for them exists yet.
+The mode cannot screen the read of 0, whose margin it raises. In the margin200
+record margin 0 less offset was at least 290.8 mV in every seed, so a failing
+read of 0 also points to a defect, which shows only as a functional failure.
 
 Real-number model
 -----------------
@@ -645,7 +674,7 @@ and the slice offset sigma. A bit reads 1 when its RBL less VREF plus its
 slice's offset is above zero, so a read whose margin less offset is negative
 returns the wrong bit. The defaults are those of the slow corner.
 
-.. list-table:: Model against the transistors (model, revision 07a0227)
+.. list-table:: Model against the transistors (CI run 53f2a07)
    :header-rows: 1
 
    * - Figure
@@ -655,28 +684,28 @@ returns the wrong bit. The defaults are those of the slow corner.
      - sf
      - fs
    * - Access, model, ns
-     - 3.00
-     - 5.47
-     - 2.18
-     - 5.14
-     - 4.26
+     - 3.19
+     - 5.84
+     - 2.21
+     - 5.27
+     - 4.56
    * - Access, whole macro, ns
-     - 3.02
-     - 5.48
-     - 2.20
-     - 5.19
-     - 4.38
+     - 3.31
+     - 5.83
+     - 2.24
+     - 5.58
+     - 4.60
    * - Difference, % of the whole macro's
-     - -0.4
-     - -0.1
+     - -3.8
+     - +0.2
+     - -1.2
+     - -5.6
      - -0.7
-     - -0.9
-     - -2.6
 
 The specification holds the difference to 15% at every corner. The model's
-offset sigma comes from 40 slices with static inputs, which gives 3.9 to
-4.5 mV, about half of the 40-sample offset rows above, whose slices decide on
-a falling VREF. The model notes give both.
+offset sigma comes from 40 slices with static inputs, which gives 3.2 to
+4.1 mV, against 4.9 to 5.3 mV in the 40-sample offset rows above. The model
+notes give both.
 
 Self-test controller
 --------------------
@@ -701,7 +730,7 @@ Runs behind the figures
      - Date
      - Netlist
    * - CI
-     - ``.ci/run`` on a clean clone of revision d030573, which runs ``make
+     - ``.ci/run`` on a clean clone of revision 53f2a07, which runs ``make
        check`` with ``signoff run`` on signoff/sram16x16.toml and
        signoff/sense_core.toml
      - 2026-12-23
@@ -714,39 +743,32 @@ Runs behind the figures
        run)
      - 2026-12-22
      - whole macro, schematic with the extracted hd cells, before the sense
-       core was drawn
+       core was drawn and before the present read path
    * - margin200
-     - ``make margin200 MARGIN_JOBS=5``
-     - 2026-12-22 and 23
+     - ``make margin200 MARGIN_JOBS=6`` on revision 34100f8
+     - 2026-12-23
      - one column's read path, extracted sense core
    * - crossings
-     - ``make crossings``, and ``make crossings CROSSING_BENCHES=vref`` after
-       the window and bypass changes
-     - 2026-12-22 and 23
-     - whole macro, extracted sense core
-   * - model
-     - ``signoff sim signoff/sram16x16.toml model --corner C`` on revision
-       07a0227, the same figures as CI
+     - ``make crossings CROSSING_JOBS=2`` on a clean clone of revision
+       34100f8
      - 2026-12-23
-     - the model in Icarus; block runs and the whole macro with the
-       extracted sense core
+     - whole macro, extracted sense core
    * - standby
      - ``make standby`` (``signoff sim signoff/sram16x16.toml standby --corner
        ff --at dout_level=0``, and ``=1``)
      - 2026-12-23
-     - whole macro, extracted sense core, before the TM bypass was
-       lengthened
+     - whole macro, extracted sense core, before the present read path
    * - slice-noise
      - ``make slice-noise`` (``signoff sim signoff/sram16x16.toml slice_noise
-       --corner tt --at vref_level=0.928``, and ``--corner ss --at
-       vref_level=0.914``)
+       --corner tt --at vref_level=0.846``, and ``--corner ss --at
+       vref_level=0.828``)
      - 2026-12-23
-     - extracted sense slice
+     - extracted sense slice, present design
    * - plots
      - ``make datasheet-runs`` (read_margin and vref at ss), then ``make
        datasheet-plots``
      - 2026-12-23
-     - whole macro, extracted sense core
+     - whole macro, extracted sense core, present design
 
 The plots are drawn by scripts/datasheet_plots.py, and each names its run in
 its own caption.

@@ -249,7 +249,7 @@ Review of the read path under mismatch
 The read path was reviewed against the kit's mismatch at every legal
 operating point, with block runs at points the corners leave out, and the
 CI run was reviewed for its CPU time. The findings are U1 to U7. U8 to U17
-were found while repairing them.
+were found while repairing them, U18 in the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -404,3 +404,13 @@ were found while repairing them.
        margin200 seed in six over +-60 mV. The rest is left open in
        signoff/pending.
      - .ci/run's CPU line; the run-time design note.
+   * - U18
+     - make crossings: sense_decision's case one, RBL at VDD and VREF 60 mV
+       below it, did not decide within the run at ff_cold_high and
+       ff_passives_high (1.32 V), where it decided in 0.25 and 0.29 ns
+       before the MIM capacitors were removed.
+     - minor
+     - Open: no read presents VREF above 0.96 V at 1.32 V, and every
+       whole-macro read of 1 at those crossings is right. The cause has not
+       been analysed.
+     - make crossings; doc/crossings.rst.

@@ -14,21 +14,184 @@ capacitance.
 Each seed reads a 0 with the other rows of the column at 0, then a 1 with
 every cell at 1, and then measures the offset of the same slice by the
 method of the offset testbench, so that each margin can be taken less that
-sample's own offset. The sense instant is SAE through VDD/2. A read runs
-until RVG0 is back above 0.9 VDD and the slice has decided, or 13 ns after
-CLK, so that a decision still resolving when the read pulse ends sees RBL
-move. DOUT is right when it reaches the read value within 0.1 VDD of its
-rail, with the latch outputs within 0.2 VDD of theirs.
+sample's own offset. A read runs until RVG0 is back above 0.9 VDD and the
+slice has decided, or 13 ns after CLK, so that a decision still resolving
+when the read pulse ends sees RBL move. DOUT is right when it reaches the
+read value within 0.1 VDD of its rail, with the latch outputs within 0.2 VDD
+of theirs.
+
+The margin a seed's decision sees
+---------------------------------
+
+Every figure of a seed is taken at one instant, SAE rising through 0.1 VDD.
+HOLD has stopped VREF a stage before it, the slice's input pair has not yet
+drawn its channel charge, and the offset search splits RBL and VREF there.
+Margin 0 is VREF less RBL of the read of 0 and margin 1 RBL less VREF of the
+read of 1 at that instant, and the offset is the split at which the same
+slice's decision turns over, found by bisection over +-60 mV in six steps
+(1.9 mV). A read of 0 is decided right when RBL lies below VREF by more than
+the offset's negative, and a read of 1 when it lies above by more than the
+offset, so the margins that the decision sees are
+
+   margin 0 less offset = (VREF - RBL0) + offset,
+   margin 1 less offset = (RBL1 - VREF) - offset,
+
+which scripts/margin200.py prints as net0_mv and net1_mv and
+test_margin200.py pins on synthetic steps with a known threshold and on one
+captured seed. The figure is conservative for a 0: VREF is held from the
+instant on, while RBL of a 0 keeps falling through the decision, so the read
+gains margin after it. A floating RBL of a 1 stays where it is. A seed
+fails when DOUT is wrong or undecided in either read, or either margin less
+offset is at or below zero. The record is met at a point when no seed fails
+and each margin's mean over the seeds is at least 4 times its sigma: a bit at
+4 sigma fails about once in 30,000, so the 256 bits of a macro yield about
+99%. Earlier records took the margins at SAE through VDD/2, where the
+slice's own step had already moved its inputs, and the offset at 0.1 VDD.
 
 Run
 ---
 
-``make margin200 MARGIN_JOBS=5`` (``signoff sim benches/margin200.toml
-margin200``, seeds 1 to 200 at tt, ss and fs), from 2026-12-22 23:11 to
-2026-12-23 00:26, extracted sense core. The per-seed table is
-doc/margin200.csv and the summary doc/margin200_summary.csv, both written by
+``make margin200 MARGIN_JOBS=6`` (``signoff sim benches/margin200.toml
+margin200``, seeds 1 to 200 at ss, fs and fs_cold_passives_high, then seeds
+1 to 40 at tt, ff and sf), 2026-12-23 from 20:12 to 21:46, on the design of
+revision 34100f8: MR 0.84/0.3, HOLD in every replica, the channel charge
+dummies in the slice (xdv 5.7 um), the SAE timer with the long detector and
+three discharge devices, the TM bypass 1.5/0.2. The sense slice and the VREF
+replica are extracted, the other blocks schematic. A seed took about 49 s of
+wall time with six runs side by side. The per-seed table is doc/margin200.csv
+and the summary doc/margin200_summary.csv, both written by
 scripts/margin200_table.py from the run's folders; the datasheet's histogram
-is drawn from the table.
+is drawn from the table. fs_cold_passives_high is fs at 1.08 V and 0 C with
+res and cap high, the worst read point that the design review found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, mV
+     - ss
+     - fs
+     - fs_cold_passives_high
+     - tt
+     - ff
+     - sf
+   * - seeds
+     - 200
+     - 200
+     - 200
+     - 40
+     - 40
+     - 40
+   * - margin 0 less offset, worst
+     - 417.90
+     - 355.35
+     - 290.83
+     - 473.11
+     - 373.15
+     - 427.38
+   * - margin 0 less offset, mean
+     - 540.69
+     - 513.60
+     - 524.27
+     - 483.67
+     - 383.43
+     - 442.38
+   * - margin 0 less offset, sigma
+     - 33.05
+     - 39.51
+     - 72.67
+     - 5.62
+     - 5.50
+     - 7.56
+   * - margin 0, mean over sigma
+     - 16.36
+     - 13.00
+     - 7.21
+     - 86.04
+     - 69.71
+     - 58.55
+   * - margin 1 less offset, worst
+     - 234.98
+     - 215.17
+     - 194.56
+     - 337.64
+     - 438.74
+     - 324.36
+   * - margin 1 less offset, mean
+     - 250.35
+     - 232.58
+     - 211.37
+     - 350.21
+     - 450.45
+     - 337.01
+   * - margin 1 less offset, sigma
+     - 5.85
+     - 5.67
+     - 5.82
+     - 4.89
+     - 5.01
+     - 4.95
+   * - margin 1, mean over sigma
+     - 42.76
+     - 40.99
+     - 36.33
+     - 71.58
+     - 89.82
+     - 68.14
+   * - slice offset, mean
+     - -8.52
+     - -10.66
+     - -7.72
+     - -6.59
+     - -4.43
+     - -11.79
+   * - slice offset, sigma
+     - 4.37
+     - 4.23
+     - 4.35
+     - 3.71
+     - 3.72
+     - 3.77
+   * - seeds with DOUT wrong or undecided
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - failing seeds
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Findings
+--------
+
+The record is met at all six points: no seed read a 0 or a 1 wrong or left
+it undecided, no margin less offset reached zero, and the least mean over
+sigma is 7.21 for margin 0 at fs_cold_passives_high. Margin 0 spreads most
+where the sense instant is latest against the fall of RBL: its sigma is 33
+and 40 mV at ss and fs and 73 mV at fs 0 C, against 5.5 to 7.6 mV at tt, ff
+and sf, where an RBL of a 0 has settled near its floor by the instant. Margin
+1, a floating RBL against the held VREF, spreads by 4.9 to 5.9 mV at every
+point. The slice offset of this bench has a mean of -4.4 to -11.8 mV and a
+sigma of 3.7 to 4.4 mV.
+
+The kit's res and cap corners no longer move any figure: the MIM capacitors
+are gone from the slice, so no kit resistor or capacitor is left in the
+read path, and the crossing ss_passives_low gives the figures of ss to the
+last digit (doc/crossings.rst). fs_cold_passives_high therefore differs from
+fs by its temperature alone.
+
+Earlier records
+---------------
+
+The first record (2026-12-22 and 23, 200 seeds at tt, ss and fs, margins at
+SAE through VDD/2) read a 0 wrong or undecided in 12 seeds at ss and 17 at
+fs. Margin 0 less offset had a sigma of 130 to 187 mV, most of it from the
+threshold of the 0.42/0.15 read device (the split below). Its figures:
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +241,24 @@ is drawn from the table.
      - 12
      - 17
 
+Then, with 40 seeds at fs_cold_passives_high each (the design note on the
+sense instant spread):
+
+* MR 0.84/0.3, HOLD, the channel charge dummies and the short timer
+  detector: no failing seed, margin 0 less offset 371.6 mV mean and
+  106.2 mV sigma, 3.50 sigma.
+* the long detector with four discharge devices: 4.58 sigma;
+  the short detector with three: 3.88 sigma; the long detector with three:
+  6.51 sigma, the design recorded above.
+
 Run time
 --------
+
+The present deck searches the offset over +-60 mV in six steps, about 49 s a
+seed under six runs side by side, against 50 to 55 s with the eight steps
+over +-120 mV of the earlier deck. The rest of this section describes that
+earlier deck.
+
 
 A seed spends most of its CPU in the offset search, and a search step now
 stops as soon as the latch has decided (one output below 0.5 VDD, the other
@@ -125,43 +304,20 @@ We kept the rest as it was:
 * A 120 mV range would save one step at the same resolution, but the search
   brackets the offset at SAE through 0.1 VDD, which spanned -95 to +16 mV
   over the corners of the 200-seed run, so no 120 mV range holds every
-  corner.
+  corner. Since HOLD and the channel charge dummies the offsets of this
+  bench lie near zero (-4.4 to -11.8 mV mean, 3.7 to 4.4 mV sigma), and the
+  present deck takes a 120 mV range.
 * Each step is a new transient with its own operating point, because
   ngspice 45 has no snapshot command to restart from the state before SAE.
 * Device bypass is already on for the whole deck.
 
-Findings
---------
+Where the spread came from
+--------------------------
 
-The macro does not hold its reads under mismatch at ss and fs. In 12 of the
-200 seeds at ss and 17 at fs the read of 0 returned 1 or left the slice
-undecided at the deadline. Every seed that failed at ss (12, 26, 29, 31, 36,
-45, 61, 63, 92, 122, 154 and 173) failed at fs too, where 76, 83, 118, 137
-and 150 were added. Every failure is a read of 0. The project row margin200_dout (no wrong or undecided
-read) is therefore missed, and the miss is listed in signoff/pending.
+The split below was made on the design of the first record, with the
+0.42/0.15 read device and the four-device timer, and it is what led to the
+resized read device and timer. It was not repeated on the present design.
 
-The cause lies in the column's own cells. Over the seeds, RBL at the sense
-instant of the read of 0 had a sigma of 129 mV (tt), 185 mV (ss) and 158 mV
-(fs), while VREF there had 3 to 6 mV and the sense instant 24 to 96 ps, with
-a correlation of only -0.14 to -0.22 between the instant and the RBL level.
-In seed 12 at ss, RBL was still at 0.93 V when SAE passed 0.1 VDD, 60 mV above
-VREF. The split below traces most of this spread to the threshold of the
-selected cell's minimum read device (0.42/0.15 um). The margin of 1, set by a
-floating RBL with every read device off, varies by 10 to 20 mV only. We have
-not sized the read device for it.
-
-The margin less offset is a pessimistic predictor of the decision. DOUT was
-right in seeds whose margin 0 less offset was as low as -172 mV (fs), because
-RBL keeps falling after the sense instant while the latch resolves, so the
-read of 0 gains margin after SAE. The offset found in this bench, with every
-device mismatched and the slice's inputs moving at the sense instant, has a
-sigma of 9.8 to 19.7 mV, against 6.9 to 8.4 mV in the offset testbench of the
-sense core configuration at the same corners. The slice's own mismatch gives
-only 5.9 to 6.0 mV of it (below), and the rest comes from devices outside the
-slice, which we have not split further.
-
-Where the spread comes from
----------------------------
 
 We split the spread between five groups of devices on the read path of the
 same column. Each run of ``make margin-split`` turns the kit's mismatch off

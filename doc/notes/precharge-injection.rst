@@ -17,3 +17,9 @@ Fix
    level. It takes the charge back as PCH falls. Half the precharge width
    left 4 mV at ff, and 1.3 um brings the 1 to within -1 to -9 mV of VDD at
    ss and ff.
+
+Later
+   With the present SAE timer and the sense instant at SAE through 0.1 VDD,
+   the highest RBL of a 1 lies 6.7 (ss) to 20.7 mV (ff) below VDD over the
+   five corners (rbl1_at_vdd, CI run 53f2a07) and 6.7 to 20.7 mV below it at
+   the seven crossings (make crossings, 2026-12-23).

@@ -497,3 +497,14 @@ Fix
    they were. Every cut tried on them (this note, above) moved their
    figures or lost coverage, so CI stays over its 7,000 s aim, which
    signoff/pending holds.
+
+Result
+   ``.ci/run`` on a clean clone of revision 53f2a07 with an empty HOME
+   (2026-12-23, eight cores, sram16x16 on four jobs and the sense core on
+   three, two crossings runs beside it for its first 25 minutes) took
+   14,363 s of CPU and 2536 s of wall time, both configurations ending
+   SIGNOFF PASS. Its runs took: checkerboard 5,384 s, sense core offsets
+   4,410 s (22 s a sample), read_margin 909 s, vref 833 s, disturb 598 s,
+   alternating 290 s, path_margin 56 s and leakage 24 s; the sense core's
+   spec check took 1493 s in place of 4,239 s. CI therefore still misses
+   its 7,000 s and its 30 minutes, which signoff/pending holds.

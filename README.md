@@ -38,67 +38,62 @@ wire capacitors.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of revision d030573
-(2026-12-23), which ran `make check` with `signoff run
-signoff/sram16x16.toml -j 5` beside `signoff run signoff/sense_core.toml -j 3`.
-Clean-clone runs on revisions fe3aa70 (the job counts 6 and 2, and documents)
-and 24fe582 (model defaults, the model testbench's windows from the shared
-generator, and documents) gave the same figures in both configurations. Every whole-macro figure
-includes the drawn sense slice and VREF replica, extracted; the offset rows
-simulate the extracted slice, and the leakage row the array alone. The model
-rows compare the real-number model, whose parameters come from block runs with
-the extracted sense core, with a whole-macro read. The controller rows come
-from Icarus and from the routed controller. signoff's own table calls the
+The figures below come from `.ci/run` on a clean clone of revision 53f2a07
+(2026-12-23) with an empty HOME, which ran `make check` with `signoff run
+signoff/sram16x16.toml -j 4` beside `signoff run signoff/sense_core.toml -j 3`
+and ended both configurations with `SIGNOFF PASS`. The clone lay outside the
+folder that holds the shared lock, so its lock check was not applicable; the
+lock check of both configurations passed in the working tree of the same
+revision (`signoff run --only lock`). Every whole-macro figure includes the
+drawn sense slice and VREF replica, extracted; the offset rows simulate the
+extracted slice, and the leakage row the array alone. The model rows compare
+the real-number model, whose parameters come from block runs with the
+extracted sense core, with a whole-macro read. The controller rows come from
+Icarus and from the routed controller. signoff's own table calls the
 transistor figures "schematic", because the configuration is of kind models
 and most blocks are not drawn. The worst corner is given, and the range over
-the corners where the row has more than one. The rows path_margin_0 and
-disturb_row_ff were added after that run, for the planted faults, and their
-figures come from `signoff sim` on 2026-12-23 with the testbenches as they
-now are. The same changes cut the run time (below) and moved the other
-figures by as much as the run-time design note gives for each testbench (the
-TM shift at sf from 22.1 to 22.4 mV, for example), so the table stands until
-the next CI run. sram16x16 no longer runs its own copy of the offset row,
-which the sense core holds.
+the corners where the row has more than one.
 
 | Row | Limit | Worst | Corner | Over the corners | Netlist | Status |
 |---|---|---|---|---|---|---|
 | checkerboard_errors | at most 0 bits | 0 | all five | 0 | extracted core | met |
-| operation_errors_typical | at most 0 bits | 0 | tt | | extracted core | met |
-| access_time | at most 10 ns | 5.55 ns | ss | | extracted core | met |
-| rbl_margin_0 | at least 60 mV | 122.5 mV | fs | 122.5 to 468.3 mV | extracted core | met |
-| rbl_margin_1 | at least 60 mV | 319.6 mV | fs | 319.6 to 564.6 mV | extracted core | met |
-| sa_offset_sigma | at most 10 mV | 8.61 mV | ss, 40 samples | 7.13 to 8.61 mV | extracted slice | met |
-| vref_test_shift | 20 to 40 mV | 22.1 mV | sf | 22.1 to 32.6 mV | extracted core | met |
-| disturb_column | at most 0.35 VDD | 0.0271 VDD | fs | 0.0159 to 0.0271 VDD | extracted core | met |
-| disturb_row | at most 0.35 VDD | 0.00068 VDD | ff | 0.00016 to 0.00068 VDD | extracted core | met |
-| supply_current | at most 150 uA | 85.0 uA | tt | | extracted core | met |
-| standby_leakage (stretch) | at most 1 nA | 0.030 nA | ff | | schematic array | met |
-| model_access_agreement | at most 15% | 2.56% | fs | 0.14 to 2.56% | model against the whole macro | met |
-| bist_failures | at most 0 | 0 | | | model in Icarus | met |
-| bist_reset_unknowns | at most 0 outputs | 0 | | | controller in Icarus | met |
+| operation_errors_typical | at most 0 bits | 0 | tt |  | extracted core | met |
+| access_time | at most 10 ns | 5.80 ns | ss |  | extracted core | met |
+| rbl_margin_0 | at least 60 mV | 384.1 mV | ff | 384.1 to 551.7 mV | extracted core | met |
+| rbl_margin_1 | at least 60 mV | 219.4 mV | fs | 219.4 to 433.6 mV | extracted core | met |
+| sa_offset_sigma | at most 10 mV | 5.29 mV | ss, 40 samples | 4.87 to 5.29 mV | extracted slice | met |
+| vref_test_shift | 20 to 40 mV | 22.8 mV | ss | 22.8 to 32.9 mV | extracted core | met |
+| disturb_column | at most 0.35 VDD | 0.0253 VDD | fs | 0.0159 to 0.0253 VDD | extracted core | met |
+| disturb_row | at most 0.35 VDD | 0.00070 VDD | ff | 0.00027 to 0.00070 VDD | extracted core | met |
+| supply_current | at most 150 uA | 98.2 uA | tt |  | extracted core | met |
+| standby_leakage (stretch) | at most 1 nA | 0.0297 nA | ff |  | schematic array | met |
+| model_access_agreement | at most 15% | 5.55% | sf | 0.24 to 5.55% | model against the whole macro | met |
+| bist_failures | at most 0 | 0 |  |  | model in Icarus | met |
+| bist_reset_unknowns | at most 0 outputs | 0 |  |  | controller in Icarus | met |
 | bist_setup_slack | at least 0 ns | 3.26 ns | slow Liberty | 3.26 (slow), 9.24 ns (fast) | routed controller | met |
 | bist_hold_slack | at least 0 ns | 0.21 ns | fast Liberty | 0.21 (fast), 2.29 ns (slow) | routed controller | met |
-| bist_route_violations | at most 0 | 0 | | | routed controller | met |
-| written_margin_0 (project row) | at least 60 mV | 122.3 mV | fs | 122.3 to 461.4 mV | extracted core | met |
-| wwl_precharge_gap (project row) | at least 1 ns | 1.63 ns | ff | 1.63 to 4.26 ns | extracted core | met |
-| model_tm_shift (project row) | 20 to 40 mV | 22.0 mV | sf | 22.0 to 33.2 mV | model's read path run, extracted core | met |
-| model_margin0 (project row) | at least 60 mV | 140.2 mV | fs | 140.2 to 471.2 mV | model's read path run, extracted core | met |
-| path_margin_0 (project row) | at least 60 mV | 127.1 mV | fs | 127.1 (fs), 168.9 mV (ss) | read path netlist, extracted core | met, `signoff sim` |
-| disturb_row_ff (project row) | at most 0.35 VDD | 0.00066 VDD | ff | | extracted core | met, `signoff sim` |
+| bist_route_violations | at most 0 | 0 |  |  | routed controller | met |
+| sa_offset_mean (project row) | -20 to 20 mV | -5.42 mV | sf, 40 samples | -5.42 to 5.25 mV | extracted slice | met |
+| written_margin_0 (project row) | at least 60 mV | 383.0 mV | ff | 383.0 to 530.1 mV | extracted core | met |
+| rbl1_at_vdd (project row) | at most 0 mV | -6.70 mV | ss | -20.7 to -6.70 mV | extracted core | met |
+| wwl_precharge_gap (project row) | at least 1 ns | 1.64 ns | ff | 1.64 to 4.29 ns | extracted core | met |
+| model_tm_shift (project row) | 20 to 40 mV | 23.1 mV | ss | 23.1 to 34.4 mV | model's read path run, extracted core | met |
+| model_margin0 (project row) | at least 60 mV | 377.5 mV | ff | 377.5 to 545.0 mV | model's read path run, extracted core | met |
+| path_margin_0 (project row) | at least 60 mV | 526.5 mV | fs | 526.5 (fs), 530.9 mV (ss) | read path netlist, extracted core | met |
+| disturb_row_ff (project row) | at most 0.35 VDD | 0.00070 VDD | ff |  | extracted core | met |
 
 Both configurations end `SIGNOFF PASS`. sense_core holds DRC by KLayout and
-Magic, LVS and extraction of both cells, the offset at five corners and the
-layout fault. The faults check of sram16x16 catches the other three planted
-faults: mask_on_wde, a write driver whose mask input is wired to WDE so that
-masked columns are written (disturb_row_ff, row_frac 1.02 at ff on a scratch
-copy); early_sae, an SAE timer whose detector is wired to RVGR so that SAE
-fires before the bitlines have split (path_margin_0, 15.5 mV at ss and
--3.7 mV at fs on a scratch copy, and 4.1 mV of margin 0 in the model at fs,
-the model note); and bist_direction, a controller that sets its address direction from the
-element it leaves (bist_failures, 168). open_tail, a sense slice layout
+Magic, LVS and extraction of both cells, the offset sigma and mean at five
+corners and the layout fault. The faults check of sram16x16 catches the other
+three planted faults: mask_on_wde, a write driver whose mask input is wired to
+WDE so that masked columns are written (disturb_row_ff); early_sae, an SAE
+timer whose detector input is tied to VSS so that SAE fires as precharge ends,
+before any RBL has moved (path_margin_0, 36.5 mV at ss and 36.8 mV at fs on a
+scratch copy, and 24 wrong bits in the model's read path at ss, the model
+note); and bist_direction, a controller that sets its address direction from
+the element it leaves (bist_failures). open_tail, a sense slice layout
 without the contact on its tail drain, fails LVS in sense_core.
-signoff/pending holds one open item found outside CI, the 200-seed read
-margin, below.
+signoff/pending holds one open item, the CI time, below.
 
 The slow and fast Liberty corners of the controller's flow are those of the
 kit's hd library at 1.28 V, -40 C and 1.95 V, -40 C, because its slow
@@ -109,94 +104,103 @@ Other figures of the same run:
 
 | Bench | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| checkerboard, access time, ns | 3.05 | 5.55 | 2.19 | 5.20 | 4.41 |
-| checkerboard, least time from WWL falling to precharge, ns | 2.29 | 4.26 | 1.63 | 4.20 | 3.15 |
-| read_margin, margin 0, mV | 393.6 | 167.3 | 394.6 | 468.3 | 122.5 |
-| read_margin, margin 1, mV | 451.1 | 343.4 | 564.6 | 415.2 | 319.6 |
-| read_margin, CLK to SAE, ns | 1.55 | 3.23 | 1.00 | 2.54 | 2.36 |
-| vref, TM shift, mV | 28.4 | 23.7 | 32.6 | 22.1 | 24.4 |
-| vref, VREF at the sense instant, mV | 939 | 926 | 948 | 832 | 938 |
-| vref, VREF 100 mV fall after RVGR, ns | 0.13 | 0.35 | 0.07 | 0.29 | 0.26 |
-| sa_offset (sense_core), sigma of 40 samples, mV | 7.27 | 8.61 | 7.69 | 7.13 | 8.50 |
-| model, access time of the model, ns | 3.01 | 5.47 | 2.18 | 5.15 | 4.27 |
-| model, access time of the whole macro, ns | 3.02 | 5.48 | 2.20 | 5.19 | 4.38 |
-| model, TM shift of its read path, mV | 28.6 | 23.7 | 33.2 | 22.0 | 24.6 |
-| model, offset sigma of 40 slices at static inputs, mV | 4.02 | 3.93 | 4.26 | 4.00 | 4.51 |
+| checkerboard, access time, ns | 3.33 | 5.80 | 2.27 | 5.71 | 4.66 |
+| checkerboard, least time from WWL falling to precharge, ns | 2.30 | 4.29 | 1.64 | 4.27 | 3.17 |
+| read_margin, margin 0, mV | 487.0 | 551.7 | 384.1 | 447.4 | 535.5 |
+| read_margin, margin 1, mV | 338.8 | 241.2 | 433.6 | 324.4 | 219.4 |
+| read_margin, written 0, mV | 485.9 | 509.4 | 383.0 | 431.9 | 530.1 |
+| read_margin, highest RBL of a 1 less VDD, mV | -12.2 | -6.7 | -20.7 | -8.4 | -11.5 |
+| read_margin, CLK to SAE, ns | 1.79 | 3.53 | 1.20 | 2.91 | 2.68 |
+| vref, TM shift, mV | 28.2 | 22.8 | 32.9 | 23.1 | 24.0 |
+| vref, VREF at the sense instant, mV | 846 | 828 | 863 | 745 | 845 |
+| vref, VREF 100 mV fall after RVGR, ns | 0.21 | 0.52 | 0.12 | 0.40 | 0.44 |
+| sa_offset (sense_core), mean of 40 samples, mV | +2.44 | +0.93 | +5.25 | -5.42 | -1.87 |
+| sa_offset (sense_core), sigma of 40 samples, mV | 5.03 | 5.29 | 4.87 | 4.99 | 5.00 |
+| model, access time of the model, ns | 3.19 | 5.84 | 2.21 | 5.27 | 4.56 |
+| model, access time of the whole macro, ns | 3.31 | 5.83 | 2.24 | 5.58 | 4.60 |
+| model, TM shift of its read path, mV | 28.5 | 23.1 | 34.4 | 23.5 | 23.9 |
+| model, offset sigma of 40 slices at static inputs, mV | 3.78 | 4.11 | 3.24 | 3.48 | 3.91 |
 
 The controller runs March C- in 641 cycles of its 50 MHz clock (12.82 us) and
 flags 26 of the 28 single faults that its testbench injects into the model's
 array; the two it misses are intra-word coupling faults that one data
 background cannot show (the controller's design note).
 
-The sense-instant figures (margins, VREF, TM shift) moved in this revision
-because the read_margin and vref testbenches now place a time point every
-40 ps at the sense instant, which their earlier pulse sources never did, and
-because the replica's TM bypass was lengthened to bring the shift at ff
-back inside its limit (the design note on the VREF shift and the step limit).
+Since the previous revisions the read device is 0.84/0.3, VREF is held by
+HOLD from a stage before SAE, the slice returns its inputs' channel charge
+through dummies in place of MIM capacitors, the SAE timer has a long detector
+and three discharge devices, the TM bypass is 1.5/0.2, and every sense-instant
+figure is taken at SAE through 0.1 VDD (doc/design_review.rst, rows U1 to U18).
 
 Runs outside CI, each with the extracted core:
 
-* `make margin200` (2026-12-22 and 23, before the bypass change): 200
-  mismatch seeds of one column's read path at tt, ss and fs. A read of 0 was
-  wrong or undecided in 0, 12 and 17 seeds. This is the macro's most serious
-  open problem, listed in signoff/pending; doc/margin200.rst gives the
-  figures and what is known of the cause, and doc/margin200.csv the per-seed
-  table.
-* `make margin-split` (2026-12-23): the same column at ss and fs with seeded
-  threshold shifts on one group of devices at a time and the kit's mismatch
-  off. The selected cell's read device alone gives about four fifths of the
-  variance of margin 0, and the SAE timer most of that of margin 1
-  ("Read margin over 200 mismatch seeds", section "Where the spread comes
-  from").
-* `make crossings` (2026-12-22 and 23): every block's shortest testbench at
-  five crossings of the operating range, every row met. The TM shift, first
-  over 40 mV at three fast crossings, was run again after the window and
-  bypass changes (`make crossings CROSSING_BENCHES=vref`, 2026-12-23) and
-  lies at 23.0 to 34.1 mV (doc/crossings.rst).
+* `make margin200 MARGIN_JOBS=6` (2026-12-23, revision 34100f8): one
+  column's read path with mismatch on every device, 200 seeds at ss, fs and
+  fs at 0 C with the passives high, 40 at tt, ff and sf. No seed read a 0 or
+  a 1 wrong or undecided, and the margins less the seed's own offset have a
+  mean at least 7.2 times their sigma at every point (margin 0 at fs, 0 C:
+  524.3 mV mean, 72.7 mV sigma, worst 290.8 mV). doc/margin200.rst gives the
+  definition and the figures, doc/margin200.csv the per-seed table. The
+  earlier record, with the minimum read device, failed 12 and 17 of 200 seeds
+  at ss and fs.
+* `make margin-split` (2026-12-23, on the earlier design): the same column
+  at ss and fs with seeded threshold shifts on one group of devices at a time
+  and the kit's mismatch off. The selected cell's read device gave about four
+  fifths of the variance of margin 0, and the SAE timer most of that of
+  margin 1, which led to the resized read device and timer ("Read margin over
+  200 mismatch seeds", section "Where the spread came from").
+* `make crossings CROSSING_JOBS=2` (2026-12-23, revision 34100f8): every
+  block's shortest testbench at seven crossings of the operating range, fs at
+  0 C with the passives high and sf at 70 C among them; every row met
+  (doc/crossings.rst). One block case without a row, sense_decision's read of
+  1 with VREF 60 mV below VDD, does not decide at 1.32 V and is open.
 * `make setup-hold` (2026-12-22, before the core was drawn): the setup and
   hold of every input class at the five corners, in the port table below.
-* `make standby` (2026-12-23, before the bypass change): the whole macro in
-  standby at ff, CEN high and CLK stopped low, draws 49.0 uA after a read of
-  0x0000 and 35.6 uA after a read of 0xFFFF, of which the array is 7.6 nA
-  (doc/notes/standby-current.rst).
-* `make slice-noise` (2026-12-23): the input-referred noise of the extracted
-  slice, a .noise estimate with SAE high and the latch held, is 422 uV rms at
-  tt and 426 uV rms at ss (doc/notes/slice-noise.rst).
+* `make standby` (2026-12-23, before the TM bypass was lengthened): the whole
+  macro in standby at ff, CEN high and CLK stopped low, draws 49.0 uA after a
+  read of 0x0000 and 35.6 uA after a read of 0xFFFF, of which the array is
+  7.6 nA (doc/notes/standby-current.rst). It was not run on the present
+  design.
+* `make slice-noise` (2026-12-23, present design): the input-referred noise
+  of the extracted slice at the VREF of the sense instant, a .noise estimate
+  with SAE high and the latch held (doc/notes/slice-noise.rst, and the
+  datasheet).
 
 ## Run time
 
 Each whole-macro run holds 3.4 GB, and an offset sample 0.65 GB. `make check`
 takes its job counts from the machine: three eighths of the cores for the
 sense core, and for sram16x16 one job for every 3.4 GB of free memory beside
-it, no more than the cores. Eight cores with 20 GB free give five and three.
-`.ci/run` prints its own CPU time, user and system of itself and every child,
-beside its wall time. The wall time of each run in the CI run of fe3aa70, on
-six and two jobs, from `scripts/bench_times.py`:
+it, no more than the cores. `.ci/run` prints its own CPU time, user and system
+of itself and every child, beside its wall time.
+
+The CI run of revision 53f2a07 took 14,363 s of CPU (user 14,100 s, system
+263 s) and 2536 s of wall time on eight cores, with sram16x16 on four jobs and
+the sense core on three; two runs of `make crossings` shared the machine for
+its first 25 minutes. The sram16x16 spec check took 2367 s and its faults
+check 123 s, the sense core's spec check 1493 s. The wall time of each run,
+from `scripts/bench_times.py`:
 
 | Bench | Runs | Longest run, s | All runs, s |
 |---|---|---|---|
-| checkerboard | 5 | 986 (tt) | 4766 |
-| read_margin | 5 | 207 (ss) | 968 |
-| vref | 5 | 185 (sf) | 884 |
-| sa_offset | 40 | 25 (tt) | 635 |
-| disturb | 5 | 119 (tt) | 567 |
-| alternating | 1 | 253 (tt) | 253 |
-| leakage | 1 | 21 (ff) | 21 |
-| sa_offset (sense_core) | 200 | 38 (ss) | 4317 |
+| checkerboard | 5 | 1162 (ff) | 5384 |
+| sa_offset (sense_core) | 200 | 39 (ss) | 4410 |
+| read_margin | 5 | 201 (ss) | 909 |
+| vref | 5 | 187 (sf) | 833 |
+| disturb | 5 | 131 (ff) | 598 |
+| alternating | 1 | 290 (tt) | 290 |
+| path_margin | 2 | 29 (fs) | 56 |
+| leakage | 1 | 24 (ff) | 24 |
 
-That run took 2473 s of wall time, and a clean-clone CI run of the same
-testbenches took about 12,300 s of CPU. Since then the
-sense windows of read_margin and vref end at the sense instant, the junk
-changes of the inputs come with the falling clock edge, the model command's
-offset run has breakpoints in place of a 0.1 ns step limit, sram16x16 no
-longer runs the offset testbench, and the planted faults early_sae and
-mask_on_wde are aimed at rows that rerun one or two short runs. From runs of
-each testbench before and after (the run-time design note), one CI run should
-take about 10,300 s of CPU, over the 7,000 s that we aim at, and about 30
-minutes on eight cores. The checkerboard (about 3,900 s) and the sense core's
-offsets (3,270 s) take most of it. On two cores with less than about 9 GB free
-the whole macro gets one job and CI would take close to its 120 minutes.
-This is listed in signoff/pending.
+The model command (five corners, about 200 s each), the tables, the tests,
+the layout checks and the controller's flow take the rest. CI misses the
+7,000 s of CPU and the 30 minutes on eight cores that we aim at: the
+checkerboard at five corners alone takes over 5,000 s. The run of the
+previous revision took 29,164 s of CPU and 4654 s of wall time on the CI
+machine, where each run took about twice as long as here; since then the
+offset bisection takes five steps in place of nine. On two cores CI would
+take about two hours. This is listed in signoff/pending, and the run-time
+design note gives what was tried.
 
 ## Ports
 
@@ -240,7 +244,7 @@ can be captured on the falling CLK edge or on the next rising edge.
 | `make bench BENCH=read_margin CORNER=ss` | one bench at one corner |
 | `make setup-hold` | setup and hold of every input class on the whole macro, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of benches/crossings.toml, outside CI |
-| `make margin200` | read margin of one column over 200 mismatch seeds at tt, ss and fs, and doc/margin200.csv, outside CI (about 75 minutes on five cores) |
+| `make margin200` | read margin of one column over 200 mismatch seeds at ss, fs and fs at 0 C with the passives high and 40 at tt, ff and sf, and doc/margin200.csv, outside CI (about 95 minutes on six cores) |
 | `make margin-split` | the same column with seeded Vt shifts on one group of devices at a time (selected read device, unselected read devices, replicas, sense slice, SAE timer), 40 draws a group at ss and fs, and doc/margin_split.csv, outside CI (about 90 minutes on three cores) |
 | `make tables` | the gm/ID, threshold and delay tables in tables/ |
 | `make stimulus` | the pin sources of the whole-macro patterns and the sense-instant windows in benches/stimulus/ |
