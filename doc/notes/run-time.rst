@@ -508,3 +508,10 @@ Result
    alternating 290 s, path_margin 56 s and leakage 24 s; the sense core's
    spec check took 1493 s in place of 4,239 s. CI therefore still misses
    its 7,000 s and its 30 minutes, which signoff/pending holds.
+
+   A second clean-clone run, of revision 59627b4 (documents only since
+   53f2a07), alone on the machine with sram16x16 on six jobs, took 13,383 s
+   of CPU and 1830 s of wall time, both configurations SIGNOFF PASS. With
+   six whole-macro runs and three offset samples the machine had under 1 GB
+   free, and a further whole-macro run started beside them was killed for
+   memory.
