@@ -718,8 +718,9 @@ set first = ( "$&t_sae" "$&vref_edge" "$&rbl_edge" )
 * its last 0.3 VDD. The first level comes from the read of 1. The split is recorded at
 * SAE through 0.1 VDD, where the search works, and at SAE through VDD/2, the
 * sense instant of the reads. The range is +-60 mV in 6 steps, a resolution of
-* 1.9 mV: the offsets of 40 seeds at fs 0 C with the passives high lay within
-* -26 and -4 mV. Eight steps over +-120 mV took about a tenth more time.
+* 1.9 mV: the offsets of the 720 seeds of the six-point record lay within
+* -23.0 and +5.6 mV (doc/margin200.csv). Eight steps over +-120 mV took about a
+* tenth more time.
 alter rfight = $fight_s
 set range = ( "-0.06" "0.06" "6" )
 echo "range $range[1] $range[2] $range[3]" >> margin_steps.txt

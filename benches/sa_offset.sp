@@ -194,10 +194,10 @@ echo "fight $rbl0_s $fight_s" >> offset_steps.txt
 
 * VREF AT THE SENSE INSTANT
 * A plain read of 1 with RBL precharged to VDD, stopped once SAE is up. The
-* sense instant is SAE through VDD/2, as in the read margin testbench. The
-* split is taken as SAE starts, through 0.1 VDD, before the slice's own step
-* and kickback move its inputs. 0.9 V lies above VDD/2 and below VDD at every
-* corner.
+* split is taken at the sense instant of the read margin testbench, SAE
+* through 0.1 VDD, where HOLD has stopped VREF and before the inputs draw
+* their channel charge. VREF at SAE through VDD/2 is kept for the printed
+* vref_sense_mv only. 0.9 V lies above VDD/2 and below VDD at every corner.
 stop when v(sae) > 0.9
 run
 delete all
@@ -214,9 +214,10 @@ echo "vref $&vdd_v $&t_sae $&vref_sense $&vref_edge" >> offset_steps.txt
 * BISECTION
 * On the split over the range of the first line, +-40 mV in 5 steps for a
 * resolution of 2.5 mV, which adds about 0.7 mV rms to a sample and moves a
-* sigma near 6 mV by under 0.1 mV. HOLD and the channel charge return keep the
-* mean within 12 mV of zero and the sigma near 6 mV, so the range holds over
-* 4.5 sigma, and a sample outside it fails. Five steps in place of seven take
+* sigma near 5 mV by under 0.1 mV. HOLD and the channel charge return keep the
+* mean within 6 mV of zero and the sigma near 5 mV (CI run 53f2a07: -5.4 to
+* +5.3 mV, 4.9 to 5.3 mV), and the widest sample lay 20.2 mV from zero, so the
+* range holds over 6 sigma, and a sample outside it fails. Five steps in place of seven take
 * about a quarter off a sample. Each step moves the last
 * level by the distance from the last split to the new target, the middle of
 * the bracket, so that the split lands near it. A high DOUT narrows the

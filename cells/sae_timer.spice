@@ -26,7 +26,7 @@ xmr_off DBL VSS VDD VSS sky130_fd_pr__nfet_01v8 w=10.92 l=0.3 ad=3.1668 as=3.166
 * margin 0 on an RBL that falls 0.6 to 0.7 mV/ps. Over 40 seeds at fs 0 C with
 * the passives high (margin200), margin 0 less the offset had a sigma of 106 mV
 * with the short pair and four discharge devices, 100 mV at 1.26/0.45 and 4/0.7
-* with four, and 77 mV with three, where the line falls more slowly at SAE.
+* with four, and 77 mV with three, which fire SAE later.
 xpd detect DBL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnd detect DBL VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.45 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 

@@ -20,8 +20,9 @@ xinn n VREF tail VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.3 ad=2.436 as=2.436 pd=17
 * over the corners. Its width sets the offset mean, about 20 mV a micron with
 * the SAE timer's long detector. At 5.1 um the mean of 40 samples was -4.9 to
 * +7.7 mV over the five corners, fs at 0 C and sf at 70 C with the short
-* detector, and -11 (tt, ss, ff) to -19 mV (sf) with the long one; 5.7 um gave
-* -4.7 (sf) to +6.4 mV (ff) in 8 samples (extracted). A MIM capacitor stepped
+* detector, and -11 (tt, ss, ff) to -19 mV (sf) with the long one; 5.7 um gives
+* -5.4 (sf) to +5.3 mV (ff) over the five corners (40 samples, extracted, CI
+* run 53f2a07). A MIM capacitor stepped
 * both inputs by a fixed charge and lifted a floating RBL of a 1 by 0.2 V above
 * VDD.
 xdv SAE VREF SAE VSS sky130_fd_pr__nfet_01v8 w=5.7 l=0.3 ad=1.653 as=1.653 pd=11.98 ps=11.98

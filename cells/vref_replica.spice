@@ -22,8 +22,9 @@ xd3 d2 VREF RVGR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 * The bypass is longer than the stack so that it shorts the third device less
 * well. At 0.15 the whole macro's shift reached 42 mV at ff once VREF was
 * sampled every 20 ps, before HOLD. With HOLD in the stack, 0.25 left 17.9 mV at
-* sf (CI), and 0.2 gives 22.9 mV at sf, 32.8 mV at ff and 25.5 to 32.8 mV at the
-* three ff crossings (vref testbench, extracted replica, 2026-12-23).
+* sf (CI), and 0.2 gives 22.8 (ss) to 32.9 mV (ff) over the corners (CI run
+* 53f2a07) and 22.2 to 32.9 mV at the seven crossings (vref testbench, extracted
+* replica, 2026-12-23).
 xbypass d2 tm_b RVGR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * HOLD

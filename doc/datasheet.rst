@@ -467,9 +467,9 @@ margin's mean is at least 7.2 times its sigma (margin 0 at fs, 0 C). A bit at
 4 sigma fails about once in 30,000, so at 4 sigma the 256 bits of a macro
 would yield about 99%, and every point lies well beyond that. The 200 and 40
 seeds show the spread, not the tails: the figure assumes that the margins
-stay near normal beyond the seeds. The spread of margin 0 comes from the read
-device's threshold and from the sense instant, which the SAE timer sets for
-every column at once; at fs and 0 C both are widest.
+stay near normal beyond the seeds. On the earlier design the split of the
+spread traced margin 0 to the read device's threshold and margin 1 to the SAE
+timer (doc/margin200.rst); the split was not repeated on the present design.
 
 .. figure:: datasheet_margin200.png
 

@@ -174,9 +174,10 @@ it undecided, no margin less offset reached zero, and the least mean over
 sigma is 7.21 for margin 0 at fs_cold_passives_high. Margin 0 spreads most
 where the sense instant is latest against the fall of RBL: its sigma is 33
 and 40 mV at ss and fs and 73 mV at fs 0 C, against 5.5 to 7.6 mV at tt, ff
-and sf, where an RBL of a 0 has settled near its floor by the instant. Margin
-1, a floating RBL against the held VREF, spreads by 4.9 to 5.9 mV at every
-point. The slice offset of this bench has a mean of -4.4 to -11.8 mV and a
+and sf. We have not split the present design's spread by device group, so
+which devices set the wider spread at the slow-nMOS points is not measured.
+Margin 1, a floating RBL against the held VREF, spreads by 4.9 to 5.9 mV at
+every point. The slice offset of this bench has a mean of -4.4 to -11.8 mV and a
 sigma of 3.7 to 4.4 mV.
 
 The kit's res and cap corners no longer move any figure: the MIM capacitors

@@ -7,8 +7,9 @@ from pathlib import Path
 import gdstk
 
 # CHANNEL CHARGE DUMMIES
-# Widths of xdv and xdr in the sense slice, which set the offset mean. Each is drawn as one finger beside the input pair, so a new width needs
-# only its line here and make layout.
+# Widths of xdv and xdr in the sense slice, which set the offset mean. Each is
+# drawn as one finger beside the input pair, so a new width needs only its line
+# here and make layout.
 VREF_DUMMY_W = 5.7      # xdv: gate VREF, source and drain SAE
 RBL_DUMMY_W = 4.2       # xdr: gate RBL, source and drain sae_late
 

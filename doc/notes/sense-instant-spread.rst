@@ -60,9 +60,11 @@ What failed next
    detector and three discharge devices 8 samples at tt gave -3.0 mV.
 
 Cause
-   The detector's larger gate slows its output edge, which drives HOLD and
-   SAE's set device, and the latch decides against a VREF that the inputs'
-   channel charge has pulled down further once SAE is up.
+   Not traced in waveforms. The likely cause is that the detector's larger
+   devices slow its output edge, which drives both HOLD and SAE's set device,
+   so the timing between HOLD and SAE moves; the short detector with three
+   discharge devices gave -3.0 mV at tt in 8 samples, which points to the
+   detector rather than the later sense instant.
 
 Fix
    The VREF channel charge dummy in the slice, xdv, is 5.7 um in place of

@@ -8,7 +8,7 @@ What failed
    between 18 and 26.4 mV.
 
 Cause
-   HOLD stops VREF a stage before SAE rises, earlier than the sense instant
+   Expected, not separated by runs: HOLD stops VREF a stage before SAE rises, earlier than the sense instant
    at which the shift used to grow, and the two HOLD switches add their
    resistance to the stack in both modes, so lengthening the stack by the
    third diode changes its current by a smaller share. The bypass of the
