@@ -256,12 +256,12 @@ Supply current
    * - Standby, CEN high, CLK stopped low after a read of 0x0000 (every DOUT
        low)
      - ff
-     - 49.0 uA
+     - 57.3 uA
      -
      - standby
    * - Standby, the same after a read of 0xFFFF (every DOUT high)
      - ff
-     - 35.6 uA
+     - 43.9 uA
      -
      - standby
    * - Array leakage a bit in standby, the array alone
@@ -270,10 +270,10 @@ Supply current
      - at most 1 nA (stretch)
      - CI
 
-The standby figures were measured before HOLD, the channel charge dummies,
-the 0.84/0.3 read device and the present SAE timer, and were not run again.
-They are the whole macro's, with the row drivers, write
-drivers, slices, replicas, control and decoder included. The array itself
+The standby figures come from ``make standby`` on revision 5c66f6a
+(2026-12-24, sense slice and VREF replica extracted, other blocks schematic).
+They are the whole macro's, with the row drivers, write drivers, slices,
+replicas, control and decoder included. The array itself
 leaks 7.6 nA of them. The rest is subthreshold leakage of the low-Vt pMOS
 pull-ups that the control and the slices use on their timed edges, and a DOUT
 held low adds about 0.84 uA a slice through the low-Vt pMOS of its driver and
@@ -336,7 +336,8 @@ sigma slow. None of these include mismatch; the next section does.
      - 745
      - 845
      - 
-   * - VREF shift with TM 1
+   * - VREF shift with TM 1, read of zeros after idle cycles (section
+       Margin test mode)
      - 28.2
      - 22.8
      - 32.9
@@ -537,6 +538,22 @@ mode therefore screens the read of 1 only. The specification holds the shift to
 20 to 40 mV at every corner, and CI run 53f2a07 gave 22.8 mV (ss) to
 32.9 mV (ff). TM is static and may change only while CEN is high.
 
+Every shift figure in this datasheet is the vref testbench's: a read of a word
+of zeros, with TM 0 as the first read after power-up and with TM 1 after three
+cycles without a read. The shift depends on what came before the read, and
+other reads give less, the screen's reads of ones among them. Whole-macro runs
+of revision 5c66f6a that no testbench of the project makes (extracted sense
+core, inputs through 500 ohm and CLK through 100 ohm with 0.2 ns edges, each
+DOUT loaded by 20 fF and a sky130_fd_sc_hd__buf_2) gave at least 25.0 mV at tt
+over reads of zeros and of ones, each right after the write that flipped the
+row and right after a read, against 28.2 mV. At fs, 1.08 V, 0 C, with ones in
+every row, a read of ones right after the write that flipped its row gave
+19.7 mV, under the 20 mV of the limit, the read after it 20.0 mV, the same
+read after eight idle cycles 20.4 mV, and reads of zeros 21.2 to 21.8 mV. At
+the five corners and at the crossings of tt, ss and ff with the supply and
+temperature range, those runs gave 20.8 mV (ss, a read of ones right after a
+write) or more.
+
 .. figure:: datasheet_vref_tm.png
 
    VREF in a read of zeros with TM 0 and with TM 1 at ss, from the CLK edge of
@@ -611,7 +628,7 @@ the part's process and temperature.
      - ff
      - sf
      - fs
-   * - VREF shift with TM 1
+   * - VREF shift with TM 1, vref testbench
      - 28.2
      - 22.8
      - 32.9
@@ -638,11 +655,13 @@ mean offset. The offset and the margins are taken at the same instant, SAE
 through 0.1 VDD. The slice's noise (0.34 to 0.39 mV rms) adds less than
 1.2 mV at 3 sigma.
 
-The shift depends on where the part sits in process and temperature. Over the
-corners and the seven crossings it ran from 22.2 to 32.9 mV (CI run 53f2a07
-and ``make crossings``, 2026-12-23). A tester that does not know the part's
-corner should read a failure at 1.08 V as a 1 margin less offset below about
-20 to 30 mV.
+The shift depends on where the part sits in process and temperature, and on
+the read's history. In the vref testbench's read of zeros it ran from 22.2 to
+32.9 mV over the corners and the seven crossings (CI run 53f2a07 and ``make
+crossings``, 2026-12-23); the screen's reads of ones can shift less, down to
+19.7 mV at fs, 0 C right after a write (section Margin test mode, above). A
+tester that does not know the part's corner should read a failure at 1.08 V
+as a 1 margin less offset below about 20 to 30 mV.
 
 In the margin200 record the 1 margin less offset was at least 194.6 mV in
 every seed at every point, more than five times the largest shift, so
@@ -755,9 +774,9 @@ Runs behind the figures
      - whole macro, extracted sense core
    * - standby
      - ``make standby`` (``signoff sim signoff/sram16x16.toml standby --corner
-       ff --at dout_level=0``, and ``=1``)
-     - 2026-12-23
-     - whole macro, extracted sense core, before the present read path
+       ff --at dout_level=0``, and ``=1``) on revision 5c66f6a
+     - 2026-12-24
+     - whole macro, extracted sense core
    * - slice-noise
      - ``make slice-noise`` (``signoff sim signoff/sram16x16.toml slice_noise
        --corner tt --at vref_level=0.846``, and ``--corner ss --at

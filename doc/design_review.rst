@@ -249,7 +249,7 @@ Review of the read path under mismatch
 The read path was reviewed against the kit's mismatch at every legal
 operating point, with block runs at points the corners leave out, and the
 CI run was reviewed for its CPU time. The findings are U1 to U7. U8 to U17
-were found while repairing them, U18 in the crossings.
+were found while repairing them, U18 in the crossings, U19 in the documents.
 
 .. list-table::
    :header-rows: 1
@@ -414,3 +414,9 @@ were found while repairing them, U18 in the crossings.
        whole-macro read of 1 at those crossings is right. The cause has not
        been analysed.
      - make crossings; doc/crossings.rst.
+   * - U19
+     - Standby figures came from an earlier design; the TM shift was stated
+       for one read, while ones read after a write gave 19.7 mV at fs, 0 C.
+     - minor
+     - Standby rerun; the read stated.
+     - make standby; datasheet, Margin test mode.

@@ -10,7 +10,7 @@ in every bit, so the run leaves every DOUT at that level.
 
 What failed
    * With the trapezoidal rule, i(vsupply) alternated between +110 and
-     -38 uA from one 1 ns step to the next at ff, around a mean of 35.6 uA.
+     -38 uA from one 1 ns step to the next at ff, around a mean of tens of uA.
      The 0.5 ohm supply resistor into the macro's capacitance rings that way
      under the trapezoidal rule. Its mean over 200 ns agreed with a run under
      Gear integration within 0.1%, but no single point meant anything, and
@@ -25,8 +25,9 @@ Fix
    with the input timing of the patterns. Both are stated in the deck.
 
 Result
-   ``make standby``, 2026-12-23, ff (1.32 V, 70 C), sense slice and VREF
-   replica extracted, other blocks schematic:
+   ``make standby`` on revision 5c66f6a, 2026-12-24, ff (1.32 V, 70 C),
+   sense slice and VREF replica extracted, other blocks schematic, CLK
+   stopped low:
 
    .. list-table::
       :header-rows: 1
@@ -34,9 +35,12 @@ Result
       * - Last word read
         - Standby current, uA
       * - 0x0000, every DOUT low
-        - 49.0
+        - 57.3
       * - 0xFFFF, every DOUT high
-        - 35.6
+        - 43.9
+
+   The means over the two halves of the window agreed within 0.06% in both
+   runs.
 
    The array's own leakage at ff is 0.030 nA a bit, 7.6 nA for its 256 bits
    (leakage testbench, CI run 4430f7a), so the array is a negligible part of

@@ -82,6 +82,12 @@ the corners where the row has more than one.
 | path_margin_0 (project row) | at least 60 mV | 526.5 mV | fs | 526.5 (fs), 530.9 mV (ss) | read path netlist, extracted core | met |
 | disturb_row_ff (project row) | at most 0.35 VDD | 0.00070 VDD | ff |  | extracted core | met |
 
+vref_test_shift is taken in the vref testbench's read of zeros after idle
+cycles. Other reads shift VREF less, the tester's reads of ones among them:
+19.7 mV at fs, 1.08 V, 0 C in a read of ones right after a write, in a
+whole-macro run of revision 5c66f6a that no testbench of the project makes
+(datasheet, section Margin test mode).
+
 Both configurations end `SIGNOFF PASS`. sense_core holds DRC by KLayout and
 Magic, LVS and extraction of both cells, the offset sigma and mean at five
 corners and the layout fault. The faults check of sram16x16 catches the other
@@ -156,11 +162,10 @@ Runs outside CI, each with the extracted core:
   1 with VREF 60 mV below VDD, does not decide at 1.32 V and is open.
 * `make setup-hold` (2026-12-22, before the core was drawn): the setup and
   hold of every input class at the five corners, in the port table below.
-* `make standby` (2026-12-23, before the TM bypass was lengthened): the whole
-  macro in standby at ff, CEN high and CLK stopped low, draws 49.0 uA after a
-  read of 0x0000 and 35.6 uA after a read of 0xFFFF, of which the array is
-  7.6 nA (doc/notes/standby-current.rst). It was not run on the present
-  design.
+* `make standby` (2026-12-24, revision 5c66f6a): the whole macro in standby
+  at ff, CEN high and CLK stopped low, draws 57.3 uA after a read of 0x0000
+  and 43.9 uA after a read of 0xFFFF, of which the array is 7.6 nA (design
+  note "Standby current of the whole macro").
 * `make slice-noise` (2026-12-23, present design): the input-referred noise
   of the extracted slice at the VREF of the sense instant, a .noise estimate
   with SAE high and the latch held (doc/notes/slice-noise.rst, and the
