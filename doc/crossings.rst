@@ -67,8 +67,8 @@ Results
 -------
 
 Every whole-macro run read and wrote without a bit error or an SAE fault, and
-every row of the configurations that these testbenches measure is met at
-every crossing, as these testbenches measure it: rbl_margin_0 384.1 to 556.7 mV, rbl_margin_1 202.8 to
+every row of the configurations, as these testbenches measure it, is met at
+every crossing: rbl_margin_0 384.1 to 556.7 mV, rbl_margin_1 202.8 to
 433.6 mV, written_margin_0 383.0 to 534.8 mV, rbl1_at_vdd -20.7 to -6.7 mV,
 vref_test_shift 22.2 to 32.9 mV, disturb_column 0.0159 to 0.0244 VDD and
 disturb_row 0.00027 to 0.00070 VDD. The shift is that of the vref testbench's

@@ -10,7 +10,7 @@ in every bit, so the run leaves every DOUT at that level.
 
 What failed
    * With the trapezoidal rule, i(vsupply) alternated between +110 and
-     -38 uA from one 1 ns step to the next at ff, around a mean of tens of uA.
+     -38 uA from one 1 ns step to the next at ff, around its mean.
      The 0.5 ohm supply resistor into the macro's capacitance rings that way
      under the trapezoidal rule. Its mean over 200 ns agreed with a run under
      Gear integration within 0.1%, but no single point meant anything, and
@@ -38,9 +38,6 @@ Result
         - 57.3
       * - 0xFFFF, every DOUT high
         - 43.9
-
-   The means over the two halves of the window agreed within 0.06% in both
-   runs.
 
    The array's own leakage at ff is 0.030 nA a bit, 7.6 nA for its 256 bits
    (leakage testbench, CI run 4430f7a), so the array is a negligible part of
