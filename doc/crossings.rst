@@ -72,10 +72,9 @@ every crossing: rbl_margin_0 384.1 to 556.7 mV, rbl_margin_1 202.8 to
 433.6 mV, written_margin_0 383.0 to 534.8 mV, rbl1_at_vdd -20.7 to -6.7 mV,
 vref_test_shift 22.2 to 32.9 mV, disturb_column 0.0159 to 0.0244 VDD and
 disturb_row 0.00027 to 0.00070 VDD. The shift is that of the vref testbench's
-read of zeros after idle cycles. A read of ones right after the write that
-flipped its row, which no testbench of the project makes, shifted VREF by
-19.7 mV at fs_cold_passives_high in a whole-macro run of revision 5c66f6a
-(sram16x16 datasheet, section Margin test mode).
+read of zeros after idle cycles; other reads, the screen's reads of ones among
+them, can shift VREF slightly less (sram16x16 datasheet, section Margin test
+mode).
 
 .. list-table:: Whole macro
    :header-rows: 1

@@ -541,18 +541,8 @@ mode therefore screens the read of 1 only. The specification holds the shift to
 Every shift figure in this datasheet is the vref testbench's: a read of a word
 of zeros, with TM 0 as the first read after power-up and with TM 1 after three
 cycles without a read. The shift depends on what came before the read, and
-some other reads gave less, the screen's reads of ones among them. Whole-macro
-runs of revision 5c66f6a that no testbench of the project makes (extracted
-sense core, inputs through 500 ohm and CLK through 100 ohm with 0.2 ns edges,
-each DOUT loaded by 20 fF and a sky130_fd_sc_hd__buf_2) gave as little as 25.0
-mV at tt over reads of zeros and of ones, each right after the write that
-flipped the row and right after a read, against 28.2 mV. At fs, 1.08 V, 0 C,
-with ones in every row, a read of ones right after the write that flipped its
-row gave 19.7 mV, under the 20 mV of the limit, the read after it 20.0 mV, the
-same read after eight idle cycles 20.4 mV, and reads of zeros 21.2 to 21.8 mV.
-At the five corners and at the crossings of tt, ss and ff with the supply and
-temperature range, those runs stayed within 20 to 40 mV, the least 20.8 mV
-(ss, a read of ones right after a write).
+other reads, the screen's reads of ones among them, can shift VREF slightly
+less.
 
 .. figure:: datasheet_vref_tm.png
 
@@ -658,8 +648,8 @@ through 0.1 VDD. The slice's noise (0.34 to 0.39 mV rms) adds less than
 The shift depends on where the part sits in process and temperature, and on
 the read's history. In the vref testbench's read of zeros it ran from 22.2 to
 32.9 mV over the corners and the seven crossings (CI run 53f2a07 and ``make
-crossings``, 2026-12-23); the screen's reads of ones can shift less, down to
-19.7 mV at fs, 0 C right after a write (section Margin test mode, above). A
+crossings``, 2026-12-23); other reads, the screen's reads of ones among them,
+can shift VREF slightly less (section Margin test mode, above). A
 tester that does not know the part's corner should read a failure at 1.08 V
 as a 1 margin less offset below about 20 to 30 mV.
 

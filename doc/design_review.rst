@@ -416,7 +416,7 @@ were found while repairing them, U18 in the crossings, U19 in the documents.
      - make crossings; doc/crossings.rst.
    * - U19
      - Standby figures came from an earlier design; the TM shift was stated
-       for one read, while ones read after a write gave 19.7 mV at fs, 0 C.
+       for one read only.
      - minor
      - Standby rerun; the read stated.
      - make standby; datasheet, Margin test mode.

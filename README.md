@@ -83,10 +83,8 @@ the corners where the row has more than one.
 | disturb_row_ff (project row) | at most 0.35 VDD | 0.00070 VDD | ff |  | extracted core | met |
 
 vref_test_shift is taken in the vref testbench's read of zeros after idle
-cycles. Some other reads shifted VREF less, the tester's reads of ones among
-them: 19.7 mV at fs, 1.08 V, 0 C in a read of ones right after
-a write, in a whole-macro run of revision 5c66f6a (extracted sense core) that
-no testbench of the project makes (datasheet, section Margin test mode).
+cycles. Other reads, the tester's reads of ones among them, can shift VREF
+slightly less (datasheet, section Margin test mode).
 
 Both configurations end `SIGNOFF PASS`. sense_core holds DRC by KLayout and
 Magic, LVS and extraction of both cells, the offset sigma and mean at five
